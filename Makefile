@@ -1,0 +1,67 @@
+PYTHON ?= python3
+STDCELLS = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+BUILD = build
+export PDK_ROOT ?= /opt/pdk
+export PDK = ihp-sg13g2
+export TMPDIR ?= /tmp
+
+.PHONY: all convert check tools tests rtl-test sequencer netlist-check signoff switches clean
+
+# MAIN JOB: the whole macro at the typical corner
+all: convert
+
+convert: sequencer
+	signoff sim signoff/nowtel.toml convert --corner typical
+
+# TESTS AND SIGN-OFF
+check: tools sequencer tests signoff
+
+tools:
+	sh flow/install.sh
+
+tests: rtl-test netlist-check
+	$(PYTHON) -m pytest -q tests
+
+rtl-test: $(BUILD)/tb/nowtel_sequencer_tb.vvp
+	vvp -n $< | tee $(BUILD)/tb/nowtel_sequencer_tb.log
+	grep -q "^[0-9]* passed, 0 failed" $(BUILD)/tb/nowtel_sequencer_tb.log
+
+$(BUILD)/tb/nowtel_sequencer_tb.vvp: rtl/nowtel_sequencer.sv tb/nowtel_sequencer_tb.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $^
+
+# SEQUENCER: d_cosim image and gate netlist
+sequencer: $(BUILD)/sequencer/nowtel_sequencer_cosim.vvp $(BUILD)/sequencer/nowtel_sequencer_gates.sp
+
+$(BUILD)/sequencer/nowtel_sequencer_cosim.vvp: rtl/nowtel_sequencer.sv benches/nowtel_sequencer_cosim.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+$(BUILD)/lib/sg13g2_stdcell_typ_1p20V_25C.lib:
+	mkdir -p $(@D)
+	cp $(STDCELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib $@
+
+$(BUILD)/sequencer/nowtel_sequencer.json: rtl/nowtel_sequencer.sv flow/synth_sequencer.ys $(BUILD)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+	mkdir -p $(@D)
+	yosys -q -l $(BUILD)/sequencer/synth.log -s flow/synth_sequencer.ys
+
+$(BUILD)/sequencer/nowtel_sequencer_gates.sp: $(BUILD)/sequencer/nowtel_sequencer.json flow/netlist.py
+	$(PYTHON) flow/netlist.py $< $(STDCELLS)/spice/sg13g2_stdcell.spice $@
+
+# The committed gate netlist must be the one that the RTL gives now.
+netlist-check: $(BUILD)/sequencer/nowtel_sequencer_gates.sp
+	diff -u spice/nowtel_sequencer_gates.sp $<
+
+netlist: $(BUILD)/sequencer/nowtel_sequencer_gates.sp
+	cp $< spice/nowtel_sequencer_gates.sp
+
+signoff: sequencer
+	signoff run signoff/nowtel.toml; status=$$?; \
+	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+# RECORDS
+switches:
+	$(PYTHON) benches/switches.py
+
+clean:
+	rm -rf $(BUILD)
