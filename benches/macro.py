@@ -3,7 +3,7 @@
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from benches import spicerun
+import spicerun
 
 PERIOD = 1e-9 * 1000 / 12          # 12 MHz
 SLOT = PERIOD / 2
@@ -135,10 +135,12 @@ def deck(stimulus, sequencer="cosim", title="NOWTEL whole macro"):
     return "\n".join(lines) + "\n"
 
 
-def control(measures, stop, step=0.2e-9):
-    lines = [".control", "save " + " ".join(TRACE), "tran %g %g" % (step, stop)]
+def control(measures, stop, step=1e-9, extra=()):
+    lines = [".control", "save " + " ".join(TRACE), "tran %g %g" % (step, stop),
+             "let residue = v(xdut.outp) - v(xdut.outn)"]
     for name, expression, time in measures:
         lines.append("meas tran %s find %s at=%g" % (name, expression, time))
+    lines += list(extra)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -164,7 +166,7 @@ def conversion_measures(prefix, conversion):
         measures.append(("%s_hi%d" % (prefix, j), "v(hi)", time))
         measures.append(("%s_lo%d" % (prefix, j), "v(lo)", time))
     for j, time in enumerate(residue_times(conversion)):
-        measures.append(("%s_res%d" % (prefix, j), "v(xdut.outp)-v(xdut.outn)", time))
+        measures.append(("%s_res%d" % (prefix, j), "residue", time))
     measures.append(("%s_valid" % prefix, "v(valid)", conversion.slot(24) + SLOT / 2))
     return measures
 

@@ -67,7 +67,7 @@ def figures(text):
 
 
 def header(extra=""):
-    """Models, corner and cells from signoff, plus the kit's standard cells."""
+    """Models, corner and cells from signoff, with EXTRA lines after them."""
     here = corner()
     return "\n".join([
         ".include %s" % here["header"],

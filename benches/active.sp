@@ -1,0 +1,62 @@
+NOWTEL active supply current, continuous conversions with the synthesised sequencer
+.include spice/nowtel_mdac.sp
+.include spice/nowtel.sp
+.include spice/nowtel_sequencer.sp
+.include benches/hub.sp
+
+.param period={1u/12}
+.param vin=0.2
+
+* SUPPLIES: the macro alone on vdd, the hub's buffers on vddh
+vdd vdd 0 pwl(0 0 20n {vdd})
+vddh vddh 0 pwl(0 0 20n {vdd})
+
+* HUB: strobes change on falling edges, conversions back to back from 1 us
+vclk clk_in 0 pulse(0 {vdd} {period-50p} 100p 100p {period/2-100p} {period})
+vpd pd_in 0 pwl(0 0 20n {vdd} 168n {vdd} 168.1n 0)
+vsample sample_in 0 pulse(0 {vdd} {10.5*period+1n} 100p 100p {period-100p} {12*period})
+vrst rst_in 0 0
+vcal cal_in 0 0
+vcpos0 cpos0_in 0 0
+vcpos1 cpos1_in 0 0
+vcpos2 cpos2_in 0 0
+vcpos3 cpos3_in 0 0
+vvfix vfix_in 0 0
+vforceh forceh_in 0 0
+vforcel forcel_in 0 0
+vinp vinp 0 {0.55+vin/2}
+vinn vinn 0 {0.55-vin/2}
+
+xsources inp inn refp refn vcm vinp vinn 0 nowtel_sources
+xhub clk_in sample_in rst_in pd_in cal_in cpos0_in cpos1_in cpos2_in cpos3_in vfix_in forceh_in forcel_in
++ clk sample rst pd cal cpos0 cpos1 cpos2 cpos3 vfix forceh forcel vddh 0 nowtel_hub
+xdut inp inn refp refn vcm clk sample rst pd cal cpos0 cpos1 cpos2 cpos3 vfix forceh forcel
++ hi lo valid busy vdd 0 nowtel
+
+.control
+save i(vdd) v(hi) v(lo) v(valid)
+tran 0.2n 4.05u
+* two whole conversions, S0 at 24 and 36 clock periods
+meas tran idd avg i(vdd) from=2u to=4u
+let idd_ma = -idd * 1e3
+echo "idd_ma = $&idd_ma"
+echo "vin_v = 0.2"
+* decisions of both conversions, in the middle of the slot after each
+let c = 0
+repeat 2
+  let j = 0
+  repeat 13
+    let at = (24 + 12 * c) * 1e-6 / 12 + (10 + j + 0.5) * 0.5e-6 / 12
+    meas tran h find v(hi) at=$&at
+    meas tran l find v(lo) at=$&at
+    echo "hi$&c$&j = $&h"
+    echo "lo$&c$&j = $&l"
+    let j = j + 1
+  end
+  let at = (36.25 + 12 * c) * 1e-6 / 12
+  meas tran v find v(valid) at=$&at
+  echo "valid$&c = $&v"
+  let c = c + 1
+end
+.endc
+.end

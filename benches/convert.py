@@ -1,0 +1,98 @@
+"""Whole macro on transistors: eight DC inputs and four measurement conversions, then the uncalibrated model."""
+
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import comparator  # noqa: E402
+import macro  # noqa: E402
+import spicerun  # noqa: E402
+from model import assembly, characterise, cyclic  # noqa: E402
+from spicerun import SimulationError  # noqa: E402
+
+FULL_SCALE = 0.5                      # differential peak, V
+INPUTS_FS = [-0.9, -0.62, -0.33, -0.07, 0.15, 0.52, 0.71, 0.9]    # 0.52 FS is +0.26 V
+START_PERIOD = 11                     # strobe edge; S0 starts 1.0 us after pd release
+MEASURED_POSITION = 11
+MEASUREMENTS = [                      # (name, Vfix positive, forced code)
+    ("fixp_d0", True, 0),
+    ("fixp_dp", True, 1),
+    ("fixn_dm", False, -1),
+    ("fixn_d0", False, 0),
+]
+WORKERS = max(1, min(4, (os.cpu_count() or 2) // 4))
+
+
+def one_conversion(name, vin, conversion):
+    stimulus = macro.Stimulus(vin=vin, conversions=[conversion])
+    stop = conversion.slot(24) + macro.SLOT
+    text = macro.deck(stimulus, title="NOWTEL convert %s" % name)
+    text += macro.control(macro.conversion_measures("c", conversion), stop)
+    figures = spicerun.run(text, macro.run_folder(name), name)
+    vdd = spicerun.corner()["vdd"]
+    decisions = macro.decisions(figures, "c", vdd)
+    residues = [figures["c_res%d" % j] for j in range(12)]
+    if figures["c_valid"] < vdd / 2:
+        raise SimulationError("%s: the conversion was not flagged valid" % name)
+    return decisions, residues
+
+
+def main():
+    here = spicerun.corner()
+    inputs = [fs * FULL_SCALE for fs in INPUTS_FS]
+    jobs = [("dc%d" % k, vin, macro.Conversion(START_PERIOD)) for k, vin in enumerate(inputs)]
+    for name, positive, forced in MEASUREMENTS:
+        conversion = macro.Conversion(START_PERIOD, cal=True, position=MEASURED_POSITION,
+                                      vfix_positive=positive, forced=forced)
+        jobs.append((name, 0.0, conversion))
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        futures = [pool.submit(one_conversion, *job) for job in jobs]
+        results = [future.result() for future in futures]
+
+    # CODES ON TRANSISTORS
+    dc = results[:len(inputs)]
+    worst_code = 0.0
+    for k, (vin, (decisions, _)) in enumerate(zip(inputs, dc)):
+        raw = assembly.raw_code(decisions, assembly.NOMINAL)
+        code = assembly.output_code(raw)
+        ideal = vin / macro.LSB
+        worst_code = max(worst_code, abs(code - ideal))
+        print("raw_dc%d = %d" % (k, raw))
+        print("code_dc%d = %d" % (k, code))
+    for (name, _, _), (decisions, _) in zip(MEASUREMENTS, results[len(inputs):]):
+        print("raw_%s = %d" % (name, assembly.raw_code([0] + decisions[1:], assembly.NOMINAL)))
+
+    # BLOCKS AT THIS CORNER
+    trip_high, trip_low = comparator.trip_points(Path(here["dir"]) / "trip")
+    samples = characterise.residue_samples(inputs, [d for d, _ in dc], [r for _, r in dc])
+    pair_a, pair_b = characterise.fit_pairs(samples)
+    converter = cyclic.Converter(trip_high=trip_high, trip_low=trip_low, pair_a=pair_a, pair_b=pair_b)
+    print("trip_hi_mv = %.3f" % (trip_high * 1e3))
+    print("trip_lo_mv = %.3f" % (trip_low * 1e3))
+    for name, pair in (("a", pair_a), ("b", pair_b)):
+        print("gain_%s = %.6f" % (name, pair.gain))
+        for d, level in zip((-1, 0, 1), pair.dac):
+            print("dac_%s_%s = %.6f" % (name, "mzp"[d + 1], level))
+
+    # UNCALIBRATED MODEL
+    worst_model = 0.0
+    for k, (vin, (decisions, _)) in enumerate(zip(inputs, dc)):
+        model_raw = assembly.raw_code(converter.conversion(vin), assembly.NOMINAL)
+        worst_model = max(worst_model, abs(assembly.raw_code(decisions, assembly.NOMINAL) - model_raw) / 16)
+        print("model_raw_dc%d = %d" % (k, model_raw))
+
+    print("code_error_lsb = %.3f" % worst_code)
+    print("model_error_lsb = %.3f" % worst_model)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, KeyError, ValueError) as error:
+        print("convert: %s" % error, file=sys.stderr)
+        sys.exit(1)

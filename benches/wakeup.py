@@ -1,0 +1,95 @@
+"""Wake-up: +0.9 FS conversions started ever sooner after pd release, and pd asserted in S15."""
+
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import macro  # noqa: E402
+import spicerun  # noqa: E402
+from model import assembly  # noqa: E402
+from spicerun import SimulationError  # noqa: E402
+
+VIN = 0.9 * 0.5
+RELEASE_PERIOD = 2                    # pd falls just after this rising edge
+STARTS_US = [1.0, 0.75, 0.5, 0.25]    # downward search, S0 after release
+REFERENCE_US = 3.0
+NONE_PASSED_US = 1.25
+WORKERS = max(1, min(6, (os.cpu_count() or 2) // 2))
+
+
+def release_time():
+    return RELEASE_PERIOD * macro.PERIOD + 1e-9
+
+
+def conversion_after(start_us):
+    """The conversion whose S0 begins START_US after release, on the clock edge just before."""
+    periods = round(start_us * 1e-6 / macro.PERIOD)
+    return macro.Conversion(RELEASE_PERIOD + periods - 1)
+
+
+def code_after(start_us):
+    conversion = conversion_after(start_us)
+    stimulus = macro.Stimulus(vin=VIN, conversions=[conversion], pd_release=release_time())
+    stop = conversion.slot(24) + macro.SLOT
+    name = "start_%dns" % round(start_us * 1000)
+    text = macro.deck(stimulus, title="NOWTEL wake-up %s" % name)
+    text += macro.control(macro.conversion_measures("c", conversion), stop)
+    figures = spicerun.run(text, macro.run_folder(name), name)
+    vdd = spicerun.corner()["vdd"]
+    valid = figures["c_valid"] > vdd / 2
+    return assembly.output_code(assembly.raw_code(macro.decisions(figures, "c", vdd), assembly.NOMINAL)), valid
+
+
+def pd_in_s15():
+    """pd asserted in S15 and released; the broken conversion must never be flagged valid, the next must."""
+    first = macro.Conversion(RELEASE_PERIOD + 11)
+    assert_at = first.slot(15) + macro.SLOT / 2
+    release_at = assert_at + 0.5e-6
+    next_start = round((release_at + 0.5e-6) / macro.PERIOD)
+    second = macro.Conversion(next_start)
+    stimulus = macro.Stimulus(vin=VIN, conversions=[first, second], pd_release=release_time(),
+                              pd_again=[(assert_at, release_at)])
+    stop = second.slot(24) + macro.SLOT
+    text = macro.deck(stimulus, title="NOWTEL wake-up with pd in S15")
+    text += macro.control(macro.conversion_measures("c", second), stop, extra=[
+        "meas tran stale_valid max v(valid) from=%g to=%g" % (first.s0, second.slot(23)),
+    ])
+    figures = spicerun.run(text, macro.run_folder("pd_s15"), "pd_s15")
+    vdd = spicerun.corner()["vdd"]
+    return figures["stale_valid"] > vdd / 2, figures["c_valid"] > vdd / 2
+
+
+def main():
+    jobs = [REFERENCE_US] + STARTS_US
+    with ThreadPoolExecutor(WORKERS) as pool:
+        s15 = pool.submit(pd_in_s15)
+        futures = {start: pool.submit(code_after, start) for start in jobs}
+        codes = {start: future.result() for start, future in futures.items()}
+        stale, next_valid = s15.result()
+
+    reference, reference_valid = codes[REFERENCE_US]
+    if not reference_valid:
+        raise SimulationError("the reference conversion 3 us after release was not valid")
+    print("reference_code = %d" % reference)
+    figure = NONE_PASSED_US
+    for start in STARTS_US:
+        code, valid = codes[start]
+        print("code_%dns = %d" % (round(start * 1000), code))
+        if not valid or abs(code - reference) > 1:
+            break
+        figure = start
+    print("stale_valid = %d" % stale)
+    print("next_valid = %d" % next_valid)
+    print("wakeup_us = %.2f" % figure)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, KeyError, ValueError) as error:
+        print("wakeup: %s" % error, file=sys.stderr)
+        sys.exit(1)

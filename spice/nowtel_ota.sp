@@ -1,0 +1,85 @@
+.subckt nowtel_ota inp inn outp outn cmfb vbn vbnc vbp vbpc pd vdd vss
+
+* INPUT PAIR
+xmt tm vbp vdd vdd sg13_lv_pmos w=92u l=1u ng=23           ; 23 x the vbp diode, 230 uA at typical
+xst tail pd tm vdd sg13_lv_pmos w=24u l=0.13u ng=6          ; power-down cut on the drain side, so the mirror keeps its vgs
+xm1 foldn inp tail tail sg13_lv_pmos w=80u l=0.3u ng=16     ; n-well on the source, gm 1.7 mS at typical
+xm2 foldp inn tail tail sg13_lv_pmos w=80u l=0.3u ng=16     ; matches xm1
+
+* FOLDING SINKS
+xm3 foldp vbl vss vss sg13_lv_nmos w=225u l=0.75u ng=45     ; 22.5 x the sink replica, 225 uA, Vdsat near 0.11 V
+xm4 foldn vbl vss vss sg13_lv_nmos w=225u l=0.75u ng=45     ; matches xm3
+
+* OUTPUT BRANCH
+xm5 outp gnp foldp vss sg13_lv_nmos w=100u l=0.5u ng=20     ; weak inversion so outp reaches 0.30 V over a 0.15 V fold
+xm6 outn gnn foldn vss sg13_lv_nmos w=100u l=0.5u ng=20     ; matches xm5
+xm7 outp gpp srcp vdd sg13_lv_pmos w=80u l=0.4u ng=16       ; weak inversion so outp reaches 0.80 V at 1.08 V
+xm8 outn gpn srcn vdd sg13_lv_pmos w=80u l=0.4u ng=16       ; matches xm7
+xm9 srcp cmfb vdd vdd sg13_lv_pmos w=220u l=0.5u ng=44      ; cmfb-controlled source, 110 uA at 0.14 V drop
+xm10 srcn cmfb vdd vdd sg13_lv_pmos w=220u l=0.5u ng=44     ; matches xm9
+
+* SINK REFERENCE
+* The replica cascodes take the booster outputs of both sides, so the replica sink sees the fold
+* voltage and the 22.5:1 mirror holds within 2% at every corner.
+xmr1 vbl vbp vdd vdd sg13_lv_pmos w=4u l=1u                 ; copy of the vbp diode, 10 uA
+xmr2 vbl gnp yr vss sg13_lv_nmos w=9u l=0.5u ng=2           ; with xmr3, a replica of xm5 at half its current density
+xmr3 vbl gnn yr vss sg13_lv_nmos w=9u l=0.5u ng=2           ; other half, differential booster swing cancels
+xmr4 yr vbl vss vss sg13_lv_nmos w=10u l=0.75u ng=2         ; replica sink, same finger as xm3
+
+* NMOS CASCODE BOOSTERS
+* Each compares its fold node with vbnc and drives its cascode gate.
+xbnp_t tbp vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2          ; 20 uA, booster loop crosses at 23 to 32 MHz
+xbnp_a dbp vbnc tbp tbp sg13_lv_pmos w=4u l=2u              ; pmos pair senses the 0.15 V fold node, long for gain
+xbnp_b gnp foldp tbp tbp sg13_lv_pmos w=4u l=2u             ; matches xbnp_a, small gate on the fold node
+xbnp_c dbp dbp vss vss sg13_lv_nmos w=2u l=3u               ; long load for a booster gain near 15
+xbnp_d gnp dbp vss vss sg13_lv_nmos w=2u l=3u               ; matches xbnp_c
+xbnn_t tbn vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2          ; as xbnp_t
+xbnn_a dbn vbnc tbn tbn sg13_lv_pmos w=4u l=2u              ; as xbnp_a
+xbnn_b gnn foldn tbn tbn sg13_lv_pmos w=4u l=2u             ; as xbnp_b
+xbnn_c dbn dbn vss vss sg13_lv_nmos w=2u l=3u               ; as xbnp_c
+xbnn_d gnn dbn vss vss sg13_lv_nmos w=2u l=3u               ; as xbnp_c
+
+* PMOS CASCODE BOOSTERS
+* An nmos pair cannot reach the 0.4 to 0.8 V pmos cascode gate, so a follower shifts its output down.
+xbpp_t tpp vbn csp vss sg13_lv_nmos w=1u l=1u               ; 5 uA, this side needs gain more than speed
+xbpp_a dpp vbpc tpp vss sg13_lv_nmos w=1u l=0.5u            ; senses srcp, 0.14 V below vdd
+xbpp_b hpp srcp tpp vss sg13_lv_nmos w=1u l=0.5u            ; matches xbpp_a
+xbpp_c dpp dpp vdd vdd sg13_lv_pmos w=16u l=1u              ; wide load keeps the pair out of triode at 1.08 V
+xbpp_d hpp dpp vdd vdd sg13_lv_pmos w=16u l=1u              ; matches xbpp_c
+xbpp_f vdd hpp gpp vss sg13_lv_nmos w=4u l=0.5u             ; level-shifting follower
+xbpp_s gpp vbn csp vss sg13_lv_nmos w=2u l=1u               ; 10 uA, follower pole above 150 MHz
+xbpp_k hpp vss cap_cmim w=5.7u l=5.7u                       ; 50 fF dominant pole, booster loop margin above 65 deg
+xbpp_x csp pdb vss vss sg13_lv_nmos w=4u l=0.13u            ; power-down cut under this booster, 2 mV in use
+xbpn_t tpn vbn csn vss sg13_lv_nmos w=1u l=1u               ; as xbpp_t
+xbpn_a dpn vbpc tpn vss sg13_lv_nmos w=1u l=0.5u            ; as xbpp_a
+xbpn_b hpn srcn tpn vss sg13_lv_nmos w=1u l=0.5u            ; as xbpp_a
+xbpn_c dpn dpn vdd vdd sg13_lv_pmos w=16u l=1u              ; as xbpp_c
+xbpn_d hpn dpn vdd vdd sg13_lv_pmos w=16u l=1u              ; as xbpp_c
+xbpn_f vdd hpn gpn vss sg13_lv_nmos w=4u l=0.5u             ; as xbpp_f
+xbpn_s gpn vbn csn vss sg13_lv_nmos w=2u l=1u               ; as xbpp_s
+xbpn_k hpn vss cap_cmim w=5.7u l=5.7u                       ; as xbpp_k
+xbpn_x csn pdb vss vss sg13_lv_nmos w=4u l=0.13u            ; as xbpp_x
+
+* POWER-DOWN
+* The bias block clamps vbn, vbnc, vbp and vbpc, and cmfb, vbl and the nmos cascode gates are
+* clamped here. Long nmos leak more than short ones in this kit (about 50 against 8 nA/um at
+* fast_hot), so the cut switches and clamps on the nmos side are minimum length.
+xinv pdb pd vdd vss sg13g2_inv_1
+xpdc cmfb pdb vdd vdd sg13_lv_pmos w=1u l=1u                ; turns the top sources off, long against leakage into cmfb
+xpdl vbl pd vss vss sg13_lv_nmos w=1u l=0.13u               ; vbl floats once xmr1 is off
+xpgnp gnp pd vss vss sg13_lv_nmos w=0.5u l=0.13u            ; nmos cascode gate low
+xpgnn gnn pd vss vss sg13_lv_nmos w=0.5u l=0.13u            ; as xpgnp
+xpgpp gpp pdb vdd vdd sg13_lv_pmos w=0.5u l=1u              ; pmos cascode gate high, so xm7 and xm9 stack off
+xpgpn gpn pdb vdd vdd sg13_lv_pmos w=0.5u l=1u              ; as xpgpp
+
+* WIRING
+xwt tail vss cparasitic c=10f                               ; tail strap across both input devices
+xwfp foldp vss cparasitic c=8f
+xwfn foldn vss cparasitic c=8f
+xwop outp vss cparasitic c=10f                              ; output straps across xm5 and xm7
+xwon outn vss cparasitic c=10f
+xwc cmfb vss cparasitic c=10f                               ; gate strap across xm9 and xm10
+xwtm tm vss cparasitic c=5f
+xwcp csp vss cparasitic c=2f
+xwcn csn vss cparasitic c=2f
+.ends
