@@ -24,35 +24,51 @@ MEASUREMENTS = [                      # (name, Vfix positive, forced code)
     ("fixn_dm", False, -1),
     ("fixn_d0", False, 0),
 ]
+PER_RUN = 3                           # back-to-back conversions after one wake-up
 WORKERS = max(1, min(4, (os.cpu_count() or 2) // 4))
 
 
-def one_conversion(name, vin, conversion):
-    stimulus = macro.Stimulus(vin=vin, conversions=[conversion])
-    stop = conversion.slot(24) + macro.SLOT
+def run_group(name, jobs):
+    """One wake-up and back-to-back conversions; decisions and residues of each."""
+    conversions = [conversion for _, conversion in jobs]
+    stimulus = macro.Stimulus(conversions=conversions)
+    stop = conversions[-1].slot(24) + macro.SLOT
+    measures = []
+    for label, conversion in jobs:
+        measures += macro.conversion_measures(label, conversion)
     text = macro.deck(stimulus, title="NOWTEL convert %s" % name)
-    text += macro.control(macro.conversion_measures("c", conversion), stop)
+    text += macro.control(measures, stop)
     figures = spicerun.run(text, macro.run_folder(name), name)
     vdd = spicerun.corner()["vdd"]
-    decisions = macro.decisions(figures, "c", vdd)
-    residues = [figures["c_res%d" % j] for j in range(12)]
-    if figures["c_valid"] < vdd / 2:
-        raise SimulationError("%s: the conversion was not flagged valid" % name)
-    return decisions, residues
+    results = {}
+    for label, _ in jobs:
+        if figures["%s_valid" % label] < vdd / 2:
+            raise SimulationError("%s: the conversion was not flagged valid" % label)
+        results[label] = (macro.decisions(figures, label, vdd),
+                          [figures["%s_res%d" % (label, j)] for j in range(12)])
+    return results
 
 
 def main():
     here = spicerun.corner()
     inputs = [fs * FULL_SCALE for fs in INPUTS_FS]
-    jobs = [("dc%d" % k, vin, macro.Conversion(START_PERIOD)) for k, vin in enumerate(inputs)]
-    for name, positive, forced in MEASUREMENTS:
-        conversion = macro.Conversion(START_PERIOD, cal=True, position=MEASURED_POSITION,
-                                      vfix_positive=positive, forced=forced)
-        jobs.append((name, 0.0, conversion))
+    labels = ["dc%d" % k for k in range(len(inputs))] + [name for name, _, _ in MEASUREMENTS]
+    settings = [dict(vin=vin) for vin in inputs]
+    settings += [dict(cal=True, position=MEASURED_POSITION, vfix_positive=positive, forced=forced)
+                 for _, positive, forced in MEASUREMENTS]
+    groups = []
+    for first in range(0, len(labels), PER_RUN):
+        group = []
+        for offset, (label, setting) in enumerate(zip(labels[first:first + PER_RUN],
+                                                      settings[first:first + PER_RUN])):
+            group.append((label, macro.Conversion(START_PERIOD + 12 * offset, **setting)))
+        groups.append(("run%d" % (first // PER_RUN), group))
 
     with ThreadPoolExecutor(WORKERS) as pool:
-        futures = [pool.submit(one_conversion, *job) for job in jobs]
-        results = [future.result() for future in futures]
+        found = {}
+        for part in pool.map(lambda group: run_group(*group), groups):
+            found.update(part)
+    results = [found[label] for label in labels]
 
     # CODES ON TRANSISTORS
     dc = results[:len(inputs)]

@@ -21,6 +21,7 @@ class Conversion:
     position: int = 0
     vfix_positive: bool = False
     forced: int = 0                   # forced code of the first amplification, -1, 0 or +1
+    vin: float = 0.0                  # differential input, V, applied from the strobe on
 
     @property
     def s0(self):
@@ -33,7 +34,6 @@ class Conversion:
 
 @dataclass
 class Stimulus:
-    vin: float                        # differential input, V
     conversions: list
     pd_release: float = 100e-9
     pd_again: list = field(default_factory=list)   # (assert, release) pairs after the first release
@@ -94,6 +94,20 @@ def control_pwls(stimulus, vdd):
     return sources
 
 
+def input_pwl(stimulus, sign):
+    """Each conversion's input from one period before its strobe edge, in S22 of the one before."""
+    points = []
+    for conversion in sorted(stimulus.conversions, key=lambda c: c.start_period):
+        level = VCM + sign * conversion.vin / 2
+        change = max(0.0, (conversion.start_period - 1) * PERIOD)
+        if points:
+            points.append((change, points[-1][1]))
+        points.append((change + 1e-9, level))
+    if not points:
+        points = [(0.0, VCM)]
+    return "pwl(" + " ".join("%.6g %.6f" % p for p in points) + ")"
+
+
 def decision_times(conversion):
     """Middle of the slot after each of the 13 decisions (D0 at the end of S9, the last at the end of S21)."""
     return [conversion.slot(10 + j) + SLOT / 2 for j in range(13)]
@@ -124,8 +138,8 @@ def deck(stimulus, sequencer="cosim", title="NOWTEL whole macro"):
     lines.append("vclk clk_in 0 pulse(0 %g %g 100p 100p %g %g)" % (vdd, PERIOD - 50e-12, SLOT - 100e-12, PERIOD))
     for name, pwl in control_pwls(stimulus, vdd).items():
         lines.append("v%s %s 0 %s" % (name, name, pwl))
-    lines.append("vinp vinp 0 %.6f" % (VCM + stimulus.vin / 2))
-    lines.append("vinn vinn 0 %.6f" % (VCM - stimulus.vin / 2))
+    lines.append("vinp vinp 0 %s" % input_pwl(stimulus, +1))
+    lines.append("vinn vinn 0 %s" % input_pwl(stimulus, -1))
     lines.append("xsources inp inn refp refn vcm vinp vinn 0 nowtel_sources")
     lines.append("xhub clk_in sample_in rst_in pd_in cal_in cpos0_in cpos1_in cpos2_in cpos3_in vfix_in"
                  " forceh_in forcel_in clk sample rst pd cal cpos0 cpos1 cpos2 cpos3 vfix forceh forcel"

@@ -1,9 +1,11 @@
-* Bridge thresholds follow vdd; the 50 ps bridge delays stand for clock-to-output, and the driver
-* gates after the sequencer carry their real delays.
+* Both input thresholds sit at vdd/2. A band between them gives an unknown level on every edge, and
+* Verilog counts 0-x-1 as two rising edges, so the slot counter would skip slots at random.
+* The 50 ps bridge delays stand for clock-to-output; the driver gates after the sequencer carry
+* their real delays.
 .subckt nowtel_sequencer clk pd rst sample cal cpos0 cpos1 cpos2 cpos3 vfix forceh forcel
 + trka1 trkb1 ampa1 ampb1 rsta1 rstb1 idle1 frc1 trka2 trkb2 ampa2 ampb2 rsta2 rstb2 idle2 frc2
 + calo vfp fh fl busy valid vdd vss
-.model tolog adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=50p fall_delay=50p
+.model tolog adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p
 .model toana dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
 ain [forcel forceh vfix cpos3 cpos2 cpos1 cpos0 cal sample rst pd clk]
 + [dforcel dforceh dvfix dcpos3 dcpos2 dcpos1 dcpos0 dcal dsample drst dpd dclk] tolog

@@ -99,13 +99,13 @@ def write_plot(found):
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    figure, axes = pyplot.subplots(figsize=(6.4, 4.2), dpi=100)
+    figure, axes = pyplot.subplots(figsize=(6.4, 4.2), dpi=80)
     for probe, name, where in SWITCHES:
         axes.semilogy(LEVELS, found[probe], marker="o", markersize=3, label="%s (%s)" % (name, where))
     axes.set_xlabel("signal level (V)")
     axes.set_ylabel("on-resistance (ohm)")
     axes.set_title("Switch on-resistance at slow_cold (ss, 1.08 V, -20 C)")
-    axes.grid(True, which="both", linewidth=0.3)
+    axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=6, loc="upper left")
     figure.tight_layout()
     figure.savefig(PLOT)

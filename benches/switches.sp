@@ -19,17 +19,23 @@ vrefp rp 0 0.8
 vrefn rn 0 0.3
 
 * DRIVER INPUTS
-* ph1 and ph1e rise at 5 ns, so every bootstrapped switch charges its capacitor once and then holds.
+* The run starts in the reset state of the sequencer (rst and idle in ph2), which gives every plate a
+* DC path. ph2 falls at 3 ns, the reset enables at 4 ns, and ph1 and ph1e rise at 5 ns, so every
+* bootstrapped switch charges its capacitor once and then holds.
 vphase phs 0 pwl(0 0 5n 0 5.1n {vdd})
 xphase ph phs vdd 0 sg13g2_buf_1
+vphaseb phbs 0 pwl(0 {vdd} 3n {vdd} 3.1n 0)
+xphaseb phb phbs vdd 0 sg13g2_buf_1
+vreset rsts 0 pwl(0 {vdd} 4n {vdd} 4.1n 0)
+xreset rst rsts vdd 0 sg13g2_buf_1
 vhigh high 0 {vdd}
 vlow low 0 0
 
 * AMPLIFY SET
 * Pair B amplifies on d = 0 (hi = 0, lo = 1) while pair A samples the residue.
-xamp_drv ph ph low low low
+xamp_drv ph ph phb phb low
 + low low low high low low low low
-+ low low low low low low low low
++ low low low low rst rst rst low
 + low low low low low high
 + amp_cph1 amp_cph1b amp_cph2 amp_cph2b amp_cmpclk amp_cmpsel
 + amp_a_top amp_a_sum amp_a_in amp_a_res amp_a_vcm amp_a_vcmb amp_a_vcma amp_a_vcmab
@@ -51,9 +57,9 @@ vdac_refn xamp.csb_bp levup 0
 
 * TRACK SET
 * Pair A tracks the input and pair B is reset, with the OTA idle.
-xtrk_drv ph ph low low low
+xtrk_drv ph ph phb phb low
 + high low low low low high high low
-+ low low low low low low low low
++ low low low low rst rst rst low
 + low low low low low low
 + trk_cph1 trk_cph1b trk_cph2 trk_cph2b trk_cmpclk trk_cmpsel
 + trk_a_top trk_a_sum trk_a_in trk_a_res trk_a_vcm trk_a_vcmb trk_a_vcma trk_a_vcmab

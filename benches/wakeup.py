@@ -18,7 +18,7 @@ RELEASE_PERIOD = 2                    # pd falls just after this rising edge
 STARTS_US = [1.0, 0.75, 0.5, 0.25]    # downward search, S0 after release
 REFERENCE_US = 3.0
 NONE_PASSED_US = 1.25
-WORKERS = max(1, min(6, (os.cpu_count() or 2) // 2))
+WORKERS = max(1, min(5, (os.cpu_count() or 2) // 2))
 
 
 def release_time():
@@ -28,30 +28,37 @@ def release_time():
 def conversion_after(start_us):
     """The conversion whose S0 begins START_US after release, on the clock edge just before."""
     periods = round(start_us * 1e-6 / macro.PERIOD)
-    return macro.Conversion(RELEASE_PERIOD + periods - 1)
+    return macro.Conversion(RELEASE_PERIOD + periods - 1, vin=VIN)
 
 
-def code_after(start_us):
-    conversion = conversion_after(start_us)
-    stimulus = macro.Stimulus(vin=VIN, conversions=[conversion], pd_release=release_time())
-    stop = conversion.slot(24) + macro.SLOT
-    name = "start_%dns" % round(start_us * 1000)
+def codes_after(starts_us):
+    """Codes and valid flags of back-to-back conversions after one release."""
+    conversions = [conversion_after(start) for start in starts_us]
+    stimulus = macro.Stimulus(conversions=conversions, pd_release=release_time())
+    stop = conversions[-1].slot(24) + macro.SLOT
+    name = "start_%dns" % round(starts_us[0] * 1000)
+    measures = []
+    for k, conversion in enumerate(conversions):
+        measures += macro.conversion_measures("c%d" % k, conversion)
     text = macro.deck(stimulus, title="NOWTEL wake-up %s" % name)
-    text += macro.control(macro.conversion_measures("c", conversion), stop)
+    text += macro.control(measures, stop)
     figures = spicerun.run(text, macro.run_folder(name), name)
     vdd = spicerun.corner()["vdd"]
-    valid = figures["c_valid"] > vdd / 2
-    return assembly.output_code(assembly.raw_code(macro.decisions(figures, "c", vdd), assembly.NOMINAL)), valid
+    found = {}
+    for k, start in enumerate(starts_us):
+        decisions = macro.decisions(figures, "c%d" % k, vdd)
+        code = assembly.output_code(assembly.raw_code(decisions, assembly.NOMINAL))
+        found[start] = (code, figures["c%d_valid" % k] > vdd / 2)
+    return found
 
 
 def pd_in_s15():
     """pd asserted in S15 and released; the broken conversion must never be flagged valid, the next must."""
-    first = macro.Conversion(RELEASE_PERIOD + 11)
+    first = conversion_after(0.5)
     assert_at = first.slot(15) + macro.SLOT / 2
-    release_at = assert_at + 0.5e-6
-    next_start = round((release_at + 0.5e-6) / macro.PERIOD)
-    second = macro.Conversion(next_start)
-    stimulus = macro.Stimulus(vin=VIN, conversions=[first, second], pd_release=release_time(),
+    release_at = assert_at + 0.2e-6
+    second = macro.Conversion(round(release_at / macro.PERIOD) + 4, vin=VIN)
+    stimulus = macro.Stimulus(conversions=[first, second], pd_release=release_time(),
                               pd_again=[(assert_at, release_at)])
     stop = second.slot(24) + macro.SLOT
     text = macro.deck(stimulus, title="NOWTEL wake-up with pd in S15")
@@ -64,11 +71,12 @@ def pd_in_s15():
 
 
 def main():
-    jobs = [REFERENCE_US] + STARTS_US
+    runs = [[STARTS_US[0], 2.0, REFERENCE_US]] + [[start] for start in STARTS_US[1:]]
     with ThreadPoolExecutor(WORKERS) as pool:
         s15 = pool.submit(pd_in_s15)
-        futures = {start: pool.submit(code_after, start) for start in jobs}
-        codes = {start: future.result() for start, future in futures.items()}
+        codes = {}
+        for part in pool.map(codes_after, runs):
+            codes.update(part)
         stale, next_valid = s15.result()
 
     reference, reference_valid = codes[REFERENCE_US]

@@ -38,3 +38,16 @@ d_cosim port order
    The first co-simulation left the sequencer unclocked, with every enable unknown. d_cosim maps
    the nodes of a vector port from its top bit down, and they had been listed from bit 0. The
    decks now list every vector from its top bit.
+
+Slots skipped in co-simulation
+   Whole-macro runs at typical lost two to four slots in some conversions, which then ended early
+   and were not flagged valid, while the sequencer's own bench passed. The adc_bridge in front of
+   d_cosim had thresholds at 0.45 and 0.55 vdd, and gave an unknown level whenever a time point
+   fell between them on a clock edge. Verilog takes 0 to x and x to 1 as two rising edges, so the
+   slot counter advanced twice. Both thresholds now sit at vdd/2.
+
+Back-to-back strobes missed
+   A strobe was taken only while the sequencer was idle or in its last period, and the conversion
+   started one edge later, so a strobe every twelve periods fell in period 10 and was lost. The
+   strobe is now taken from period 10 on, which gives 1 MS/s, and the sequencer's bench has a
+   back-to-back case.

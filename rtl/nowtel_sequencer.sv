@@ -95,8 +95,9 @@ module nowtel_sequencer (
     end
   end
 
-  // A strobe is taken when the sequencer is idle or in its last period; the conversion
-  // starts one edge later, so that the calibration settings change while no pair tracks.
+  // A strobe is taken when the sequencer is idle or entering its last period (S22 and S23), and
+  // the conversion starts one edge later, so back-to-back conversions take twelve periods and the
+  // calibration settings change while no pair tracks.
   always_ff @(posedge clk or posedge arst) begin
     if (arst) begin
       pending   <= 1'b0;
@@ -118,7 +119,7 @@ module nowtel_sequencer (
       period <= next_period;
       if (busy && period == LAST_PERIOD) valid <= 1'b1;
       else if (start) valid <= 1'b0;
-      if (sample && (!busy || period == LAST_PERIOD) && !pending) begin
+      if (sample && (!busy || period >= LAST_PERIOD - 1) && !pending) begin
         pending   <= 1'b1;
         cal_q     <= cal;
         first_b_q <= cal && !cal_pos[0];

@@ -34,7 +34,7 @@ xrp vdd vbpc vss rppd w=0.5u l=48u                           ; source reference,
 xkp vdd vbpc cap_cmim w=14u l=14u                           ; 0.3 pF, referred to vdd like the top sources
 xnm vbcm vbn cb vss sg13_lv_nmos w=1u l=1u                  ; 5 uA
 xcb cb pdb vss vss sg13_lv_nmos w=4u l=0.13u                ; power-down cut under xnc and xnm, 3 mV in use
-xpm vbcm vbcm vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2        ; replica of the ota top source at its current density
+xpm vbcm vbcm vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2         ; replica of the ota top source at its current density
 xkm vdd vbcm cap_cmim w=20u l=20u                           ; 0.6 pF against the refresh charge of the cmfb
 
 * VCMI GENERATOR

@@ -23,6 +23,6 @@ XM10 x on vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; holds XM9 off while the switch i
 XM11 bot gate in vss sg13_lv_nmos w=0.5u l=0.13u ; bottom plate follows the input
 
 * SWITCH
-XM12 out gate in vss sg13_lv_nmos w=4u l=0.13u ; 260 to 370 ohm from 0.25 to 0.85 V at slow_cold
+XM12 out gate in vss sg13_lv_nmos w=4u l=0.13u ; 255 to 335 ohm from 0.20 to 0.85 V at slow_cold
 
 .ends nowtel_bootswitch

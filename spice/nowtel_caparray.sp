@@ -42,7 +42,7 @@ XCa_cfn3 top_an cf_an cap_cmim w=9.13u l=9.13u ; unit
 XCa_cfn4 top_an cf_an cap_cmim w=9.13u l=9.13u ; unit
 
 * PAIR A TOP PLATES
-XMa_topp top_ap a_top vcmi vss sg13_lv_nmos w=5u l=0.13u ; 250 ohm at 0.2 V and slow_cold, 0.25 ns on 1 pF
+XMa_topp top_ap a_top vcmi vss sg13_lv_nmos w=5u l=0.13u ; 270 ohm at 0.2 V and slow_cold, 0.3 ns on 1 pF
 XMa_topn top_an a_top vcmi vss sg13_lv_nmos w=5u l=0.13u ; same as the p side, so the injection cancels
 XMa_sump top_ap a_sum sump vss sg13_lv_nmos w=10u l=0.13u ; 125 ohm at slow_cold, a pole near 1.3 GHz in the feedback loop
 XMa_sumn top_an a_sum sumn vss sg13_lv_nmos w=10u l=0.13u ; as the p side
@@ -65,7 +65,7 @@ Xa_res_cfn outn cf_an fres vdd vss nowtel_bootswitch
 
 * PAIR A REFERENCES
 XMa_sa_upp csa_ap a_sa_posb refp vdd sg13_lv_pmos w=10u l=0.13u ; 650 ohm at 0.8 V and slow_cold, 0.16 ns on 0.25 pF
-XMa_sa_dnp csa_ap a_sa_neg refn vss sg13_lv_nmos w=5u l=0.13u ; 400 ohm at 0.3 V and slow_cold, 0.1 ns on 0.25 pF
+XMa_sa_dnp csa_ap a_sa_neg refn vss sg13_lv_nmos w=5u l=0.13u ; 460 ohm at 0.3 V and slow_cold, 0.12 ns on 0.25 pF
 XMa_sa_upn csa_an a_sa_negb refp vdd sg13_lv_pmos w=10u l=0.13u ; as the p side
 XMa_sa_dnn csa_an a_sa_pos refn vss sg13_lv_nmos w=5u l=0.13u ; as the p side
 XMa_sb_upp csb_ap a_sb_posb refp vdd sg13_lv_pmos w=10u l=0.13u ; as Csa
@@ -74,7 +74,7 @@ XMa_sb_upn csb_an a_sb_negb refp vdd sg13_lv_pmos w=10u l=0.13u ; as the p side
 XMa_sb_dnn csb_an a_sb_pos refn vss sg13_lv_nmos w=5u l=0.13u ; as the p side
 
 * PAIR A COMMON MODE
-XMa_csap_cmn csa_ap a_vcma vcm vss sg13_lv_nmos w=2u l=0.13u ; TG of 36 kohm at slow_cold, ample for 417 ns of reset or Vfix
+XMa_csap_cmn csa_ap a_vcma vcm vss sg13_lv_nmos w=2u l=0.13u ; TG of 28 kohm at 0.55 V and slow_cold, ample for 417 ns of reset or Vfix
 XMa_csap_cmp csa_ap a_vcmab vcm vdd sg13_lv_pmos w=4u l=0.13u ; twice the NMOS width for its lower mobility
 XMa_csbp_cmn csb_ap a_vcm vcm vss sg13_lv_nmos w=2u l=0.13u ; as the first gate
 XMa_csbp_cmp csb_ap a_vcmb vcm vdd sg13_lv_pmos w=4u l=0.13u ; as the first gate
@@ -152,7 +152,7 @@ XMshort_p outp idleb outn vdd sg13_lv_pmos w=4u l=0.13u ; twice the NMOS width
 * WIRE LOADS
 XW1 sump vss cparasitic c=15f ; top-plate bus of both pairs to the OTA
 XW2 sumn vss cparasitic c=15f ; as XW1
-XW3 outp vss cparasitic c=30f ; residue bus to nine switches and the comparators
+XW3 outp vss cparasitic c=30f ; residue bus to six switches of each side
 XW4 outn vss cparasitic c=30f ; as XW3
 XWa_topp top_ap vss cparasitic c=10f ; top plate across the array
 XWa_topn top_an vss cparasitic c=10f ; top plate across the array

@@ -1,12 +1,12 @@
 .subckt nowtel_cmfb outp outn cmfb vcm vbcm ph1 ph1b ph2 ph2b vdd vss
 
 * SENSE
-xcsp outp cmfb cap_cmim w=12u l=12u              ; 218 fF, about 0.2 of the 1.0 pF next-pair load
-xcsn outn cmfb cap_cmim w=12u l=12u              ; 218 fF, matches xcsp
+xcsp outp cmfb cap_cmim w=10u l=10u              ; 152 fF, below the planned 220 fF to unload the residue
+xcsn outn cmfb cap_cmim w=10u l=10u              ; matches xcsp
 
 * REFRESH SET A, ACROSS THE SENSE IN PH1
-xcap ap ba cap_cmim w=11u l=11u                  ; 183 fF, 0.84 of the sense so the common mode recovers in about 7 refreshes
-xcan an ba cap_cmim w=11u l=11u                  ; 183 fF, matches xcap
+xcap ap ba cap_cmim w=9.1u l=9.1u                ; 126 fF, 0.83 of the sense, so the common mode recovers in about 7 refreshes
+xcan an ba cap_cmim w=9.1u l=9.1u                ; matches xcap
 xsa1n outp ph1 ap vss sg13_lv_nmos w=1u l=0.13u  ; output-side gates pass 0.3 to 0.8 V, tau below 10 ns on 183 fF at slow_cold
 xsa1p outp ph1b ap vdd sg13_lv_pmos w=2u l=0.13u ; twice the nmos width for equal drive
 xsa2n outn ph1 an vss sg13_lv_nmos w=1u l=0.13u  ; as xsa1n
@@ -21,8 +21,8 @@ xra3n ba ph2 vbcm vss sg13_lv_nmos w=1u l=0.13u  ; recharge to vbcm
 xra3p ba ph2b vbcm vdd sg13_lv_pmos w=2u l=0.13u ; as xra3n
 
 * REFRESH SET B, ACROSS THE SENSE IN PH2
-xcbp bp bb cap_cmim w=11u l=11u                  ; as xcap
-xcbn bn bb cap_cmim w=11u l=11u                  ; as xcap
+xcbp bp bb cap_cmim w=9.1u l=9.1u                ; as xcap
+xcbn bn bb cap_cmim w=9.1u l=9.1u                ; as xcap
 xsb1n outp ph2 bp vss sg13_lv_nmos w=1u l=0.13u  ; mirror of set A with the phases swapped
 xsb1p outp ph2b bp vdd sg13_lv_pmos w=2u l=0.13u ; as xsa1p
 xsb2n outn ph2 bn vss sg13_lv_nmos w=1u l=0.13u  ; as xsa1n

@@ -1,26 +1,26 @@
 .subckt nowtel_ota inp inn outp outn cmfb vbn vbnc vbp vbpc pd vdd vss
 
 * INPUT PAIR
-xmt tm vbp vdd vdd sg13_lv_pmos w=92u l=1u ng=23           ; 23 x the vbp diode, 230 uA at typical
+xmt tm vbp vdd vdd sg13_lv_pmos w=108u l=1u ng=27          ; 27 x the vbp diode, 270 uA at typical for slewing at slow_cold
 xst tail pd tm vdd sg13_lv_pmos w=24u l=0.13u ng=6          ; power-down cut on the drain side, so the mirror keeps its vgs
-xm1 foldn inp tail tail sg13_lv_pmos w=80u l=0.3u ng=16     ; n-well on the source, gm 1.7 mS at typical
-xm2 foldp inn tail tail sg13_lv_pmos w=80u l=0.3u ng=16     ; matches xm1
+xm1 foldn inp tail tail sg13_lv_pmos w=120u l=0.3u ng=24    ; n-well on the source, wide for gm at the hot corners
+xm2 foldp inn tail tail sg13_lv_pmos w=120u l=0.3u ng=24    ; matches xm1
 
 * FOLDING SINKS
-xm3 foldp vbl vss vss sg13_lv_nmos w=225u l=0.75u ng=45     ; 22.5 x the sink replica, 225 uA, Vdsat near 0.11 V
-xm4 foldn vbl vss vss sg13_lv_nmos w=225u l=0.75u ng=45     ; matches xm3
+xm3 foldp vbl vss vss sg13_lv_nmos w=270u l=0.75u ng=54     ; 27 x the sink replica, 270 uA, Vdsat near 0.13 V
+xm4 foldn vbl vss vss sg13_lv_nmos w=270u l=0.75u ng=54     ; matches xm3
 
 * OUTPUT BRANCH
 xm5 outp gnp foldp vss sg13_lv_nmos w=100u l=0.5u ng=20     ; weak inversion so outp reaches 0.30 V over a 0.15 V fold
 xm6 outn gnn foldn vss sg13_lv_nmos w=100u l=0.5u ng=20     ; matches xm5
 xm7 outp gpp srcp vdd sg13_lv_pmos w=80u l=0.4u ng=16       ; weak inversion so outp reaches 0.80 V at 1.08 V
 xm8 outn gpn srcn vdd sg13_lv_pmos w=80u l=0.4u ng=16       ; matches xm7
-xm9 srcp cmfb vdd vdd sg13_lv_pmos w=220u l=0.5u ng=44      ; cmfb-controlled source, 110 uA at 0.14 V drop
+xm9 srcp cmfb vdd vdd sg13_lv_pmos w=220u l=0.5u ng=44      ; cmfb-controlled source, 135 uA at a 0.14 V drop
 xm10 srcn cmfb vdd vdd sg13_lv_pmos w=220u l=0.5u ng=44     ; matches xm9
 
 * SINK REFERENCE
 * The replica cascodes take the booster outputs of both sides, so the replica sink sees the fold
-* voltage and the 22.5:1 mirror holds within 2% at every corner.
+* voltage and the 27:1 mirror holds within 2% at every corner.
 xmr1 vbl vbp vdd vdd sg13_lv_pmos w=4u l=1u                 ; copy of the vbp diode, 10 uA
 xmr2 vbl gnp yr vss sg13_lv_nmos w=9u l=0.5u ng=2           ; with xmr3, a replica of xm5 at half its current density
 xmr3 vbl gnn yr vss sg13_lv_nmos w=9u l=0.5u ng=2           ; other half, differential booster swing cancels
@@ -28,7 +28,7 @@ xmr4 yr vbl vss vss sg13_lv_nmos w=10u l=0.75u ng=2         ; replica sink, same
 
 * NMOS CASCODE BOOSTERS
 * Each compares its fold node with vbnc and drives its cascode gate.
-xbnp_t tbp vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2          ; 20 uA, booster loop crosses at 23 to 32 MHz
+xbnp_t tbp vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2          ; 20 uA, booster loop crosses at 21 to 30 MHz
 xbnp_a dbp vbnc tbp tbp sg13_lv_pmos w=4u l=2u              ; pmos pair senses the 0.15 V fold node, long for gain
 xbnp_b gnp foldp tbp tbp sg13_lv_pmos w=4u l=2u             ; matches xbnp_a, small gate on the fold node
 xbnp_c dbp dbp vss vss sg13_lv_nmos w=2u l=3u               ; long load for a booster gain near 15

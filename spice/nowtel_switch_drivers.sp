@@ -22,18 +22,25 @@ Xcalb calb cal vdd vss sg13g2_inv_1 ; four gate inputs
 Xvfpb vfpb vfp vdd vss sg13g2_inv_1 ; two gate inputs
 
 * DECISIONS
-* hk and lk are the decisions that a phk amplification applies, forced by fh and fl while frck is set.
-Xh1 h1 hi fh frc1 vdd vss sg13g2_mux2_1 ; two gate inputs
-Xh2 h2 hi fh frc2 vdd vss sg13g2_mux2_1 ; as Xh1
-Xl1 l1 lo fl frc1 vdd vss sg13g2_mux2_1 ; as Xh1
-Xl2 l2 lo fl frc2 vdd vss sg13g2_mux2_1 ; as Xh1
+* hi and lo enter the last gate before the DAC drivers, so the path stays well within 1 ns. A forced
+* amplification (frck set in its slot) takes fh and fl through the same gates instead.
+Xhib hib hi vdd vss sg13g2_inv_1 ; two gate inputs
+Xlob lob lo vdd vss sg13g2_inv_1 ; as Xhib
+Xfhb fhb fh vdd vss sg13g2_inv_1 ; as Xhib
+Xflb flb fl vdd vss sg13g2_inv_1 ; as Xhib
+Xph1n ph1n frc1 ph1 vdd vss sg13g2_nor2b_1 ; ph1 of a decided amplification, two gate inputs
+Xph1f ph1f ph1 frc1 vdd vss sg13g2_and2_1 ; ph1 of a forced amplification, as Xph1n
+Xph2n ph2n frc2 ph2 vdd vss sg13g2_nor2b_1 ; as Xph1n
+Xph2f ph2f ph2 frc2 vdd vss sg13g2_and2_1 ; as Xph1n
 
 * PAIR A PHASES
-Xampa1 ampa1p ampa1 ph1 vdd vss sg13g2_and2_1 ; three gate inputs
-Xampa2 ampa2p ampa2 ph2 vdd vss sg13g2_and2_1 ; as Xampa1
-Xampan ampan ampa1p ampa2p vdd vss sg13g2_nor2_1 ; two inverters
+Xnormab normab ampa1 ph1n ampa2 ph2n vdd vss sg13g2_a22oi_1 ; one inverter
+Xnorma norma normab vdd vss sg13g2_inv_1 ; four DAC gate inputs
+Xforcab forcab ampa1 ph1f ampa2 ph2f vdd vss sg13g2_a22oi_1 ; one inverter
+Xforca forca forcab vdd vss sg13g2_inv_1 ; as Xnorma
+Xampan ampan normab forcab vdd vss sg13g2_and2_1 ; two inverters and a gate input
 Xtrkan trkan trka1 ph1 trka2 ph2 vdd vss sg13g2_a22oi_1 ; four gate inputs
-Xrstan rstan rsta1 ph1 rsta2 ph2 vdd vss sg13g2_a22oi_1 ; two PMOS 4u gates and two gate inputs
+Xrstan rstan rsta1 ph1 rsta2 ph2 vdd vss sg13g2_a22oi_1 ; two gate inputs and a buffer
 
 * PAIR A TOP PLATES
 * Both open on the early phase, ahead of the bottom plates.
@@ -54,20 +61,21 @@ Xa_vcma a_vcma rstan vdd vss sg13g2_inv_1 ; two NMOS 2u gates
 Xa_vcmab a_vcmab rstan vdd vss sg13g2_buf_1 ; two PMOS 4u gates
 
 * PAIR A REFERENCES
-* The decision enters the last gate but one, which keeps it within 1 ns of the DAC switches.
-Xa_sa_posb a_sa_posb ampa1p l1 ampa2p l2 vfixa_pos vdd vss sg13g2_a221oi_1 ; PMOS 10u gate and two inputs
+Xa_sa_posb a_sa_posb norma lo forca fl vfixa_pos vdd vss sg13g2_a221oi_1 ; PMOS 10u gate and an inverter
 Xa_sa_pos a_sa_pos a_sa_posb vdd vss sg13g2_inv_1 ; NMOS 5u gate, 15 fF
-Xa_sa_negb a_sa_negb a_sum a_sa_posb vfixa_neg vdd vss sg13g2_a21oi_1 ; PMOS 10u gate and an inverter
+Xa_sa_negb a_sa_negb norma lob forca flb vfixa_neg vdd vss sg13g2_a221oi_1 ; as Xa_sa_posb
 Xa_sa_neg a_sa_neg a_sa_negb vdd vss sg13g2_inv_1 ; as Xa_sa_pos
-Xa_sb_posb a_sb_posb ampa1p h1 ampa2p h2 vdd vss sg13g2_a22oi_1 ; as Xa_sa_posb
+Xa_sb_posb a_sb_posb norma hi forca fh vdd vss sg13g2_a22oi_1 ; as Xa_sa_posb
 Xa_sb_pos a_sb_pos a_sb_posb vdd vss sg13g2_inv_1 ; as Xa_sa_pos
-Xa_sb_negb a_sb_negb a_sum a_sb_posb vdd vss sg13g2_nand2_1 ; as Xa_sa_negb
+Xa_sb_negb a_sb_negb norma hib forca fhb vdd vss sg13g2_a22oi_1 ; as Xa_sa_posb
 Xa_sb_neg a_sb_neg a_sb_negb vdd vss sg13g2_inv_1 ; as Xa_sa_pos
 
 * PAIR B PHASES
-Xampb1 ampb1p ampb1 ph1 vdd vss sg13g2_and2_1 ; as pair A
-Xampb2 ampb2p ampb2 ph2 vdd vss sg13g2_and2_1 ; as pair A
-Xampbn ampbn ampb1p ampb2p vdd vss sg13g2_nor2_1 ; as pair A
+Xnormbb normbb ampb1 ph1n ampb2 ph2n vdd vss sg13g2_a22oi_1 ; as pair A
+Xnormb normb normbb vdd vss sg13g2_inv_1 ; as pair A
+Xforcbb forcbb ampb1 ph1f ampb2 ph2f vdd vss sg13g2_a22oi_1 ; as pair A
+Xforcb forcb forcbb vdd vss sg13g2_inv_1 ; as pair A
+Xampbn ampbn normbb forcbb vdd vss sg13g2_and2_1 ; as pair A
 Xtrkbn trkbn trkb1 ph1 trkb2 ph2 vdd vss sg13g2_a22oi_1 ; as pair A
 Xrstbn rstbn rstb1 ph1 rstb2 ph2 vdd vss sg13g2_a22oi_1 ; as pair A
 
@@ -79,7 +87,7 @@ Xb_top b_top topbn vdd vss sg13g2_inv_2 ; as pair A
 Xb_sum b_sum ampbn vdd vss sg13g2_inv_2 ; as pair A
 
 * PAIR B BOTTOM PLATES
-* Pair B has no input switches, it tracks only Vfix.
+* Pair B has no input switches, because it tracks only Vfix.
 Xa_res a_res ampbn vdd vss sg13g2_inv_2 ; as Xb_res
 Xvfixb_pos vfixb_pos trkbn calb vfpb vdd vss sg13g2_nor3_1 ; as pair A
 Xvfixb_neg vfixb_neg trkbn calb vfp vdd vss sg13g2_nor3_1 ; as pair A
@@ -89,13 +97,13 @@ Xb_vcma b_vcma rstbn vdd vss sg13g2_inv_1 ; as pair A
 Xb_vcmab b_vcmab rstbn vdd vss sg13g2_buf_1 ; as pair A
 
 * PAIR B REFERENCES
-Xb_sa_posb b_sa_posb ampb1p l1 ampb2p l2 vfixb_pos vdd vss sg13g2_a221oi_1 ; as pair A
+Xb_sa_posb b_sa_posb normb lo forcb fl vfixb_pos vdd vss sg13g2_a221oi_1 ; as pair A
 Xb_sa_pos b_sa_pos b_sa_posb vdd vss sg13g2_inv_1 ; as pair A
-Xb_sa_negb b_sa_negb b_sum b_sa_posb vfixb_neg vdd vss sg13g2_a21oi_1 ; as pair A
+Xb_sa_negb b_sa_negb normb lob forcb flb vfixb_neg vdd vss sg13g2_a221oi_1 ; as pair A
 Xb_sa_neg b_sa_neg b_sa_negb vdd vss sg13g2_inv_1 ; as pair A
-Xb_sb_posb b_sb_posb ampb1p h1 ampb2p h2 vdd vss sg13g2_a22oi_1 ; as pair A
+Xb_sb_posb b_sb_posb normb hi forcb fh vdd vss sg13g2_a22oi_1 ; as pair A
 Xb_sb_pos b_sb_pos b_sb_posb vdd vss sg13g2_inv_1 ; as pair A
-Xb_sb_negb b_sb_negb b_sum b_sb_posb vdd vss sg13g2_nand2_1 ; as pair A
+Xb_sb_negb b_sb_negb normb hib forcb fhb vdd vss sg13g2_a22oi_1 ; as pair A
 Xb_sb_neg b_sb_neg b_sb_negb vdd vss sg13g2_inv_1 ; as pair A
 
 * CF ON THE RESIDUE
@@ -109,5 +117,41 @@ Xfres fres fresn vdd vss sg13g2_inv_2 ; four bootstrapped switches and the hold 
 * IDLE
 Xidleb idleb idle1 ph1 idle2 ph2 vdd vss sg13g2_a22oi_1 ; PMOS 4u gate and an inverter
 Xidle idle idleb vdd vss sg13g2_inv_1 ; three NMOS 2u gates
+
+* WIRE LOADS
+XW_a_top a_top vss cparasitic c=10f ; about 100 um of route into the array
+XW_a_sum a_sum vss cparasitic c=10f ; as XW_a_top
+XW_a_in a_in vss cparasitic c=10f ; as XW_a_top
+XW_a_res a_res vss cparasitic c=10f ; as XW_a_top
+XW_a_vcm a_vcm vss cparasitic c=10f ; as XW_a_top
+XW_a_vcmb a_vcmb vss cparasitic c=10f ; as XW_a_top
+XW_a_vcma a_vcma vss cparasitic c=10f ; as XW_a_top
+XW_a_vcmab a_vcmab vss cparasitic c=10f ; as XW_a_top
+XW_a_sa_pos a_sa_pos vss cparasitic c=10f ; as XW_a_top
+XW_a_sa_posb a_sa_posb vss cparasitic c=10f ; as XW_a_top
+XW_a_sa_neg a_sa_neg vss cparasitic c=10f ; as XW_a_top
+XW_a_sa_negb a_sa_negb vss cparasitic c=10f ; as XW_a_top
+XW_a_sb_pos a_sb_pos vss cparasitic c=10f ; as XW_a_top
+XW_a_sb_posb a_sb_posb vss cparasitic c=10f ; as XW_a_top
+XW_a_sb_neg a_sb_neg vss cparasitic c=10f ; as XW_a_top
+XW_a_sb_negb a_sb_negb vss cparasitic c=10f ; as XW_a_top
+XW_b_top b_top vss cparasitic c=10f ; as XW_a_top
+XW_b_sum b_sum vss cparasitic c=10f ; as XW_a_top
+XW_b_res b_res vss cparasitic c=10f ; as XW_a_top
+XW_b_vcm b_vcm vss cparasitic c=10f ; as XW_a_top
+XW_b_vcmb b_vcmb vss cparasitic c=10f ; as XW_a_top
+XW_b_vcma b_vcma vss cparasitic c=10f ; as XW_a_top
+XW_b_vcmab b_vcmab vss cparasitic c=10f ; as XW_a_top
+XW_b_sa_pos b_sa_pos vss cparasitic c=10f ; as XW_a_top
+XW_b_sa_posb b_sa_posb vss cparasitic c=10f ; as XW_a_top
+XW_b_sa_neg b_sa_neg vss cparasitic c=10f ; as XW_a_top
+XW_b_sa_negb b_sa_negb vss cparasitic c=10f ; as XW_a_top
+XW_b_sb_pos b_sb_pos vss cparasitic c=10f ; as XW_a_top
+XW_b_sb_posb b_sb_posb vss cparasitic c=10f ; as XW_a_top
+XW_b_sb_neg b_sb_neg vss cparasitic c=10f ; as XW_a_top
+XW_b_sb_negb b_sb_negb vss cparasitic c=10f ; as XW_a_top
+XW_fres fres vss cparasitic c=10f ; as XW_a_top
+XW_idle idle vss cparasitic c=10f ; as XW_a_top
+XW_idleb idleb vss cparasitic c=10f ; as XW_a_top
 
 .ends nowtel_switch_drivers

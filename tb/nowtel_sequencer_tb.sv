@@ -106,6 +106,31 @@ module nowtel_sequencer_tb;
       $display("FAIL valid not set after a whole conversion");
     end
 
+    // BACK TO BACK: a strobe in period 10 starts the next conversion twelve periods after the first
+    @(negedge clk);
+    sample = 1'b1;
+    @(negedge clk);
+    sample = 1'b0;
+    @(posedge clk);
+    repeat (10) @(posedge clk);
+    @(negedge clk);
+    sample = 1'b1;
+    @(negedge clk);
+    sample = 1'b0;
+    @(posedge clk);
+    for (int slot = 0; slot < 24; slot++) begin
+      #(HALF / 2);
+      if (slot % 2 == 0) check($sformatf("back-to-back ph1 slot %0d", slot), enables1, expected(slot, 1'b0, 1'b0));
+      else check($sformatf("back-to-back ph2 slot %0d", slot), enables2, expected(slot, 1'b0, 1'b0));
+      checks++;
+      if (busy !== 1'b1) begin
+        failures++;
+        $display("FAIL back-to-back conversion not busy in slot %0d", slot);
+      end
+      #(HALF / 2);
+    end
+    #(HALF);
+
     // CALIBRATION CONVERSIONS: even position on pair B, odd on pair A
     @(posedge clk);
     #1;

@@ -1,0 +1,67 @@
+# NOWTEL
+
+NOWTEL is a hard macro for the telemetry hub: a 10-bit, 1 MS/s fully differential cyclic ADC on
+IHP SG13G2, built from sg13_lv devices for 1.08 to 1.32 V and -20 to 110 C. It wakes from
+power-down, converts a burst of on-die voltage and temperature sense points, and sleeps again.
+One 1.5-bit stage is used twelve times a conversion. Two bottom-plate-sampled capacitor pairs
+alternate around a folded-cascode OTA, so one pair amplifies while the other samples the residue.
+The redundant decisions are weighted digitally, and the weights are to be found by accuracy
+bootstrapping (Soenen and Geiger, "An Architecture and An Algorithm for Fully Digital Correction
+of Monolithic Pipelined ADC's", Section VI).
+
+```
+ inp, inn ──┬──► caparray (pairs A, B, bootstrapped switches) ◄──► OTA + CMFB ──► residue
+            │        ▲ refp/refn DAC, Vfix            ▲ vcmi                       │
+            │        │                                 │                            ▼
+            └──► comparators hi, lo (input mux) ◄──────┴────────────────────────────┘
+                     ▲ ladder taps (vcm +/- Vref/8)    │ decisions h, l
+ refp, refn ─► ladder                                  ▼
+ clk ─► clock gate ─► phase generator ─► switch drivers ◄── sequencer ◄── sample, rst, cal
+ pd  ─► bias (constant-gm, rppd, start-up, clamps) ─► vbn vbnc vbp vbpc vbcm vcmi
+```
+
+## Results
+
+Every figure below is from the schematic (no block is drawn yet), with estimated wire loads, at
+the corner named. The run is the `signoff sim` bench of that name, or the whole `make check`.
+Rows that are not met, and parts not built yet, are listed in signoff/pending.
+
+| Row | Limit | Figure | Corner | Run |
+|---|---|---|---|---|
+| convert_typical (code error, 8 DC inputs) | <= 4 LSB | see doc/results.md | typical | convert |
+
+doc/results.md holds the figures of the last whole run at every corner, doc/cpu.rst the CPU time
+of each bench, doc/design_review.rst the review of the plan, and doc/design_notes.rst the design
+failures met so far with their causes and fixes.
+
+## Use
+
+Two commands do all set-up:
+
+| Command | What it does |
+|---|---|
+| `make` | Builds the sequencer for co-simulation and converts eight DC inputs and four measurement conversions on the whole macro at typical, printing the raw codes |
+| `make check` | Installs the Python packages that the tests import, runs the tests (Python, the sequencer's Icarus bench, the gate-netlist check) and `signoff run` on each configuration in signoff/, then prints signoff/pending |
+
+The project needs these tools on the PATH: ngspice 45 with its Icarus bridge (ivlng), Icarus
+Verilog, Yosys with read_slang, Python 3 with numpy, and `signoff`, the sign-off command of this
+machine. `signoff` judges the benches against the locked limits in signoff/nowtel.limits.toml.
+Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed
+is on the pending list.
+
+`make switches` records the on-resistance of each switch type from 0.25 to 0.85 V at slow_cold in
+doc/switch_ron.csv and doc/switch_ron.png.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| spice/ | One subcircuit a file: the leaf blocks, nowtel_mdac and nowtel, and the sequencer's gate netlist |
+| rtl/ | nowtel_sequencer.sv |
+| tb/ | The sequencer's self-checking Icarus bench |
+| benches/ | ngspice decks and command benches, with their Python measurements |
+| model/ | Code assembly, the uncalibrated cyclic model and its characterisation |
+| flow/ | Synthesis of the sequencer to sg13g2 cells and its SPICE netlister |
+| signoff/ | The sign-off configuration, the locked limits and the pending list |
+| tests/ | pytest tests, planted faults |
+| doc/ | Design review, design notes, CPU table, results |
