@@ -16,7 +16,7 @@ from spicerun import SimulationError  # noqa: E402
 
 FULL_SCALE = 0.5                      # differential peak, V
 INPUTS_FS = [-0.9, -0.62, -0.33, -0.07, 0.15, 0.52, 0.71, 0.9]    # 0.52 FS is +0.26 V
-START_PERIOD = 11                     # strobe edge; S0 starts 1.0 us after pd release
+START_PERIOD = 7                      # strobe edge; S0 starts 0.57 us after pd release
 MEASURED_POSITION = 11
 MEASUREMENTS = [                      # (name, Vfix positive, forced code)
     ("fixp_d0", True, 0),

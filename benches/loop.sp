@@ -4,7 +4,8 @@ NOWTEL amplify-phase loop gain, differential and common mode
 * those levels. The two comparators load the residue through their input mux.
 
 .param vcm=0.55 refp=0.80 refn=0.30
-.param lfix=1e7 vi_dm=0 ii_dm=0 vi_cm=0 ii_cm=0
+.param lfix=1e7 kbs=0.88
+.options rshunt=1e12
 
 * SUPPLIES AND REFERENCES
 vdd vdd 0 {vdd}
@@ -22,8 +23,8 @@ vpd pd_src 0 0
 xpdbuf pd pd_src vdd vss sg13g2_buf_1
 
 * CMFB PHASES
-* Static in the ac runs (ph1 high); the transient toggles them every half period of 41.67 ns
-* with 1.5 ns of non-overlap.
+* The phases stay static, ph1 high, through the ac runs. The transient toggles them every half
+* period of 41.67 ns with 1.5 ns of non-overlap.
 vp1 p1_src 0 pulse({vdd} 0 40.17n 0.1n 0.1n 43.06n 83.33n)
 vp2 p2_src 0 pulse(0 {vdd} 41.67n 0.1n 0.1n 40.06n 83.33n)
 xb1 ph1 p1_src vdd vss sg13g2_buf_2
@@ -38,12 +39,12 @@ xcmfb outp outn cmfb vcm vbcm ph1 ph1b ph2 ph2b vdd vss nowtel_cmfb
 
 * INJECTION
 * Middlebrook double injection, the voltage sources in series and the currents into the load side.
-vidp outp oap dc 0 ac {vi_dm/2}
-vidn outn oan dc 0 ac {-vi_dm/2}
-iidp 0 outp dc 0 ac {ii_dm/2}
-iidn 0 outn dc 0 ac {-ii_dm/2}
-vicm cmfbo cmfb dc 0 ac {vi_cm}
-iicm 0 cmfbo dc 0 ac {ii_cm}
+vidp outp oap dc 0 ac 0
+vidn outn oan dc 0 ac 0 180
+iidp 0 outp dc 0 ac 0
+iidn 0 outn dc 0 ac 0 180
+vicm cmfbo cmfb dc 0 ac 0
+iicm 0 cmfbo dc 0 ac 0
 
 * CAPACITOR ARRAY, PAIR A AMPLIFYING AND PAIR B SAMPLING
 xcap vcm vcm outp outn sump sumn vcmi vcm refp refn
@@ -71,47 +72,63 @@ xwcoup outp outn cparasitic c=2f
 * 1 kHz. The summing nodes are servoed to a zero residue and cmfb to the steady state of the
 * switched-capacitor cmfb, vbcm plus the output common-mode error.
 lfsp sump fsp {lfix}
+efsp fsp fspd vcmi 0 1
+efspd fspd 0 outp outn 0.5
 lfsn sumn fsn {lfix}
-bfsp fsp 0 v=v(vcmi)+0.5*(v(outp)-v(outn))
-bfsn fsn 0 v=v(vcmi)-0.5*(v(outp)-v(outn))
+efsn fsn fsnd vcmi 0 1
+efsnd fsnd 0 outn outp 0.5
 lfcm cmfb fcm {lfix}
-bfcm fcm 0 v=v(vbcm)+0.5*(v(outp)+v(outn))-v(vcm)
+efcm fcm fcmp vbcm 0 1
+efcmp fcmp fcmn outp vcm 0.5
+efcmn fcmn 0 outn vcm 0.5
 
 * The residue switches that are on are bootstrapped. A dc operating point cannot hold the charge
-* of their bootstrap capacitors, so each capacitor is set to 0.88 vdd above its input, the level
-* that the switch keeps after charge sharing with its gate.
+* of their bootstrap capacitors (the switch would sit at 150 kohm at slow_cold), so each capacitor
+* top is set to 0.88 vdd above the switch input, the level the switch keeps after charge sharing
+* with its gate. The inner node names are those of the caparray and bootswitch cells, so these
+* lines must follow any renaming there.
 lbs1 xcap.xa_res_cfp.top fbs1 {lfix}
-bbs1 fbs1 0 v=v(outp)+0.88*v(vdd)
+vbs1 fbs1 gbs1 {kbs*vdd}
+ebs1 gbs1 0 outp 0 1
 lbs2 xcap.xa_res_cfn.top fbs2 {lfix}
-bbs2 fbs2 0 v=v(outn)+0.88*v(vdd)
+vbs2 fbs2 gbs2 {kbs*vdd}
+ebs2 gbs2 0 outn 0 1
 lbs3 xcap.xb_res_cfp.top fbs3 {lfix}
-bbs3 fbs3 0 v=v(outp)+0.88*v(vdd)
+vbs3 fbs3 gbs3 {kbs*vdd}
+ebs3 gbs3 0 outp 0 1
 lbs4 xcap.xb_res_cfn.top fbs4 {lfix}
-bbs4 fbs4 0 v=v(outn)+0.88*v(vdd)
+vbs4 fbs4 gbs4 {kbs*vdd}
+ebs4 gbs4 0 outn 0 1
 lbs5 xcap.xb_res_csap.top fbs5 {lfix}
-bbs5 fbs5 0 v=v(outp)+0.88*v(vdd)
+vbs5 fbs5 gbs5 {kbs*vdd}
+ebs5 gbs5 0 outp 0 1
 lbs6 xcap.xb_res_csbp.top fbs6 {lfix}
-bbs6 fbs6 0 v=v(outp)+0.88*v(vdd)
+vbs6 fbs6 gbs6 {kbs*vdd}
+ebs6 gbs6 0 outp 0 1
 lbs7 xcap.xb_res_csan.top fbs7 {lfix}
-bbs7 fbs7 0 v=v(outn)+0.88*v(vdd)
+vbs7 fbs7 gbs7 {kbs*vdd}
+ebs7 gbs7 0 outn 0 1
 lbs8 xcap.xb_res_csbn.top fbs8 {lfix}
-bbs8 fbs8 0 v=v(outn)+0.88*v(vdd)
+vbs8 fbs8 gbs8 {kbs*vdd}
+ebs8 gbs8 0 outn 0 1
 
 .control
 save outp outn oap oan cmfb cmfbo vcm vcmi sump sumn vidp#branch vidn#branch vicm#branch
 op
 let vocm_op = 0.5*(v(outp)+v(outn))
-let vod_op = v(outp)-v(outn)
+let vod_op_mv = 1000*(v(outp)-v(outn))
 set vocm_op_v = "$&vocm_op"
-set vod_op_v = "$&vod_op"
+set vod_op_s = "$&vod_op_mv"
 
 * DIFFERENTIAL LOOP
-alterparam vi_dm=1
-reset
+* Each run starts from the operating point above; alter keeps it, where a reset would solve again.
+alter @vidp[acmag]=0.5
+alter @vidn[acmag]=0.5
 ac dec 40 1k 3g
-alterparam vi_dm=0
-alterparam ii_dm=1
-reset
+alter @vidp[acmag]=0
+alter @vidn[acmag]=0
+alter @iidp[acmag]=0.5
+alter @iidn[acmag]=0.5
 ac dec 40 1k 3g
 let tv = -(ac1.v(oap)-ac1.v(oan))/(ac1.v(outp)-ac1.v(outn))
 let ix = -(ac2.vidp#branch-ac2.vidn#branch)/2
@@ -129,13 +146,12 @@ set dm_fc_s = "$&dm_fc_mhz"
 set dm_dc_s = "$&dm_dc"
 
 * COMMON-MODE LOOP
-alterparam ii_dm=0
-alterparam vi_cm=1
-reset
+alter @iidp[acmag]=0
+alter @iidn[acmag]=0
+alter @vicm[acmag]=1
 ac dec 40 1k 3g
-alterparam vi_cm=0
-alterparam ii_cm=1
-reset
+alter @vicm[acmag]=0
+alter @iicm[acmag]=1
 ac dec 40 1k 3g
 let tvc = -ac3.v(cmfb)/ac3.v(cmfbo)
 let ixc = -ac4.vicm#branch
@@ -157,9 +173,18 @@ set cm_dc_s = "$&cm_dc"
 * fixture passes well under 1 fC for a 10 mV offset, so the switched circuit keeps its own
 * operating point. The output common mode is read at the end of the third ph1 slot, after both
 * cmfb refresh sets have switched twice.
-alterparam ii_cm=0
-alterparam lfix=1
-reset
+alter @iicm[acmag]=0
+alter lfsp=1
+alter lfsn=1
+alter lfcm=1
+alter lbs1=1
+alter lbs2=1
+alter lbs3=1
+alter lbs4=1
+alter lbs5=1
+alter lbs6=1
+alter lbs7=1
+alter lbs8=1
 tran 0.1n 210n
 let vocm_t = 0.5*(v(outp)+v(outn))
 meas tran vocm_tran avg vocm_t from=204n to=206n
@@ -167,7 +192,7 @@ let op_error_mv = 1000*abs(vocm_tran - $vocm_op_v)
 set op_error_s = "$&op_error_mv"
 
 echo "vocm_op_v = $vocm_op_v"
-echo "vod_op_v = $vod_op_v"
+echo "vod_op_mv = $vod_op_s"
 echo "vocm_tran_v = $&vocm_tran"
 echo "op_error_mv = $op_error_s"
 if op_error_mv > 10

@@ -51,3 +51,52 @@ Back-to-back strobes missed
    started one edge later, so a strobe every twelve periods fell in period 10 and was lost. The
    strobe is now taken from period 10 on, which gives 1 MS/s, and the sequencer's bench has a
    back-to-back case.
+
+OTA, CMFB and bias
+------------------
+
+Plain folded cascode at 45 dB
+   NMOS gm/gds in this kit is only 15 to 25 even at 1 to 2 um of length, and 1.08 V leaves about
+   0.14 V for each stacked device, so a plain folded cascode reached about 45 dB. Both cascodes
+   are now gain-boosted; the PMOS side uses an NMOS-input booster behind a level-shifting follower.
+
+Wide single fingers
+   Single-finger devices of 40 um carried a tenth of the expected current in the PSP model. Fingers
+   are now 10 um or less, and each mirror takes the finger width of its reference diode.
+
+Fold-sink mirror off by 18%
+   The fold sinks run at a Vds of about 0.15 V while their diode sat at 0.3 V, and drain-induced
+   barrier lowering moved the ratio by +/-18% over corners. A replica sink, whose cascode takes the
+   averaged booster outputs, now tracks the fold node, and the 27:1 ratio holds within 3%.
+
+PMOS booster ringing
+   The PMOS-side booster loop had 27 to 35 deg of margin, because the follower pole sat near its
+   crossover, and it made the transient ring and stall. A 10 uA follower and a 50 fF dominant-pole
+   capacitor give 67 to 71 deg.
+
+Fold reference at fast_hot
+   A PTAT fold reference rose to 0.23 V at fast_hot, and the output gain at 0.30 V fell to 44 dB. A
+   divider that mixes a sink-density Vgs with a PTAT current now holds it at 0.14 V at every corner.
+
+Power-down leakage
+   The bias and OTA leaked 4.2 uA at fast_hot, because the 160 um core NMOS saw the whole supply once
+   vbp was clamped high. Long NMOS devices of this kit leak more than short ones at fast_hot (about
+   50 against 8.5 nA/um). Minimum-length series cut switches, a drain switch on the vcmi follower
+   and clamps on the cascode gates bring it to 0.23 uA.
+
+Tail starved by its power-down switch
+   A power-down switch at the tail's source took 40 uA from the tail mirror (230 to 191 uA). It now
+   sits on the drain side.
+
+Settling over 35 ns with the real load
+   With the real caparray and comparators, settling took 40 ns at slow_cold and 36 ns at slow_hot
+   with the 550 uA design. A tail of 270 uA, a 120 um input pair and smaller CMFB capacitors (152 fF
+   sense, 126 fF refresh, the 0.83 ratio kept) fix it, and put the OTA at 617 uA at typical, over its
+   550 uA share of the current budget.
+
+Loop bench fixtures
+   Bootstrapped switches hold no charge in a DC operating point, so at slow_cold they sat at
+   147 kohm; the loop bench sets each bootstrap capacitor 0.88 vdd above its input with a DC fixture.
+   Fixture inductors of 1e9 and 1e3 H stalled the first transient step and the operating point after
+   ``reset``; the bench uses 1 H in transients and 1e7 H in AC, ``alter`` in place of ``reset``,
+   linear controlled-source fixtures and rshunt=1e12.

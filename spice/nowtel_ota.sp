@@ -1,7 +1,7 @@
 .subckt nowtel_ota inp inn outp outn cmfb vbn vbnc vbp vbpc pd vdd vss
 
 * INPUT PAIR
-xmt tm vbp vdd vdd sg13_lv_pmos w=108u l=1u ng=27          ; 27 x the vbp diode, 270 uA at typical for slewing at slow_cold
+xmt tm vbp vdd vdd sg13_lv_pmos w=108u l=1u ng=27           ; 27 x the vbp diode, 270 uA at typical for slewing at slow_cold
 xst tail pd tm vdd sg13_lv_pmos w=24u l=0.13u ng=6          ; power-down cut on the drain side, so the mirror keeps its vgs
 xm1 foldn inp tail tail sg13_lv_pmos w=120u l=0.3u ng=24    ; n-well on the source, wide for gm at the hot corners
 xm2 foldp inn tail tail sg13_lv_pmos w=120u l=0.3u ng=24    ; matches xm1
@@ -20,7 +20,7 @@ xm10 srcn cmfb vdd vdd sg13_lv_pmos w=220u l=0.5u ng=44     ; matches xm9
 
 * SINK REFERENCE
 * The replica cascodes take the booster outputs of both sides, so the replica sink sees the fold
-* voltage and the 27:1 mirror holds within 2% at every corner.
+* voltage and the 27:1 mirror holds within 3% at every corner.
 xmr1 vbl vbp vdd vdd sg13_lv_pmos w=4u l=1u                 ; copy of the vbp diode, 10 uA
 xmr2 vbl gnp yr vss sg13_lv_nmos w=9u l=0.5u ng=2           ; with xmr3, a replica of xm5 at half its current density
 xmr3 vbl gnn yr vss sg13_lv_nmos w=9u l=0.5u ng=2           ; other half, differential booster swing cancels
@@ -31,7 +31,7 @@ xmr4 yr vbl vss vss sg13_lv_nmos w=10u l=0.75u ng=2         ; replica sink, same
 xbnp_t tbp vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2          ; 20 uA, booster loop crosses at 21 to 30 MHz
 xbnp_a dbp vbnc tbp tbp sg13_lv_pmos w=4u l=2u              ; pmos pair senses the 0.15 V fold node, long for gain
 xbnp_b gnp foldp tbp tbp sg13_lv_pmos w=4u l=2u             ; matches xbnp_a, small gate on the fold node
-xbnp_c dbp dbp vss vss sg13_lv_nmos w=2u l=3u               ; long load for a booster gain near 15
+xbnp_c dbp dbp vss vss sg13_lv_nmos w=2u l=3u               ; long load for booster gain
 xbnp_d gnp dbp vss vss sg13_lv_nmos w=2u l=3u               ; matches xbnp_c
 xbnn_t tbn vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2          ; as xbnp_t
 xbnn_a dbn vbnc tbn tbn sg13_lv_pmos w=4u l=2u              ; as xbnp_a
@@ -47,7 +47,7 @@ xbpp_b hpp srcp tpp vss sg13_lv_nmos w=1u l=0.5u            ; matches xbpp_a
 xbpp_c dpp dpp vdd vdd sg13_lv_pmos w=16u l=1u              ; wide load keeps the pair out of triode at 1.08 V
 xbpp_d hpp dpp vdd vdd sg13_lv_pmos w=16u l=1u              ; matches xbpp_c
 xbpp_f vdd hpp gpp vss sg13_lv_nmos w=4u l=0.5u             ; level-shifting follower
-xbpp_s gpp vbn csp vss sg13_lv_nmos w=2u l=1u               ; 10 uA, follower pole above 150 MHz
+xbpp_s gpp vbn csp vss sg13_lv_nmos w=2u l=1u               ; 10 uA, keeps the follower pole above the booster crossover
 xbpp_k hpp vss cap_cmim w=5.7u l=5.7u                       ; 50 fF dominant pole, booster loop margin above 65 deg
 xbpp_x csp pdb vss vss sg13_lv_nmos w=4u l=0.13u            ; power-down cut under this booster, 2 mV in use
 xbpn_t tpn vbn csn vss sg13_lv_nmos w=1u l=1u               ; as xbpp_t

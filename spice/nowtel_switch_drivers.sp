@@ -22,7 +22,7 @@ Xcalb calb cal vdd vss sg13g2_inv_1 ; four gate inputs
 Xvfpb vfpb vfp vdd vss sg13g2_inv_1 ; two gate inputs
 
 * DECISIONS
-* hi and lo enter the last gate before the DAC drivers, so the path stays well within 1 ns. A forced
+* hi and lo enter the last gate before the DAC buffers, so the path stays well within 1 ns. A forced
 * amplification (frck set in its slot) takes fh and fl through the same gates instead.
 Xhib hib hi vdd vss sg13g2_inv_1 ; two gate inputs
 Xlob lob lo vdd vss sg13g2_inv_1 ; as Xhib
@@ -47,28 +47,33 @@ Xrstan rstan rsta1 ph1 rsta2 ph2 vdd vss sg13g2_a22oi_1 ; two gate inputs and a 
 Xtopa1 topa1 trka1 rsta1 ampb1 vdd vss sg13g2_or3_1 ; one gate input
 Xtopa2 topa2 trka2 rsta2 ampb2 vdd vss sg13g2_or3_1 ; as Xtopa1
 Xtopan topan topa1 ph1e topa2 ph2e vdd vss sg13g2_a22oi_1 ; one inverter
-Xa_top a_top topan vdd vss sg13g2_inv_2 ; two NMOS 5u gates, 30 fF
-Xa_sum a_sum ampan vdd vss sg13g2_inv_2 ; two NMOS 10u gates, 55 fF, and two gate inputs
+Xa_top a_top topan vdd vss sg13g2_inv_2 ; two NMOS 5u gates and their route, 40 fF
+Xa_sum a_sum ampan vdd vss sg13g2_inv_2 ; two NMOS 10u gates and their route, 65 fF
 
 * PAIR A BOTTOM PLATES
-Xa_in a_in trkan cal vdd vss sg13g2_nor2_2 ; six bootstrapped switches, 36 fF
-Xb_res b_res ampan vdd vss sg13g2_inv_2 ; four bootstrapped switches of pair B, 24 fF
+Xa_in a_in trkan cal vdd vss sg13g2_nor2_2 ; six bootstrapped switches and their route, 45 fF
+Xb_res b_res ampan vdd vss sg13g2_inv_2 ; four bootstrapped switches of pair B and their route, 35 fF
 Xvfixa_pos vfixa_pos trkan calb vfpb vdd vss sg13g2_nor3_1 ; one gate input
 Xvfixa_neg vfixa_neg trkan calb vfp vdd vss sg13g2_nor3_1 ; as Xvfixa_pos
 Xa_vcm a_vcm trkan calb rstan vdd vss sg13g2_o21ai_1 ; four NMOS 2u gates and an inverter
-Xa_vcmb a_vcmb a_vcm vdd vss sg13g2_inv_2 ; four PMOS 4u gates, 40 fF
+Xa_vcmb a_vcmb a_vcm vdd vss sg13g2_inv_2 ; four PMOS 4u gates and their route, 50 fF
 Xa_vcma a_vcma rstan vdd vss sg13g2_inv_1 ; two NMOS 2u gates
 Xa_vcmab a_vcmab rstan vdd vss sg13g2_buf_1 ; two PMOS 4u gates
 
 * PAIR A REFERENCES
-Xa_sa_posb a_sa_posb norma lo forca fl vfixa_pos vdd vss sg13g2_a221oi_1 ; PMOS 10u gate and an inverter
-Xa_sa_pos a_sa_pos a_sa_posb vdd vss sg13g2_inv_1 ; NMOS 5u gate, 15 fF
-Xa_sa_negb a_sa_negb norma lob forca flb vfixa_neg vdd vss sg13g2_a221oi_1 ; as Xa_sa_posb
-Xa_sa_neg a_sa_neg a_sa_negb vdd vss sg13g2_inv_1 ; as Xa_sa_pos
-Xa_sb_posb a_sb_posb norma hi forca fh vdd vss sg13g2_a22oi_1 ; as Xa_sa_posb
-Xa_sb_pos a_sb_pos a_sb_posb vdd vss sg13g2_inv_1 ; as Xa_sa_pos
-Xa_sb_negb a_sb_negb norma hib forca fhb vdd vss sg13g2_a22oi_1 ; as Xa_sa_posb
-Xa_sb_neg a_sb_neg a_sb_negb vdd vss sg13g2_inv_1 ; as Xa_sa_pos
+* Each DAC function is formed once, lightly loaded, and then buffered to its NMOS and PMOS gates.
+Xa_sa_p a_sa_p norma lo forca fl vfixa_pos vdd vss sg13g2_a221oi_1 ; two buffers
+Xa_sa_pos a_sa_pos a_sa_p vdd vss sg13g2_inv_2 ; NMOS 5u gate and its route, 25 fF
+Xa_sa_posb a_sa_posb a_sa_p vdd vss sg13g2_buf_2 ; PMOS 10u gate and its route, 40 fF
+Xa_sa_n a_sa_n norma lob forca flb vfixa_neg vdd vss sg13g2_a221oi_1 ; as Xa_sa_p
+Xa_sa_neg a_sa_neg a_sa_n vdd vss sg13g2_inv_2 ; as Xa_sa_pos
+Xa_sa_negb a_sa_negb a_sa_n vdd vss sg13g2_buf_2 ; as Xa_sa_posb
+Xa_sb_p a_sb_p norma hi forca fh vdd vss sg13g2_a22oi_1 ; as Xa_sa_p
+Xa_sb_pos a_sb_pos a_sb_p vdd vss sg13g2_inv_2 ; as Xa_sa_pos
+Xa_sb_posb a_sb_posb a_sb_p vdd vss sg13g2_buf_2 ; as Xa_sa_posb
+Xa_sb_n a_sb_n norma hib forca fhb vdd vss sg13g2_a22oi_1 ; as Xa_sa_p
+Xa_sb_neg a_sb_neg a_sb_n vdd vss sg13g2_inv_2 ; as Xa_sa_pos
+Xa_sb_negb a_sb_negb a_sb_n vdd vss sg13g2_buf_2 ; as Xa_sa_posb
 
 * PAIR B PHASES
 Xnormbb normbb ampb1 ph1n ampb2 ph2n vdd vss sg13g2_a22oi_1 ; as pair A
@@ -97,14 +102,18 @@ Xb_vcma b_vcma rstbn vdd vss sg13g2_inv_1 ; as pair A
 Xb_vcmab b_vcmab rstbn vdd vss sg13g2_buf_1 ; as pair A
 
 * PAIR B REFERENCES
-Xb_sa_posb b_sa_posb normb lo forcb fl vfixb_pos vdd vss sg13g2_a221oi_1 ; as pair A
-Xb_sa_pos b_sa_pos b_sa_posb vdd vss sg13g2_inv_1 ; as pair A
-Xb_sa_negb b_sa_negb normb lob forcb flb vfixb_neg vdd vss sg13g2_a221oi_1 ; as pair A
-Xb_sa_neg b_sa_neg b_sa_negb vdd vss sg13g2_inv_1 ; as pair A
-Xb_sb_posb b_sb_posb normb hi forcb fh vdd vss sg13g2_a22oi_1 ; as pair A
-Xb_sb_pos b_sb_pos b_sb_posb vdd vss sg13g2_inv_1 ; as pair A
-Xb_sb_negb b_sb_negb normb hib forcb fhb vdd vss sg13g2_a22oi_1 ; as pair A
-Xb_sb_neg b_sb_neg b_sb_negb vdd vss sg13g2_inv_1 ; as pair A
+Xb_sa_p b_sa_p normb lo forcb fl vfixb_pos vdd vss sg13g2_a221oi_1 ; as pair A
+Xb_sa_pos b_sa_pos b_sa_p vdd vss sg13g2_inv_2 ; as pair A
+Xb_sa_posb b_sa_posb b_sa_p vdd vss sg13g2_buf_2 ; as pair A
+Xb_sa_n b_sa_n normb lob forcb flb vfixb_neg vdd vss sg13g2_a221oi_1 ; as pair A
+Xb_sa_neg b_sa_neg b_sa_n vdd vss sg13g2_inv_2 ; as pair A
+Xb_sa_negb b_sa_negb b_sa_n vdd vss sg13g2_buf_2 ; as pair A
+Xb_sb_p b_sb_p normb hi forcb fh vdd vss sg13g2_a22oi_1 ; as pair A
+Xb_sb_pos b_sb_pos b_sb_p vdd vss sg13g2_inv_2 ; as pair A
+Xb_sb_posb b_sb_posb b_sb_p vdd vss sg13g2_buf_2 ; as pair A
+Xb_sb_n b_sb_n normb hib forcb fhb vdd vss sg13g2_a22oi_1 ; as pair A
+Xb_sb_neg b_sb_neg b_sb_n vdd vss sg13g2_inv_2 ; as pair A
+Xb_sb_negb b_sb_negb b_sb_n vdd vss sg13g2_buf_2 ; as pair A
 
 * CF ON THE RESIDUE
 * fres is set by the first amplification and held while any amplify enable is set, so it stays closed
