@@ -1,5 +1,3 @@
-"""On-resistance of every switch type in the capacitor array at slow_cold, for make switches."""
-
 import csv
 import math
 import os

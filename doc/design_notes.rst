@@ -100,3 +100,64 @@ Loop bench fixtures
    Fixture inductors of 1e9 and 1e3 H stalled the first transient step and the operating point after
    ``reset``; the bench uses 1 H in transients and 1e7 H in AC, ``alter`` in place of ``reset``,
    linear controlled-source fixtures and rshunt=1e12.
+
+Switched-capacitor array and timing
+-----------------------------------
+
+Non-overlap spread
+   Feedback taken from the late phase through dlygate4sd3 cells gave 0.89 ns of non-overlap at
+   fast_hot and 1.69 ns at slow_hot, a spread of 1.9 over corners. The delay now starts at the core
+   node, ahead of the early-lead delay, which subtracts that delay from the non-overlap. Four
+   dlygate4sd3 and a buf_1 give 1.06 to 1.93 ns. An rppd and cap_cmim delay did not help (2.12 ns at
+   slow_cold).
+
+Slow decision path
+   hi and lo passed mux2 cells for the forced code, and the negative DAC controls were derived from
+   the positive ones, so lo reached a_sa_neg 1.01 ns after the decision at slow_cold. Phase and
+   forced code are now combined ahead of the last gate, hi and lo enter that gate directly, and
+   each DAC function has its own inv_2 and buf_2. The worst case is 0.59 ns.
+
+Gate-oxide stress in the bootstrapped switch
+   Node x was pulled only to vdd - Vth, which would put about 1.67 V across the gate oxide of the
+   charging PMOS. A second NMOS, gated by the lifted gate, now holds x at the bottom plate, so no
+   oxide sees more than vdd.
+
+Operating point with a closed bootstrapped switch
+   The lifted gate and the capacitor top have no DC solution, and the operating point returned NaN.
+   Benches take the operating point in the sequencer's reset state with clk low, which gives every
+   plate a DC path.
+
+Operating point at slow_cold with the phase generator
+   Gmin and source stepping failed for some netlists of the same design at slow_cold. rshunt=1e12
+   fixed it in the block benches; the gmin, gminsteps and srcsteps options did not.
+
+Mid-rail transmission gates
+   Gates of 1u/2u gave 72 kohm at slow_cold. 2u/4u gives 28 kohm, a 15 ns time constant on Cf,
+   within the 417 ns of a Vfix sample.
+
+Logic leakage in power-down
+   Phase generator and drivers leak 1.87 uA at fast_hot, over the 1.0 uA that the plan gives all the
+   macro's logic, and the sequencer's 108 cells come on top. The plan's remedy, a header that pd
+   opens, is not built; its rail would also need clamps on every PMOS gate line, which would
+   otherwise drift low and close their switches.
+
+Open points
+-----------
+
+Wire loads counted twice
+   The caparray carries 15 fF on sump and sumn and 30 fF on outp and outn, and nowtel_mdac and nowtel
+   add their own estimates on the same nets. The double count errs on the slow side, and one file is
+   to own these loads.
+
+Model agreement
+   In the convert runs at typical, a linear fit of each pair's gain and DAC levels to the simulated
+   residues leaves errors of up to 8 mV, and the uncalibrated model built on that fit misses the
+   transistor codes by 5.6 LSB at typical and 9.1 LSB at fast_hot (model_agreement). A likely cause,
+   not yet shown by a run, is the comparators' kickback: they latch on the early edge that opens the
+   sampling pair's top plates, and each decision moves their input nodes by tens of mV at that
+   moment. A run that strobes the comparators later in the non-overlap would tell.
+
+Characterisation of the stage
+   The convert bench takes the comparators' trip points from a separate trip search at its corner,
+   but it fits each pair's gain and DAC levels to the residues of its own whole-macro runs. A
+   separate MDAC characterisation run is not built yet.

@@ -12,7 +12,7 @@ Xcore1 core1 gatedb back2 vdd vss sg13g2_nor2_1 ; four gate inputs
 Xcore2 core2 hold back1 vdd vss sg13g2_nor2_1 ; as Xcore1
 
 * PHASE 1
-Xtail1 tail1 core1 vdd vss sg13g2_dlygate4sd3_1 ; early lead of 0.33 to 0.61 ns
+Xtail1 tail1 core1 vdd vss sg13g2_dlygate4sd3_1 ; early lead of 0.36 to 0.65 ns
 Xlate1 late1 core1 tail1 vdd vss sg13g2_or2_1 ; one buffer
 Xout1 ph1 late1 vdd vss sg13g2_buf_4 ; nine gate inputs of the drivers and one of gclk
 Xearly1 early1 core1 vdd vss sg13g2_buf_1 ; matches the rise of Xlate1
