@@ -35,9 +35,9 @@ xdut inp inn refp refn vcm clk sample rst pd cal cpos0 cpos1 cpos2 cpos3 vfix fo
 
 .control
 save i(vdd) v(hi) v(lo) v(valid)
-tran 1n 2.7u
-* two whole conversions, S0 at 8 and 20 clock periods
-meas tran idd avg i(vdd) from=0.666667u to=2.666667u
+tran 1n 3.7u
+* two whole conversions, S0 at 20 and 32 clock periods
+meas tran idd avg i(vdd) from=1.66667u to=3.66667u
 let idd_ma = -idd * 1e3
 echo "idd_ma = $&idd_ma"
 echo "vin_v = 0.2"
@@ -46,14 +46,14 @@ let c = 0
 repeat 2
   let j = 0
   repeat 13
-    let at = (8 + 12 * c) * 1e-6 / 12 + (10 + j + 0.5) * 0.5e-6 / 12
+    let at = (20 + 12 * c) * 1e-6 / 12 + (10 + j + 0.5) * 0.5e-6 / 12
     meas tran h find v(hi) at=$&at
     meas tran l find v(lo) at=$&at
     echo "hi$&c$&j = $&h"
     echo "lo$&c$&j = $&l"
     let j = j + 1
   end
-  let at = (20.25 + 12 * c) * 1e-6 / 12
+  let at = (32.25 + 12 * c) * 1e-6 / 12
   meas tran v find v(valid) at=$&at
   echo "valid$&c = $&v"
   let c = c + 1

@@ -25,7 +25,7 @@ MEASUREMENTS = [                      # (name, Vfix positive, forced code)
     ("fixn_d0", False, 0),
 ]
 PER_RUN = 3                           # back-to-back conversions after one wake-up
-WORKERS = max(1, min(4, (os.cpu_count() or 2) // 4))
+WORKERS = max(1, min(4, (os.cpu_count() or 2) // 2))
 
 
 def run_group(name, jobs):

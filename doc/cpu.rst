@@ -59,4 +59,37 @@ and a maximum step of 1 ns cut them to 574. No run compared the codes under both
 Whole CI run
 ------------
 
-See the section below, written from the run that produced doc/results.md.
+The CI run of commit d2134d1 on a clean clone took 94 minutes in all: 75 for the specification
+rows (4523 s of wall time for the spec check of ``signoff run``) and 18 (1101 s) for the planted
+fault, which reruns convert at typical. Two other block simulations shared the machine for most of
+it. That is within the 120-minute limit of a landing, and over three times the 30-minute aim.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Simulated per corner
+     - CPU per corner, as read in that run
+   * - active (synthesised sequencer, 3.7 us)
+     - 3.7 us
+     - 20 to 22 min at slow_cold and fast_hot; typical passed 30 min of wall time and was stopped
+   * - convert (four runs of three conversions)
+     - 4 x 3.7 us
+     - about 8 min a run, 32 min in all
+   * - wakeup (four runs and the pd-in-S15 run)
+     - 9 us in all
+     - about 25 min
+   * - settling
+     - 1.8 us
+     - about 5 min
+   * - comparator, 16 samples
+     - 27 transients a sample
+     - about 22 s a sample
+   * - powerdown, loop, startup
+     - 2 us, AC, 1 transient
+     - a few minutes together
+
+The active bench costs most, because its synthesised sequencer adds about 1300 transistors to the
+whole macro. After that run the bench's time limit went to 90 minutes, and convert runs up to four
+of its runs at once, so the fault's rerun takes one round of runs instead of two. The 30-minute aim
+needs fewer time points, most of which the digital edges cause, and a shorter active bench.

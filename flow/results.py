@@ -1,6 +1,6 @@
 """Copy the specification table of the last whole sign-off run into doc/results.md.
 
-Usage: python3 flow/results.py build/signoff/nowtel doc/results.md
+Usage: python3 flow/results.py build/signoff/nowtel doc/results.md "which run"
 """
 
 import csv
@@ -17,7 +17,7 @@ loads, as the netlist column of each row says. Rows not met are listed in signof
 
 
 def main(argv):
-    if len(argv) != 3:
+    if len(argv) != 4:
         raise SystemExit(__doc__)
     folder = Path(argv[1])
     table = (folder / "spec" / "table.md").read_text()
@@ -25,7 +25,7 @@ def main(argv):
         rows = list(csv.DictReader(source))
     if not rows or not table.startswith("|"):
         raise SystemExit("no specification table in %s" % folder)
-    lines = [HEADER.format(source=folder), table.rstrip(), "", "## Every figure", "",
+    lines = [HEADER.format(source=argv[3]), table.rstrip(), "", "## Every figure", "",
              "| Row | Corner | Value | Unit | Netlist |", "|---|---|---|---|---|"]
     for row in rows:
         lines.append("| %s | %s | %s | %s | %s |" % (row["row"], row["where"], row["value"], row["unit"],
