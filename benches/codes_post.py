@@ -41,9 +41,7 @@ def code_errors(vin, levels, vdd, count):
                 low = levels[("lo", conversion, j)] > vdd / 2
             except KeyError:
                 raise ValueError("decision %d of conversion %d is missing" % (j, conversion))
-            if high and not low:
-                raise ValueError("conversion %d decision %d: hi without lo" % (conversion, j))
-            decisions.append(1 if high else 0 if low else -1)
+            decisions.append(assembly.decision(high, low))
         if levels.get(("valid", conversion, None), 0.0) < vdd / 2:
             raise ValueError("conversion %d was not flagged valid" % conversion)
         code = assembly.assemble(decisions, assembly.NOMINAL)

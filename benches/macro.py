@@ -4,6 +4,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import spicerun
+from model import assembly
 
 PERIOD = 1e-9 * 1000 / 12          # 12 MHz
 SLOT = PERIOD / 2
@@ -168,9 +169,10 @@ def decisions(figures, prefix, vdd, count=13):
             low = figures["%s_lo%d" % (prefix, j)] > vdd / 2
         except KeyError as missing:
             raise spicerun.SimulationError("decision %s missing" % missing)
-        if high and not low:
-            raise spicerun.SimulationError("%s decision %d: hi set with lo clear" % (prefix, j))
-        found.append(1 if high else 0 if low else -1)
+        try:
+            found.append(assembly.decision(high, low))
+        except ValueError as error:
+            raise spicerun.SimulationError("%s decision %d: %s" % (prefix, j, error))
     return found
 
 

@@ -30,6 +30,13 @@ def weights_from_deviations(deviations):
                  for (nominal_minus, nominal_plus), (minus, plus) in zip(NOMINAL, checked))
 
 
+def decision(high, low):
+    """d from the thermometer pair of the comparators at +Vref/4 (high) and -Vref/4 (low)."""
+    if high and not low:
+        raise ValueError("the high comparator is set while the low one is clear")
+    return 1 if high else 0 if low else -1
+
+
 def raw_code(decisions, weights):
     """R = sum over j < 12 of W_l[d_j] with l = 11 - j and W_l[0] = 0, plus d_12 at weight 1.
 

@@ -116,3 +116,14 @@ def test_missing_deviations():
 def test_garbled_raw_code():
     with pytest.raises(ValueError):
         output_code(float("nan"))
+
+
+def test_thermometer_pairs_give_each_decision():
+    assert assembly.decision(True, True) == 1
+    assert assembly.decision(False, True) == 0
+    assert assembly.decision(False, False) == -1
+
+
+def test_high_without_low_is_refused():
+    with pytest.raises(ValueError):
+        assembly.decision(True, False)
