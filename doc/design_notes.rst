@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each design failure met so far, with its cause and fix. Figures are from the schematic unless a
-note says otherwise.
+Each design failure met so far, with its cause and fix. Every figure is from the schematic: block
+figures come from the block's own development decks at the corner named, and row figures from the
+whole CI run of commit d2134d1 (doc/results.md).
 
 Comparator
 ----------
