@@ -64,6 +64,12 @@ rows (4523 s of wall time for the spec check of ``signoff run``) and 18 (1101 s)
 fault, which reruns convert at typical. Two other block simulations shared the machine for most of
 it. That is within the 120-minute limit of a landing, and over three times the 30-minute aim.
 
+The CI run of commit 0c6b18e took 4483 s (75 minutes) in all and ended SIGNOFF FAIL; only the tail of
+its output was read, so its split between benches is not known. Rerun alone at slow_cold, the
+wakeup bench stopped with 'Timestep too small' (design notes); with the fix it took 14.6 minutes of
+wall time with four ngspice runs at once (41 minutes of CPU), and slow_hot and fast_hot took 14.1
+and 13.8 minutes.
+
 .. list-table::
    :header-rows: 1
 

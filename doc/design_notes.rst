@@ -132,6 +132,20 @@ Operating point at slow_cold with the phase generator
    Gmin and source stepping failed for some netlists of the same design at slow_cold. rshunt=1e12
    fixed it in the block benches; the gmin, gminsteps and srcsteps options did not.
 
+Time step too small in the whole macro at slow_cold
+   A CI run ended SIGNOFF FAIL, and only the tail of its output could be read. Rerun alone at
+   slow_cold, the wake-up run with conversions 1, 2 and 3 us after release stopped with 'Timestep
+   too small' at 1.251 us, the start of slot S2 of its first conversion, where the phase generator,
+   the top-plate switches and the comparator clock all switch together. The same deck had also
+   needed the transient fallback for its operating point (gmin and source stepping failed). Both
+   point at nodes held only by capacitors and off switches, such as the floating plates of the
+   array. With rshunt=1e12 in the options of every bench, a copy of the failing deck ran past 1.3 us
+   and found its operating point by gmin stepping. Copies with gear integration or a 0.5 ns maximum
+   step also ran past 1.3 us, so the failure depends on the sequence of time steps as well; rshunt
+   was kept because it also mends the operating point. A shunt of 1 Tohm draws at most about 1.3 pA
+   a node, a few nA over all the macro's nodes, three orders below the power-down current. With it,
+   ``signoff sim`` of the wakeup bench at slow_cold gave 0.5 us, stale_valid 0 and next_valid 1.
+
 Mid-rail transmission gates
    Gates of 1u/2u gave 72 kohm at slow_cold. 2u/4u gives 28 kohm, a 15 ns time constant on Cf,
    within the 417 ns of a Vfix sample.
