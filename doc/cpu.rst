@@ -68,7 +68,8 @@ The CI run of commit 0c6b18e took 4483 s (75 minutes) in all and ended SIGNOFF F
 its output was read, so its split between benches is not known. Rerun alone at slow_cold, the
 wakeup bench stopped with 'Timestep too small' (design notes); with the fix it took 14.6 minutes of
 wall time with four ngspice runs at once (41 minutes of CPU), and slow_hot and fast_hot took 14.1
-and 13.8 minutes.
+and 13.8 minutes. Those three runs used rshunt alone; the options now also damp the trapezoidal
+rule (xmu=0.49), and the hub's sources ramp with the supply (design notes).
 
 .. list-table::
    :header-rows: 1

@@ -146,6 +146,25 @@ Time step too small in the whole macro at slow_cold
    a node, a few nA over all the macro's nodes, three orders below the power-down current. With it,
    ``signoff sim`` of the wakeup bench at slow_cold gave 0.5 us, stale_valid 0 and next_valid 1.
 
+References held during the supply ramp
+   The next CI run, with rshunt, stopped the active bench at slow_cold with 'Timestep too small' at
+   12 ns, 'trouble with node vcm', while vdd was still ramping (0.65 V); a copy with gear
+   integration stopped at the same point on node refp. The benches held refp, refn and vcm at their
+   full values from time zero. With vdd near 0 that forward-biases the drain junctions of the PMOS
+   switches on those nets, an exponential load on the 10 ohm, 1 nF source nodes; this is the likely
+   cause, not isolated by a run. The hub's sources now come up with its supply over the same 20 ns
+   ramp, and a copy of the failing deck then ran past 400 ns. The macro's behaviour with references
+   present before its supply is not simulated.
+
+Trapezoidal ringing at a clock edge
+   With rshunt and the ramped sources, the wake-up run at slow_cold stopped again at 1.25135 us, the
+   same instant as before, where the clock edge reaches the comparator clock and the early phase. In
+   a copy of the first failing run with every node saved, several logic nodes held at a rail
+   alternate in sign from step to step before that instant, the ringing of the trapezoidal rule. The
+   options now also set xmu=0.49, a slight damping of the trapezoidal rule. Copies of both failing
+   decks then ran past the failure points: the wake-up run to 1.35 us and the active run to 400 ns,
+   each at slow_cold. Gear integration also passed the active point, but ran slower.
+
 Mid-rail transmission gates
    Gates of 1u/2u gave 72 kohm at slow_cold. 2u/4u gives 28 kohm, a 15 ns time constant on Cf,
    within the 417 ns of a Vfix sample.
