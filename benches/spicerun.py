@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -10,6 +11,13 @@ PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 STDCELLS = PDK / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.\[\]]*)\s*=\s*([-+0-9.eE]+)(\s+at=\s*[-+0-9.eE]+)?\s*$")
+
+
+NGSPICE = "ngspice"
+STEP_FAILURE = "Timestep too small"
+# Other integrations of the same circuit, tried in turn when a transient stops with a too small
+# time step. The figures come from the first run that completes; every run keeps its own log.
+FALLBACKS = [("gear", ".option method=gear"), ("damped", ".option xmu=0.45")]
 
 
 class SimulationError(RuntimeError):
@@ -37,23 +45,49 @@ def spiceinit(folder):
 
 
 def run(deck_text, folder, name="run"):
-    """Write NAME.sp in FOLDER, run ngspice on it and return the figures it printed."""
+    """Write NAME.sp in FOLDER, run ngspice on it and return the figures it printed.
+
+    A transient that stops with a too small time step is run again with each of FALLBACKS.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
+    attempts = [(name, deck_text)]
+    attempts += [("%s_%s" % (name, label), with_option(deck_text, option))
+                 for label, option in FALLBACKS]
+    for k, (run_name, text) in enumerate(attempts):
+        try:
+            return run_once(text, folder, run_name)
+        except SimulationError as error:
+            if STEP_FAILURE not in str(error) or k == len(attempts) - 1:
+                raise
+            print("spicerun: %s; run again as %s" % (error, attempts[k + 1][0]), file=sys.stderr)
+    raise AssertionError("unreachable")
+
+
+def with_option(deck_text, option):
+    """The deck with OPTION on a line of its own just before its .control block."""
+    lines = deck_text.splitlines()
+    for k, line in enumerate(lines):
+        if line.strip().lower() == ".control":
+            return "\n".join(lines[:k] + [option] + lines[k:]) + "\n"
+    raise SimulationError("the deck has no .control block")
+
+
+def run_once(deck_text, folder, name):
     deck = folder / (name + ".sp")
     deck.write_text(deck_text)
     log = folder / (name + ".log")
     with open(log, "w") as out:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
+        status = subprocess.run([NGSPICE, "-b", deck.name], cwd=folder, stdout=out,
                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL).returncode
     text = log.read_text(errors="replace")
-    if status != 0:
-        raise SimulationError("ngspice exited %d on %s" % (status, deck))
-    for bad in ("Error:", "error:", "ERROR", "Timestep too small", "simulation(s) aborted",
+    for bad in (STEP_FAILURE, "Error:", "error:", "ERROR", "simulation(s) aborted",
                 "doAnalyses: TRAN", "no such vector", "measure failed"):
         if bad in text:
             raise SimulationError("%r in %s" % (bad, log))
+    if status != 0:
+        raise SimulationError("ngspice exited %d on %s" % (status, deck))
     return figures(text)
 
 

@@ -165,6 +165,17 @@ Trapezoidal ringing at a clock edge
    decks then ran past the failure points: the wake-up run to 1.35 us and the active run to 400 ns,
    each at slow_cold. Gear integration also passed the active point, but ran slower.
 
+Stops at edges of the co-simulated sequencer
+   The CI run with xmu=0.49 stopped the wake-up bench at slow_hot with 'Timestep too small' at 168.9
+   ns, 1.1 ns after pd fell, in all five of its runs, which share that start. A copy of the deck
+   with gear integration, with a 0.5 ns maximum step, or with xmu=0.45 each ran past 250 ns. Each
+   such stop so far fell on an edge that reaches the co-simulated sequencer and left 'cause
+   unrecorded', and each was passed by any change of integration. The command benches now run a deck
+   that stops with a too small time step again with gear integration, then with xmu=0.45, each run
+   with its own deck and log, and take the figures from the first run that completes; a deck that
+   stops in all three fails the bench. Deck benches, which signoff runs itself, have no such second
+   run.
+
 Mid-rail transmission gates
    Gates of 1u/2u gave 72 kohm at slow_cold. 2u/4u gives 28 kohm, a 15 ns time constant on Cf,
    within the 417 ns of a Vfix sample.

@@ -1,6 +1,8 @@
 import sys
 from pathlib import Path
 
+import pytest
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import spicerun  # noqa: E402
@@ -23,3 +25,61 @@ def test_negative_and_exponent_values_keep_their_sign():
 def test_other_lines_are_not_figures():
     text = "Error: measure  t3  when(WHEN) : out of interval\nvdd  vdd 0 1.2\nx = 1 volt\nx = 1 at= y\n"
     assert spicerun.figures(text) == {}
+
+
+# A stand-in for ngspice: it stops with a too small time step unless the deck holds the option
+# named in its first argument, and it counts its calls in calls.txt.
+FAKE = """#!/bin/sh
+echo run >> calls.txt
+if grep -q '{cure}' "$2"; then echo 'code = 7'; exit 0; fi
+echo '{failure}'; exit 1
+"""
+
+DECK = "* deck\nv1 a 0 1\n.control\ntran 1n 10n\n.endc\n.end\n"
+
+
+def fake_ngspice(tmp_path, monkeypatch, cure, failure="doAnalyses: TRAN:  Timestep too small"):
+    script = tmp_path / "ngspice"
+    script.write_text(FAKE.format(cure=cure, failure=failure))
+    script.chmod(0o755)
+    monkeypatch.setattr(spicerun, "NGSPICE", str(script))
+    return tmp_path / "runs"
+
+
+def calls(folder):
+    return len((folder / "calls.txt").read_text().split())
+
+
+def test_a_too_small_step_is_run_again_with_the_next_integration(tmp_path, monkeypatch):
+    label, option = spicerun.FALLBACKS[0]
+    folder = fake_ngspice(tmp_path, monkeypatch, cure=option)
+    assert spicerun.run(DECK, folder, "deck") == {"code": 7.0}
+    assert calls(folder) == 2
+    retried = (folder / ("deck_%s.sp" % label)).read_text().splitlines()
+    assert retried.index(option) == retried.index(".control") - 1
+
+
+def test_the_last_integration_is_tried_before_giving_up(tmp_path, monkeypatch):
+    folder = fake_ngspice(tmp_path, monkeypatch, cure=spicerun.FALLBACKS[-1][1])
+    assert spicerun.run(DECK, folder, "deck") == {"code": 7.0}
+    assert calls(folder) == len(spicerun.FALLBACKS) + 1
+
+
+def test_a_step_failure_in_every_run_fails(tmp_path, monkeypatch):
+    folder = fake_ngspice(tmp_path, monkeypatch, cure="no such option")
+    with pytest.raises(spicerun.SimulationError, match="Timestep too small"):
+        spicerun.run(DECK, folder, "deck")
+    assert calls(folder) == len(spicerun.FALLBACKS) + 1
+
+
+def test_other_failures_are_not_run_again(tmp_path, monkeypatch):
+    folder = fake_ngspice(tmp_path, monkeypatch, cure="no such option",
+                          failure="Error: measure  c0_hi0  find(AT) : out of interval")
+    with pytest.raises(spicerun.SimulationError, match="Error:"):
+        spicerun.run(DECK, folder, "deck")
+    assert calls(folder) == 1
+
+
+def test_a_deck_without_control_block_fails():
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.with_option("* deck\nv1 a 0 1\n.end\n", ".option method=gear")
