@@ -104,6 +104,7 @@ def main():
 
     print("code_error_lsb = %.3f" % worst_code)
     print("model_error_lsb = %.3f" % worst_model)
+    print("fallback_runs = %d" % len(spicerun.FALLBACK_RUNS))
 
 
 if __name__ == "__main__":

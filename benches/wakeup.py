@@ -93,6 +93,7 @@ def main():
     print("stale_valid = %d" % stale)
     print("next_valid = %d" % next_valid)
     print("wakeup_us = %.2f" % figure)
+    print("fallback_runs = %d" % len(spicerun.FALLBACK_RUNS))
 
 
 if __name__ == "__main__":

@@ -64,6 +64,13 @@ rows (4523 s of wall time for the spec check of ``signoff run``) and 18 (1101 s)
 fault, which reruns convert at typical. Two other block simulations shared the machine for most of
 it. That is within the 120-minute limit of a landing, and over three times the 30-minute aim.
 
+The CI run of commit b5b7f0e on a clean clone, alone on the machine's eight cores, took 82 minutes
+in all: 4206 s (70 minutes) for the specification rows and 692 s (11.5 minutes) for the planted
+fault. Its active runs were last to finish, and ps read 22 minutes of CPU for the one at typical
+about ten minutes before it ended. The five wake-up runs at slow_hot each stopped at 168.9 ns and
+ran again with gear integration (design notes). It is the latest whole run; it is within the
+120-minute limit of a landing and still well over the 30-minute aim.
+
 The CI run of commit 0c6b18e took 4483 s (75 minutes) in all and ended SIGNOFF FAIL; only the tail of
 its output was read, so its split between benches is not known. Rerun alone at slow_cold, the
 wakeup bench stopped with 'Timestep too small' (design notes); with the fix it took 14.6 minutes of

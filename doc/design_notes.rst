@@ -174,7 +174,10 @@ Stops at edges of the co-simulated sequencer
    that stops with a too small time step again with gear integration, then with xmu=0.45, each run
    with its own deck and log, and take the figures from the first run that completes; a deck that
    stops in all three fails the bench. Deck benches, which signoff runs itself, have no such second
-   run.
+   run. In the CI run of commit b5b7f0e the five wake-up runs at slow_hot completed with gear and
+   the bench printed 0.5 us, but signoff took the note that the bench wrote to stderr for each
+   second run as a failure of the bench. The benches now print the number of runs that needed a
+   fallback as the figure fallback_runs and write nothing to stderr.
 
 Mid-rail transmission gates
    Gates of 1u/2u gave 72 kohm at slow_cold. 2u/4u gives 28 kohm, a 15 ns time constant on Cf,

@@ -43,6 +43,7 @@ def fake_ngspice(tmp_path, monkeypatch, cure, failure="doAnalyses: TRAN:  Timest
     script.write_text(FAKE.format(cure=cure, failure=failure))
     script.chmod(0o755)
     monkeypatch.setattr(spicerun, "NGSPICE", str(script))
+    monkeypatch.setattr(spicerun, "FALLBACK_RUNS", [])
     return tmp_path / "runs"
 
 
@@ -55,6 +56,7 @@ def test_a_too_small_step_is_run_again_with_the_next_integration(tmp_path, monke
     folder = fake_ngspice(tmp_path, monkeypatch, cure=option)
     assert spicerun.run(DECK, folder, "deck") == {"code": 7.0}
     assert calls(folder) == 2
+    assert spicerun.FALLBACK_RUNS == ["deck_%s" % label]
     retried = (folder / ("deck_%s.sp" % label)).read_text().splitlines()
     assert retried.index(option) == retried.index(".control") - 1
 
@@ -70,6 +72,13 @@ def test_a_step_failure_in_every_run_fails(tmp_path, monkeypatch):
     with pytest.raises(spicerun.SimulationError, match="Timestep too small"):
         spicerun.run(DECK, folder, "deck")
     assert calls(folder) == len(spicerun.FALLBACKS) + 1
+
+
+def test_a_run_that_completes_first_time_is_no_fallback(tmp_path, monkeypatch):
+    folder = fake_ngspice(tmp_path, monkeypatch, cure="v1")
+    assert spicerun.run(DECK, folder, "deck") == {"code": 7.0}
+    assert calls(folder) == 1
+    assert spicerun.FALLBACK_RUNS == []
 
 
 def test_other_failures_are_not_run_again(tmp_path, monkeypatch):

@@ -23,24 +23,26 @@ of Monolithic Pipelined ADC's", Section VI).
 ## Results
 
 Every figure is from the schematic (no block is drawn yet), with estimated wire loads. Unless the
-run column says otherwise, it comes from the whole CI run of commit d2134d1 on a clean clone
-(doc/results.md), and the worst corner is named. Rows that are not met, and parts not built yet,
-are listed in signoff/pending.
+run column says otherwise, it comes from the whole CI run of commit b5b7f0e on a clean clone
+(doc/results.md), and the worst corner is named. That run ended SIGNOFF FAIL only because signoff
+took a note on stderr from the wakeup bench at slow_hot as a failure; the next commit removed it.
+Rows that are not met, and parts not built yet, are listed in signoff/pending.
 
 | Row | Limit | Figure | Worst corner | Run | Status |
 |---|---|---|---|---|---|
 | convert_typical: code error, 8 DC inputs | <= 4 LSB | 2.04 LSB | typical | convert | met |
 | convert: code error, every corner | <= 4 LSB | 2.24 LSB | fast_hot | convert | met |
 | model_agreement | <= 2 LSB | 9.1 LSB | fast_hot | convert | missed |
-| wakeup | <= 1.0 us | 0.5 us | every corner | wakeup, read from the CI run's logs (its figure parser failed there); `signoff sim` at typical | met, stretch met |
+| wakeup | <= 1.0 us | 0.5 us | every corner | wakeup; at slow_hot from `signoff sim signoff/nowtel.toml wakeup --corner slow_hot` of the next commit (five runs needed gear integration) | met, stretch met |
 | pd_current | <= 3 uA | 4.61 uA | fast_hot | powerdown | missed |
-| active_current | <= 1.1 mA | 0.74 mA | typical | `signoff sim` of active at typical (it passed its 30-minute limit in the CI run) | met |
-| settling | <= 35 ns | 28.7 ns | fast_hot | settling | met |
+| active_current | <= 1.1 mA | 0.74 mA | typical | active | met |
+| settling | <= 35 ns | 29.7 ns | fast_hot | settling | met |
 | ota_phase_margin | >= 55 deg | 82.7 deg | typical | loop | met |
 | cm_phase_margin | >= 45 deg | 71.9 deg | slow_cold | loop | met |
 | startup | <= 1.0 us | 0.243 us | slow_hot | startup | met |
-| comparator_offset, 16 samples | <= 60 mV | 21.5 mV | fast_hot | comparator | met |
-| convert_gates (own row), synthesised sequencer | <= 4 LSB | 3.8 LSB | fast_hot | active; typical (2.8 LSB) from the same `signoff sim` | met |
+| comparator_offset, 16 samples | <= 60 mV | 21.6 mV | fast_hot | comparator | met |
+| convert_gates (own row), synthesised sequencer | <= 4 LSB | 3.8 LSB | fast_hot | active | met |
+| pd_abandons_conversion, pd_next_conversion_valid (own rows) | 0 stale, 1 valid | 0, 1 | every corner | wakeup; slow_hot from the same `signoff sim` | met |
 | sndr, inl, logic rows | | | | | not built yet |
 
 doc/results.md holds the figures of the last whole run at every corner, doc/cpu.rst the CPU time
