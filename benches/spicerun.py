@@ -54,20 +54,21 @@ def run(deck_text, folder, name="run"):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
-    attempts = [(name, deck_text)]
-    attempts += [("%s_%s" % (name, label), with_option(deck_text, option))
-                 for label, option in FALLBACKS]
-    for k, (run_name, text) in enumerate(attempts):
+    try:
+        return run_once(deck_text, folder, name)
+    except SimulationError as error:
+        if STEP_FAILURE not in str(error):
+            raise
+    for k, (label, option) in enumerate(FALLBACKS):
+        run_name = "%s_%s" % (name, label)
         try:
-            found = run_once(text, folder, run_name)
+            found = run_once(with_option(deck_text, option), folder, run_name)
         except SimulationError as error:
-            if STEP_FAILURE not in str(error) or k == len(attempts) - 1:
-                raise
-            continue
-        if k:
-            FALLBACK_RUNS.append(run_name)
+            if STEP_FAILURE in str(error) and k + 1 < len(FALLBACKS):
+                continue
+            raise
+        FALLBACK_RUNS.append(run_name)
         return found
-    raise AssertionError("unreachable")
 
 
 def with_option(deck_text, option):
