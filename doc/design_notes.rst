@@ -149,7 +149,7 @@ Time step too small in the whole macro at slow_cold
    ``signoff sim`` of the wakeup bench at slow_cold gave 0.5 us, stale_valid 0 and next_valid 1.
 
 References held during the supply ramp
-   The CI run of commit f817f48, with rshunt, stopped part-way on a clean clone when it the active
+   The CI run of commit f817f48 (rshunt), stopped part-way on a clean clone, had stopped the active
    bench at slow_cold with 'Timestep too small' at 12 ns, 'trouble with node vcm', while vdd was
    still ramping (0.65 V); a copy with gear integration stopped at the same point on node refp. The
    benches held refp, refn and vcm at their full values from time zero. With vdd near 0 that
@@ -168,21 +168,20 @@ Trapezoidal ringing at a clock edge
    each at slow_cold. Gear integration also passed the active point, but ran slower.
 
 Stops at edges of the co-simulated sequencer
-   The CI run of commit c146922, with xmu=0.49, stopped part-way on a clean clone when it showed
-   that it had stopped the wake-up bench at slow_hot with 'Timestep too small' at 168.9 ns, 1.1 ns
-   after pd fell, in all five of its runs, which share that start. A copy of the deck with gear
-   integration, with a 0.5 ns maximum step, or with xmu=0.45 each ran past 250 ns. Each such stop so
-   far fell on an edge that reaches the co-simulated sequencer and left 'cause unrecorded', and each
-   was passed by any change of integration. The command benches now run a deck that stops with a too
-   small time step again with gear integration, then with xmu=0.45, each run with its own deck and
-   log, and take the figures from the first run that completes; a deck that stops in all three fails
-   the bench. Deck benches, which signoff runs itself, have no such second run. In the CI run of
-   commit b5b7f0e the five wake-up runs at slow_hot completed with gear and the bench printed 0.5
-   us, but signoff took the note that the bench wrote to stderr for each second run as a failure of
-   the bench. The benches now print the number of runs that needed a fallback as the figure
-   fallback_runs and write nothing to stderr. This works round the symptom: the cause at the
-   co-simulation bridges is not found, and the input bridges' thresholds, both at vdd/2, are the
-   first suspect.
+   The CI run of commit c146922 (xmu=0.49), stopped part-way on a clean clone, had stopped the
+   wake-up bench at slow_hot with 'Timestep too small' at 168.9 ns, 1.1 ns after pd fell, in all
+   five of its runs, which share that start. A copy of the deck with gear integration, with a 0.5 ns
+   maximum step, or with xmu=0.45 each ran past 250 ns. Each such stop so far fell on an edge that
+   reaches the co-simulated sequencer and left 'cause unrecorded', and each was passed by any change
+   of integration. The command benches now run a deck that stops with a too small time step again
+   with gear integration, then with xmu=0.45, each run with its own deck and log, and take the
+   figures from the first run that completes; a deck that stops in all three fails the bench. Deck
+   benches, which signoff runs itself, have no such second run. In the CI run of commit b5b7f0e the
+   five wake-up runs at slow_hot completed with gear and the bench printed 0.5 us, but signoff took
+   the note that the bench wrote to stderr for each second run as a failure of the bench. The
+   benches now print the number of runs that needed a fallback as the figure fallback_runs and write
+   nothing to stderr. This works round the symptom: the cause at the co-simulation bridges is not
+   found, and the input bridges' thresholds, both at vdd/2, are the first suspect.
 
 Mid-rail transmission gates
    Gates of 1u/2u gave 72 kohm at slow_cold. 2u/4u gives 28 kohm, a 15 ns time constant on Cf,
