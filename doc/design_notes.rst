@@ -196,6 +196,15 @@ Logic leakage in power-down
 Open points
 -----------
 
+Co-simulation runs that hang
+   In the fresh-clone CI run of commit f69109c, 38 minutes in, eight of the co-simulated ngspice
+   runs of convert and wakeup had stopped at 3 to 4 s of CPU, sleeping on a futex in the Icarus
+   bridge, and convert at typical had exited with 'dc0: the conversion was not flagged valid'. The
+   same benches completed in the CI run of commit b5b7f0e, whose code differs only in the form of
+   the fallback loop. The cause is not found, and that run had not ended when this note was written.
+   The benches need a bound on each ngspice run, and the bridge needs a run that shows whether the
+   hang repeats.
+
 Wire loads counted twice
    The caparray carries 15 fF on sump and sumn and 30 fF on outp and outn, and nowtel_mdac and nowtel
    add their own estimates on the same nets. The double count errs on the slow side, and one file is
