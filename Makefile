@@ -5,7 +5,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK = ihp-sg13g2
 export TMPDIR ?= /tmp
 
-.PHONY: all convert check tools tests rtl-test sequencer netlist-check signoff switches clean
+.PHONY: all convert check tools tests rtl-test sequencer netlist-check signoff switches cosim-repeat crossed clean
 
 # MAIN JOB: the whole macro at the typical corner
 all: convert
@@ -30,12 +30,17 @@ $(BUILD)/tb/nowtel_sequencer_tb.vvp: rtl/nowtel_sequencer.sv tb/nowtel_sequencer
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $^
 
-# SEQUENCER: d_cosim image and gate netlist
-sequencer: $(BUILD)/sequencer/nowtel_sequencer_cosim.vvp $(BUILD)/sequencer/nowtel_sequencer_gates.sp
+# SEQUENCER: d_cosim library and gate netlist
+# Verilator's model runs inside ngspice's own thread; Icarus's bridge thread hung in CI runs.
+# vlnggen names the library after the first .v file and leaves its objects in the current folder.
+COSIM_SOURCES = benches/nowtel_sequencer_cosim.vlt benches/nowtel_sequencer_cosim.v rtl/nowtel_sequencer.sv
+sequencer: $(BUILD)/sequencer/nowtel_sequencer_cosim.so $(BUILD)/sequencer/nowtel_sequencer_gates.sp
 
-$(BUILD)/sequencer/nowtel_sequencer_cosim.vvp: rtl/nowtel_sequencer.sv benches/nowtel_sequencer_cosim.sv
-	mkdir -p $(@D)
-	iverilog -g2012 -o $@ $^
+$(BUILD)/sequencer/nowtel_sequencer_cosim.so: $(COSIM_SOURCES)
+	rm -rf $(BUILD)/sequencer/verilator && mkdir -p $(BUILD)/sequencer/verilator
+	cd $(BUILD)/sequencer/verilator && ngspice vlnggen $(addprefix $(CURDIR)/,$(COSIM_SOURCES)) > vlnggen.log 2>&1
+	test -f $(BUILD)/sequencer/verilator/nowtel_sequencer_cosim.so || { tail -20 $(BUILD)/sequencer/verilator/vlnggen.log; exit 1; }
+	cp $(BUILD)/sequencer/verilator/nowtel_sequencer_cosim.so $@
 
 $(BUILD)/lib/sg13g2_stdcell_typ_1p20V_25C.lib:
 	mkdir -p $(@D)
@@ -55,13 +60,23 @@ netlist-check: $(BUILD)/sequencer/nowtel_sequencer_gates.sp
 netlist: $(BUILD)/sequencer/nowtel_sequencer_gates.sp
 	cp $< spice/nowtel_sequencer_gates.sp
 
+# Every configuration in signoff/ but the locked limits, which nowtel.toml includes.
 signoff: sequencer
-	signoff run signoff/nowtel.toml; status=$$?; \
+	status=0; \
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  signoff run $$config || status=1; \
+	done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 # RECORDS
 switches:
 	$(PYTHON) benches/switches.py
+
+cosim-repeat: sequencer
+	$(PYTHON) benches/cosim_repeat.py
+
+crossed: sequencer
+	$(PYTHON) benches/crossed.py
 
 clean:
 	rm -rf $(BUILD)

@@ -11,7 +11,7 @@ SLOT = PERIOD / 2
 VREF = 0.5
 VCM = 0.55
 LSB = VREF * 2 / 1024               # 10-bit LSB of a 1 V peak-to-peak differential range
-COSIM = spicerun.ROOT / "build/sequencer/nowtel_sequencer_cosim.vvp"
+COSIM = spicerun.ROOT / "build/sequencer/nowtel_sequencer_cosim.so"
 TRACE = ["v(hi)", "v(lo)", "v(valid)", "v(xdut.outp)", "v(xdut.outn)"]
 
 
@@ -130,7 +130,7 @@ def deck(stimulus, sequencer="cosim", title="NOWTEL whole macro"):
     lines.append(".include %s" % (spicerun.ROOT / "benches/hub.sp"))
     if sequencer == "cosim":
         lines.append(".include %s" % (spicerun.ROOT / "benches/sequencer_cosim.sp"))
-        lines.append('.model sequencer_rtl d_cosim simulation="ivlng" sim_args=["%s"]' % COSIM)
+        lines.append('.model sequencer_rtl d_cosim simulation="%s"' % COSIM)
     else:
         lines.append(".include %s" % (spicerun.ROOT / "spice/nowtel_sequencer.sp"))
     lines.append(".param vdd=%g" % vdd)

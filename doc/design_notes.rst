@@ -55,6 +55,25 @@ Back-to-back strobes missed
    strobe is now taken from period 10 on, which gives 1 MS/s, and the sequencer's bench has a
    back-to-back case.
 
+Co-simulation runs that hang
+   In the fresh-clone CI run of commit f69109c, 38 minutes in, eight of the co-simulated ngspice
+   runs of convert and wakeup had stopped at 3 to 4 s of CPU, sleeping on a futex in the Icarus
+   bridge, and convert at typical had exited with 'dc0: the conversion was not flagged valid'. The
+   cause inside the bridge, which runs Icarus in a thread of its own, was not found. The sequencer
+   is now co-simulated through Verilator (ngspice's vlnggen), whose model runs in ngspice's own
+   thread, with the same single input and output vectors. ``make cosim-repeat`` ran the sequencer
+   behind the hub's buffers, two conversions at typical, 50 times in a row while other simulations
+   loaded all eight cores: every run completed and flagged both conversions valid, at 4.5 to 6.9 s
+   of CPU a run (doc/cosim_runs.csv). Icarus was not run 50 times, so whether its bridge hangs
+   again is not known.
+
+vlnggen library name
+   vlnggen names the shared library after the first source whose name ends in .v and otherwise
+   writes it as a hidden file named ``.so``. The co-simulation wrapper is therefore
+   benches/nowtel_sequencer_cosim.v, and the Makefile fails when the library is not there.
+   Verilator's lint stops the build on the sequencer's comparisons of its 4-bit period counter with
+   int parameters; benches/nowtel_sequencer_cosim.vlt waives that rule for this file only.
+
 OTA, CMFB and bias
 ------------------
 
@@ -195,15 +214,6 @@ Logic leakage in power-down
 
 Open points
 -----------
-
-Co-simulation runs that hang
-   In the fresh-clone CI run of commit f69109c, 38 minutes in, eight of the co-simulated ngspice
-   runs of convert and wakeup had stopped at 3 to 4 s of CPU, sleeping on a futex in the Icarus
-   bridge, and convert at typical had exited with 'dc0: the conversion was not flagged valid'. The
-   same benches completed in the CI run of commit b5b7f0e, whose code differs only in the form of
-   the fallback loop. The cause is not found, and that run had not ended when this note was written.
-   The benches need a bound on each ngspice run, and the bridge needs a run that shows whether the
-   hang repeats.
 
 Wire loads counted twice
    The caparray carries 15 fF on sump and sumn and 30 fF on outp and outn, and nowtel_mdac and nowtel

@@ -55,12 +55,12 @@ Two commands do all set-up:
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the sequencer for co-simulation and converts eight DC inputs and four measurement conversions on the whole macro at typical, printing the raw codes |
+| `make` | Builds the sequencer for co-simulation and converts eight DC inputs on the whole macro at typical, printing the raw codes |
 | `make check` | Installs the Python packages that the tests import, runs the tests (Python, the sequencer's Icarus bench, the gate-netlist check) and `signoff run` on each configuration in signoff/, then prints signoff/pending |
 
-The project needs these tools on the PATH: ngspice 45 with its Icarus bridge (ivlng), Icarus
-Verilog, Yosys with read_slang, Python 3 with numpy, and `signoff`, the sign-off command of this
-machine. `signoff` judges the benches against the locked limits in signoff/nowtel.limits.toml.
+The project needs these tools on the PATH: ngspice 45 with its Verilator script (vlnggen),
+Verilator and g++ for the sequencer's co-simulation, Icarus Verilog for the sequencer's bench,
+Yosys with read_slang, Python 3 with numpy, and `signoff`, the sign-off command of this machine. `signoff` judges the benches against the locked limits in signoff/nowtel.limits.toml.
 Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed
 is on the pending list.
 
