@@ -11,7 +11,8 @@ NOWTEL active supply current, continuous conversions with the synthesised sequen
 vdd vdd 0 pwl(0 0 20n {vdd})
 vddh vddh 0 pwl(0 0 20n {vdd})
 
-* HUB: strobes change on falling edges, conversions back to back from 8 clock periods
+* HUB: strobes change on falling edges, conversions back to back from 8 clock periods, 0.5 us after
+* pd falls, which the wakeup bench shows to be within 1 LSB
 vclk clk_in 0 pulse(0 {vdd} {period-50p} 100p 100p {period/2-100p} {period})
 vpd pd_in 0 pwl(0 0 20n {vdd} 168n {vdd} 168.1n 0)
 vsample sample_in 0 pulse(0 {vdd} {6.5*period+1n} 100p 100p {period-100p} {12*period})
@@ -35,9 +36,9 @@ xdut inp inn refp refn vcm clk sample rst pd cal cpos0 cpos1 cpos2 cpos3 vfix fo
 
 .control
 save i(vdd) v(hi) v(lo) v(valid)
-tran 1n 3.7u
-* two whole conversions, S0 at 20 and 32 clock periods
-meas tran idd avg i(vdd) from=1.66667u to=3.66667u
+tran 1n 2.7u
+* the first two conversions, S0 at 8 and 20 clock periods
+meas tran idd avg i(vdd) from=0.666667u to=2.666667u
 let idd_ma = -idd * 1e3
 echo "idd_ma = $&idd_ma"
 echo "vin_v = 0.2"
@@ -46,14 +47,14 @@ let c = 0
 repeat 2
   let j = 0
   repeat 13
-    let at = (20 + 12 * c) * 1e-6 / 12 + (10 + j + 0.5) * 0.5e-6 / 12
+    let at = (8 + 12 * c) * 1e-6 / 12 + (10 + j + 0.5) * 0.5e-6 / 12
     meas tran h find v(hi) at=$&at
     meas tran l find v(lo) at=$&at
     echo "hi$&c$&j = $&h"
     echo "lo$&c$&j = $&l"
     let j = j + 1
   end
-  let at = (32.25 + 12 * c) * 1e-6 / 12
+  let at = (20.25 + 12 * c) * 1e-6 / 12
   meas tran v find v(valid) at=$&at
   echo "valid$&c = $&v"
   let c = c + 1

@@ -1,4 +1,5 @@
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -279,6 +280,8 @@ def main():
     print("supply_ua = %.3f" % (current * 1e6))
     print("idle_ua = %.4f" % (idle * 1e6))
     print("ladder_ua = %.3f" % (ladder * 1e6))
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print("cpu_s = %.1f" % (usage.ru_utime + usage.ru_stime))
 
 
 if __name__ == "__main__":

@@ -1,6 +1,5 @@
-"""Whole macro on transistors: eight DC inputs and four measurement conversions, then the uncalibrated model."""
+"""Whole macro on transistors: eight DC inputs, then the uncalibrated model."""
 
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -17,15 +16,8 @@ from spicerun import SimulationError  # noqa: E402
 FULL_SCALE = 0.5                      # differential peak, V
 INPUTS_FS = [-0.9, -0.62, -0.33, -0.07, 0.15, 0.52, 0.71, 0.9]    # 0.52 FS is +0.26 V
 START_PERIOD = 7                      # strobe edge; S0 starts 0.57 us after pd release
-MEASURED_POSITION = 11
-MEASUREMENTS = [                      # (name, Vfix positive, forced code)
-    ("fixp_d0", True, 0),
-    ("fixp_dp", True, 1),
-    ("fixn_dm", False, -1),
-    ("fixn_d0", False, 0),
-]
-PER_RUN = 3                           # back-to-back conversions after one wake-up
-WORKERS = max(1, min(4, (os.cpu_count() or 2) // 2))
+PER_RUN = 4                           # back-to-back conversions after one wake-up
+WORKERS = 2
 
 
 def run_group(name, jobs):
@@ -52,10 +44,8 @@ def run_group(name, jobs):
 def main():
     here = spicerun.corner()
     inputs = [fs * FULL_SCALE for fs in INPUTS_FS]
-    labels = ["dc%d" % k for k in range(len(inputs))] + [name for name, _, _ in MEASUREMENTS]
+    labels = ["dc%d" % k for k in range(len(inputs))]
     settings = [dict(vin=vin) for vin in inputs]
-    settings += [dict(cal=True, position=MEASURED_POSITION, vfix_positive=positive, forced=forced)
-                 for _, positive, forced in MEASUREMENTS]
     groups = []
     for first in range(0, len(labels), PER_RUN):
         group = []
@@ -68,10 +58,9 @@ def main():
         found = {}
         for part in pool.map(lambda group: run_group(*group), groups):
             found.update(part)
-    results = [found[label] for label in labels]
+    dc = [found[label] for label in labels]
 
     # CODES ON TRANSISTORS
-    dc = results[:len(inputs)]
     worst_code = 0.0
     for k, (vin, (decisions, _)) in enumerate(zip(inputs, dc)):
         raw = assembly.raw_code(decisions, assembly.NOMINAL)
@@ -80,8 +69,6 @@ def main():
         worst_code = max(worst_code, abs(code - ideal))
         print("raw_dc%d = %d" % (k, raw))
         print("code_dc%d = %d" % (k, code))
-    for (name, _, _), (decisions, _) in zip(MEASUREMENTS, results[len(inputs):]):
-        print("raw_%s = %d" % (name, assembly.raw_code([0] + decisions[1:], assembly.NOMINAL)))
 
     # BLOCKS AT THIS CORNER
     trip_high, trip_low = comparator.trip_points(Path(here["dir"]) / "trip")
@@ -105,6 +92,7 @@ def main():
     print("code_error_lsb = %.3f" % worst_code)
     print("model_error_lsb = %.3f" % worst_model)
     print("fallback_runs = %d" % len(spicerun.FALLBACK_RUNS))
+    print(spicerun.cpu_figures())
 
 
 if __name__ == "__main__":

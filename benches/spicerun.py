@@ -20,6 +20,8 @@ FALLBACKS = [("gear", ".option method=gear"), ("damped", ".option xmu=0.45")]
 # Names of the runs that completed only with a fallback, for the benches to print as a figure.
 # signoff takes anything that a command writes to stderr as a failure, so nothing goes there.
 FALLBACK_RUNS = []
+# CPU seconds of every ngspice run, by run name, for the benches to print.
+RUN_CPU = {}
 
 
 class SimulationError(RuntimeError):
@@ -85,8 +87,11 @@ def run_once(deck_text, folder, name):
     deck.write_text(deck_text)
     log = folder / (name + ".log")
     with open(log, "w") as out:
-        status = subprocess.run([NGSPICE, "-b", deck.name], cwd=folder, stdout=out,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL).returncode
+        process = subprocess.Popen([NGSPICE, "-b", deck.name], cwd=folder, stdout=out,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        _, wait_status, usage = os.wait4(process.pid, 0)
+        process.returncode = status = os.waitstatus_to_exitcode(wait_status)
+    RUN_CPU[name] = usage.ru_utime + usage.ru_stime
     text = log.read_text(errors="replace")
     for bad in (STEP_FAILURE, "Error:", "error:", "ERROR", "simulation(s) aborted",
                 "doAnalyses: TRAN", "no such vector", "measure failed"):
@@ -114,3 +119,11 @@ def header(extra=""):
         ".include %s" % here["netlist"],
         extra,
     ]) + "\n"
+
+
+def cpu_figures():
+    """Lines that give the CPU seconds of each run and of all of them."""
+    lines = ["cpu_%s_s = %.1f" % (name, seconds) for name, seconds in sorted(RUN_CPU.items())]
+    lines.append("cpu_s = %.1f" % sum(RUN_CPU.values()))
+    return "\n".join(lines)
+

@@ -94,6 +94,7 @@ def main():
     print("next_valid = %d" % next_valid)
     print("wakeup_us = %.2f" % figure)
     print("fallback_runs = %d" % len(spicerun.FALLBACK_RUNS))
+    print(spicerun.cpu_figures())
 
 
 if __name__ == "__main__":

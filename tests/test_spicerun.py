@@ -92,3 +92,17 @@ def test_other_failures_are_not_run_again(tmp_path, monkeypatch):
 def test_a_deck_without_control_block_fails():
     with pytest.raises(spicerun.SimulationError):
         spicerun.with_option("* deck\nv1 a 0 1\n.end\n", ".option method=gear")
+
+
+def test_each_run_counts_its_own_cpu(tmp_path, monkeypatch):
+    folder = fake_ngspice(tmp_path, monkeypatch, cure="v1")
+    monkeypatch.setattr(spicerun, "RUN_CPU", {})
+    spicerun.run(DECK, folder, "first")
+    spicerun.run(DECK, folder, "second")
+    assert sorted(spicerun.RUN_CPU) == ["first", "second"]
+    assert all(seconds >= 0 for seconds in spicerun.RUN_CPU.values())
+
+
+def test_cpu_lines_give_every_run_and_the_sum(monkeypatch):
+    monkeypatch.setattr(spicerun, "RUN_CPU", {"b": 2.0, "a": 40.25})
+    assert spicerun.figures(spicerun.cpu_figures()) == {"cpu_a_s": 40.2, "cpu_b_s": 2.0, "cpu_s": 42.2}

@@ -1,0 +1,93 @@
+"""Each block's shortest bench once at the crossings of the corners, outside CI; every figure goes to doc/crossed.md."""
+
+import json
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "build/crossed/crossed.toml"
+REPORT = ROOT / "doc/crossed.md"
+BENCHES = ["loop", "startup", "comparator", "settling"]
+
+# CROSSINGS
+# Each pairs what the locked corners keep together: process with temperature and supply, and
+# devices with passives.
+CROSSINGS = [
+    ("ss_cold_typical_passives", dict(process="ss", vdd=1.08, temp=-20)),
+    ("ff_hot_low_supply", dict(process="ff", vdd=1.08, temp=110, res="bcs", cap="bcs", hbt="bcs")),
+    ("sf_typical", dict(process="sf", vdd=1.2, temp=27)),
+    ("fs_typical", dict(process="fs", vdd=1.2, temp=27)),
+    ("ff_hot_slow_passives", dict(process="ff", vdd=1.32, temp=110, res="wcs", cap="wcs", hbt="wcs")),
+    ("ss_hot_fast_passives", dict(process="ss", vdd=1.08, temp=110, res="bcs", cap="bcs", hbt="bcs")),
+]
+
+
+def value(item):
+    if isinstance(item, str):
+        return json.dumps(item)
+    if isinstance(item, bool):
+        return "true" if item else "false"
+    if isinstance(item, list):
+        return "[" + ", ".join(value(element) for element in item) + "]"
+    return repr(item)
+
+
+def table(name, entries):
+    return ["[%s]" % name] + ["%s = %s" % (key, value(item)) for key, item in entries.items()]
+
+
+def configuration():
+    """The project's cells, options and benches at the crossings, without its rows."""
+    project = tomllib.loads((ROOT / "signoff/nowtel.toml").read_text())
+    limits = tomllib.loads((ROOT / project["include"]).read_text())
+    lines = ['kind = "models"', 'kit = %s' % value(limits["kit"]), ""]
+    lines += table("models", limits["models"]) + [""]
+    lines += table("library", project["library"]) + [""]
+    lines += table("spice", project["spice"]) + [""]
+    for cell in project.get("cell", []):
+        lines += table("[cell]", cell) + [""]
+    for name, corner in CROSSINGS:
+        lines += table("[corner]", dict(name=name, **corner)) + [""]
+    for bench in project["bench"]:
+        if bench["name"] in BENCHES:
+            lines += table("[bench]", bench) + [""]
+    return "\n".join(lines)
+
+
+def run(bench, corner):
+    result = subprocess.run(["signoff", "sim", str(CONFIG.relative_to(ROOT)), bench, "--corner", corner,
+                             "--samples", "0"], cwd=ROOT, capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, equals, number = line.strip().partition(" = ")
+        if equals and " " not in name:
+            figures[name] = number
+    failed = result.returncode != 0
+    return figures, failed, (result.stdout + result.stderr).strip().splitlines()[-3:]
+
+
+def main():
+    CONFIG.parent.mkdir(parents=True, exist_ok=True)
+    CONFIG.write_text(configuration())
+    lines = ["# Crossed corners", "",
+             "Written by benches/crossed.py (`make crossed`); do not edit. Every figure is from the",
+             "schematic, one run of each bench at each crossing, nominal mismatch.", ""]
+    failures = 0
+    for bench in BENCHES:
+        lines += ["## %s" % bench, "", "| Crossing | Figures | Run |", "|---|---|---|"]
+        for corner, _ in CROSSINGS:
+            figures, failed, tail = run(bench, corner)
+            failures += failed
+            shown = ", ".join("%s %s" % item for item in sorted(figures.items()) if not item[0].startswith("cpu_"))
+            status = "failed: " + " / ".join(tail) if failed else "completed"
+            lines.append("| %s | %s | %s |" % (corner, shown or "none", status))
+            print(bench, corner, status, flush=True)
+        lines.append("")
+    REPORT.write_text("\n".join(lines))
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
