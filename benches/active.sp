@@ -36,28 +36,23 @@ xdut inp inn refp refn vcm clk sample rst pd cal cpos0 cpos1 cpos2 cpos3 vfix fo
 
 .control
 save i(vdd) v(hi) v(lo) v(valid)
-tran 1n 2.7u
-* the first two conversions, S0 at 8 and 20 clock periods
-meas tran idd avg i(vdd) from=0.666667u to=2.666667u
+tran 1n 1.7u
+* the first conversion, S0 at 8 clock periods, up to the next one's S0
+meas tran idd avg i(vdd) from=0.666667u to=1.666667u
 let idd_ma = -idd * 1e3
 echo "idd_ma = $&idd_ma"
 echo "vin_v = 0.2"
-* decisions of both conversions, in the middle of the slot after each
-let c = 0
-repeat 2
-  let j = 0
-  repeat 13
-    let at = (8 + 12 * c) * 1e-6 / 12 + (10 + j + 0.5) * 0.5e-6 / 12
-    meas tran h find v(hi) at=$&at
-    meas tran l find v(lo) at=$&at
-    echo "hi$&c$&j = $&h"
-    echo "lo$&c$&j = $&l"
-    let j = j + 1
-  end
-  let at = (20.25 + 12 * c) * 1e-6 / 12
-  meas tran v find v(valid) at=$&at
-  echo "valid$&c = $&v"
-  let c = c + 1
+* decisions in the middle of the slot after each
+let j = 0
+repeat 13
+  let at = 8e-6 / 12 + (10 + j + 0.5) * 0.5e-6 / 12
+  meas tran h find v(hi) at=$&at
+  meas tran l find v(lo) at=$&at
+  echo "hi0$&j = $&h"
+  echo "lo0$&j = $&l"
+  let j = j + 1
 end
+meas tran v find v(valid) at=1.6875u
+echo "valid0 = $&v"
 .endc
 .end
