@@ -6,7 +6,11 @@ import sys
 import tomllib
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import spicerun  # noqa: E402
+
+ROOT = spicerun.ROOT
 CONFIG = ROOT / "build/crossed/crossed.toml"
 REPORT = ROOT / "doc/crossed.md"
 BENCHES = ["loop", "startup", "comparator", "settling"]
@@ -57,14 +61,15 @@ def configuration():
 
 
 def run(bench, corner):
+    """Figures that the bench's logs give at CORNER, whether the run failed, and its last lines."""
     result = subprocess.run(["signoff", "sim", str(CONFIG.relative_to(ROOT)), bench, "--corner", corner,
                              "--samples", "0"], cwd=ROOT, capture_output=True, text=True)
     figures = {}
-    for line in result.stdout.splitlines():
-        name, equals, number = line.strip().partition(" = ")
-        if equals and " " not in name:
-            figures[name] = number
-    failed = result.returncode != 0
+    folder = ROOT / "build/signoff" / ("%s.sim.%s" % (CONFIG.stem, bench)) / "spec" / bench / corner
+    for log in sorted(folder.rglob("*.log")):
+        for name, number in spicerun.figures(log.read_text(errors="replace")).items():
+            figures[name] = "%.4g" % number
+    failed = result.returncode != 0 or not figures
     return figures, failed, (result.stdout + result.stderr).strip().splitlines()[-3:]
 
 
@@ -80,7 +85,8 @@ def main():
         for corner, _ in CROSSINGS:
             figures, failed, tail = run(bench, corner)
             failures += failed
-            shown = ", ".join("%s %s" % item for item in sorted(figures.items()) if not item[0].startswith("cpu_"))
+            shown = ", ".join("%s %s" % item for item in sorted(figures.items())
+                              if not item[0].startswith(("cpu_", "window_")))
             status = "failed: " + " / ".join(tail) if failed else "completed"
             lines.append("| %s | %s | %s |" % (corner, shown or "none", status))
             print(bench, corner, status, flush=True)
