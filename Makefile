@@ -5,7 +5,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK = ihp-sg13g2
 export TMPDIR ?= /tmp
 
-.PHONY: all convert check tools tests rtl-test sequencer netlist-check signoff switches clean
+.PHONY: all convert check tools tests rtl-test sequencer netlist-check signoff switches clean layout
 
 # MAIN JOB: the whole macro at the typical corner
 all: convert
@@ -31,7 +31,7 @@ $(BUILD)/tb/nowtel_sequencer_tb.vvp: rtl/nowtel_sequencer.sv tb/nowtel_sequencer
 	iverilog -g2012 -Wall -o $@ $^
 
 # SEQUENCER: d_cosim image and gate netlist
-sequencer: $(BUILD)/sequencer/nowtel_sequencer_cosim.vvp $(BUILD)/sequencer/nowtel_sequencer_gates.sp
+sequencer: layout $(BUILD)/sequencer/nowtel_sequencer_cosim.vvp $(BUILD)/sequencer/nowtel_sequencer_gates.sp
 
 $(BUILD)/sequencer/nowtel_sequencer_cosim.vvp: rtl/nowtel_sequencer.sv benches/nowtel_sequencer_cosim.sv
 	mkdir -p $(@D)
@@ -58,6 +58,14 @@ netlist: $(BUILD)/sequencer/nowtel_sequencer_gates.sp
 signoff: sequencer
 	signoff run signoff/nowtel.toml; status=$$?; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+# LAYOUT: the drawn MDAC cells
+LAYOUT_CELLS = nowtel_cmfb
+layout: $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
+
+$(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds): layout/mdac.py
+	mkdir -p $(@D)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout LAYOUT_DIR=$(@D) klayout -zz -r layout/mdac.py
 
 # RECORDS
 switches:

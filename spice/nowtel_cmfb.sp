@@ -36,8 +36,4 @@ xrb2p bn ph1b vcm vdd sg13_lv_pmos w=4u l=0.13u  ; as xra1n
 xrb3n bb ph1 vbcm vss sg13_lv_nmos w=2u l=0.13u  ; as xra3n
 xrb3p bb ph1b vbcm vdd sg13_lv_pmos w=4u l=0.13u ; as xra3n
 
-* WIRING
-xwc cmfb vss cparasitic c=15f                    ; cmfb route to both top-source gates
-xwa ba vss cparasitic c=3f
-xwb bb vss cparasitic c=3f
 .ends
