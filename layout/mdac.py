@@ -7,7 +7,7 @@ import pya
 
 GRID = 0.005
 COLUMN = 0.6
-TRACK = 0.6
+TRACK = 1.2
 WIRE = 0.29
 GAP = 1.2
 
@@ -129,7 +129,7 @@ def cmim(size, top_net, bottom_net):
 
 # CELL
 
-def build(name, lower, upper, ports):
+def build(name, lower, upper, ports, bottom=(), top=()):
     cell = ly.create_cell(name)
 
     # dry run for the extents and the nets
@@ -144,6 +144,7 @@ def build(name, lower, upper, ports):
             rows[side].append((draw, well, left, extent))
             x = left + extent[2] + GAP
             nets += [pin[0] for pin in pins if pin[0] not in nets]
+    nets = list(bottom) + [net for net in nets if net not in bottom + top] + list(top)
     height = 1.0 + TRACK * len(nets)
     track = {net: 0.5 + TRACK * index for index, net in enumerate(nets)}
 
@@ -212,8 +213,12 @@ def cmfb():
     upper += [cmim(10, "outp", "cmfb"), cmim(10, "outn", "cmfb"),
               cmim(9.1, "ap", "ba"), cmim(9.1, "an", "ba"),
               cmim(9.1, "bp", "bb"), cmim(9.1, "bn", "bb")]
+
+    # The phases sit at the channel's edges, next to their gates and behind a supply track from
+    # the floating refresh plates, so their edges couple little into cmfb.
     return build("nowtel_cmfb", lower, upper,
-                 ["outp", "outn", "cmfb", "vcm", "vbcm", "ph1", "ph1b", "ph2", "ph2b", "vdd", "vss"])
+                 ["outp", "outn", "cmfb", "vcm", "vbcm", "ph1", "ph1b", "ph2", "ph2b", "vdd", "vss"],
+                 bottom=("ph1", "ph2", "vss"), top=("vdd", "ph1b", "ph2b"))
 
 
 if __name__ == "__main__":
