@@ -60,12 +60,12 @@ signoff: sequencer
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 # LAYOUT: the drawn MDAC cells
-LAYOUT_CELLS = nowtel_cmfb
-layout: $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
+layout: $(BUILD)/layout/drawn
 
-$(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds): layout/mdac.py
+$(BUILD)/layout/drawn: layout/mdac.py
 	mkdir -p $(@D)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout LAYOUT_DIR=$(@D) klayout -zz -r layout/mdac.py
+	touch $@
 
 # RECORDS
 switches:

@@ -45,7 +45,12 @@ def pcell(cell, name, x, y, **params):
 
 
 def shapes_of(variant, name):
-    return sorted((shape.dbbox() for shape in variant.each_shape(layer[name])), key=lambda b: b.left)
+    """Distinct boxes of one layer, left to right; the PMOS PCell draws some twice."""
+    boxes = {}
+    for shape in variant.each_shape(layer[name]):
+        found = shape.dbbox()
+        boxes[(round(found.left, 3), round(found.bottom, 3), round(found.right, 3))] = found
+    return [boxes[key] for key in sorted(boxes)]
 
 
 def climb(cell, x, y, start):
@@ -98,6 +103,66 @@ def mos(kind, w, l, ng, d, g, s, well=None, span=3.9):
         well_box = (x - 0.31, y - 0.31, x + variant.dbbox().right + 0.31, top + 0.31)
         return (x, y - 0.55, x + width, top + 0.55), terminals, well_box
     return draw, kind == "pmos" and (well or "vdd")
+
+
+def pair(kind, w, l, pattern, a, b, s, well=None):
+    """Two devices with a common source, their fingers in the order of `pattern`.
+
+    a and b are (drain, gate). Every other strip is a source, so a drain strip always lies
+    between two fingers of one device. A's gates are contacted above the active, B's below.
+    """
+    def draw(cell, x, y):
+        ng = len(pattern)
+        variant = pcell(cell, kind, x, y, w=f"{w * ng}u", l=f"{l}u", ng=ng)
+        top = y + w
+        width = max(variant.dbbox().right, 7.5)
+        gates = shapes_of(variant, "poly")[:ng]
+        strips = sorted({(round(b.left, 3), round(b.right, 3))
+                         for b in shapes_of(variant, "m1") if b.height() > 0.5 * w})
+
+        # gate contacts, one poly bar a run of fingers of one device
+        start = 0
+        for index in range(1, ng + 1):
+            if index < ng and pattern[index] == pattern[start]:
+                continue
+            centres = [x + (g.left + g.right) / 2 for g in gates[start:index]]
+            low, high = (top + 0.18, top + 0.48) if pattern[start] == "A" else (y - 0.48, y - 0.18)
+            box(cell, "poly", min(x + gates[start].left, centres[0] - 0.15), low,
+                max(x + gates[index - 1].right, centres[-1] + 0.15), high)
+            for centre in centres:
+                square(cell, "cont", centre, (low + high) / 2, 0.16)
+            start = index
+        box(cell, "m1", x, top + 0.19, x + width, top + 0.48)
+        box(cell, "m1", x, y - 0.48, x + width, y - 0.19)
+
+        # sources on the middle Metal2 bar, A's drains above it and B's below
+        rails = {"S": y + w / 2, "A": y + w / 2 + 0.5, "B": y + w / 2 - 0.5}
+        for index, (left, right) in enumerate(strips):
+            if index % 2:
+                owner = "S"
+            else:
+                owners = {pattern[f] for f in (index - 1, index) if 0 <= f < ng}
+                if len(owners) != 1:
+                    raise ValueError(f"pattern {pattern}: strip {index} between two devices")
+                owner = owners.pop()
+            square(cell, "m1", x + (left + right) / 2, rails[owner], 0.29)
+            square(cell, "v1", x + (left + right) / 2, rails[owner], 0.19)
+        for level in rails.values():
+            box(cell, "m2", x, level - WIRE / 2, x + width, level + WIRE / 2)
+
+        low, high = x + 0.25, x + width - 0.25
+        terminals = [(a[1], 1, top + 0.335, low, high), (b[1], 1, y - 0.335, low, high),
+                     (s, 2, rails["S"], low, high), (a[0], 2, rails["A"], low, high),
+                     (b[0], 2, rails["B"], low, high)]
+        well_box = (x - 0.31, y - 0.31, x + variant.dbbox().right + 0.31, top + 0.31)
+        return (x, y - 0.55, x + width, top + 0.55), terminals, well_box
+    return draw, kind == "pmos" and (well or "vdd")
+
+
+def spacer(width):
+    def draw(cell, x, y):
+        return (x, y, x + width, y + 0.1), [], None
+    return draw, None
 
 
 def tap(kind, net):
@@ -221,9 +286,81 @@ def cmfb():
                  bottom=("ph1", "ph2", "vss"), top=("vdd", "ph1b", "ph2b"))
 
 
+# NOWTEL_OTA
+
+def ota():
+    def p(w, l, ng, d, g, s, well=None):
+        return mos("pmos", w, l, ng, d, g, s, well)
+
+    def n(w, l, ng, d, g, s):
+        return mos("nmos", w, l, ng, d, g, s)
+
+    # Large devices are split so that every active lies within 20 um of a tap (LU.a, LU.b).
+    upper = [
+        tap("ntap1", "vdd"),
+        p(36, 1, 9, "tm", "vbp", "vdd"), tap("ntap1", "vdd"),
+        p(36, 1, 9, "tm", "vbp", "vdd"), tap("ntap1", "vdd"),
+        p(36, 1, 9, "tm", "vbp", "vdd"), tap("ntap1", "vdd"),
+        p(24, 0.13, 6, "tail", "pd", "tm"),
+        p(110, 0.5, 22, "srcp", "cmfb", "vdd"), tap("ntap1", "vdd"),
+        p(110, 0.5, 22, "srcp", "cmfb", "vdd"), tap("ntap1", "vdd"),
+        p(80, 0.4, 16, "outp", "gpp", "srcp"), tap("ntap1", "vdd"),
+        p(80, 0.4, 16, "outn", "gpn", "srcn"), tap("ntap1", "vdd"),
+        p(110, 0.5, 22, "srcn", "cmfb", "vdd"), tap("ntap1", "vdd"),
+        p(110, 0.5, 22, "srcn", "cmfb", "vdd"), tap("ntap1", "vdd"),
+        p(4, 1, 1, "vbl", "vbp", "vdd"), p(8, 1, 2, "tbp", "vbp", "vdd"), p(8, 1, 2, "tbn", "vbp", "vdd"),
+        tap("ntap1", "vdd"),
+        p(16, 1, 1, "dpp", "dpp", "vdd"), p(16, 1, 1, "hpp", "dpp", "vdd"),
+        p(16, 1, 1, "dpn", "dpn", "vdd"), p(16, 1, 1, "hpn", "dpn", "vdd"),
+        tap("ntap1", "vdd"),
+        p(1, 1, 1, "cmfb", "pdb", "vdd"), p(0.5, 1, 1, "gpp", "pdb", "vdd"),
+        p(0.5, 1, 1, "gpn", "pdb", "vdd"), p(1.12, 0.13, 1, "pdb", "pd", "vdd"),
+        tap("ntap1", "vdd"), spacer(4),
+
+        # input pair in a well on its source
+        tap("ntap1", "tail"),
+        pair("pmos", 5, 0.3, "A" + "BBAA" * 5 + "BBA", ("foldn", "inp"), ("foldp", "inn"), "tail", "tail"),
+        tap("ntap1", "tail"),
+        pair("pmos", 5, 0.3, "A" + "BBAA" * 5 + "BBA", ("foldn", "inp"), ("foldp", "inn"), "tail", "tail"),
+        tap("ntap1", "tail"), spacer(4),
+
+        # nmos booster pairs, each in a well on its tail
+        tap("ntap1", "tbp"),
+        pair("pmos", 4, 2, "AB", ("dbp", "vbnc"), ("gnp", "foldp"), "tbp", "tbp"), spacer(4),
+        tap("ntap1", "tbn"),
+        pair("pmos", 4, 2, "AB", ("dbn", "vbnc"), ("gnn", "foldn"), "tbn", "tbn"),
+    ]
+    sinks = []
+    for _ in range(6):
+        sinks += [pair("nmos", 5, 0.75, "A" + "BBAA" * 4 + "B", ("foldp", "vbl"), ("foldn", "vbl"), "vss"),
+                  tap("ptap1", "vss")]
+    lower = [
+        tap("ptap1", "vss"), *sinks,
+        n(100, 0.5, 20, "outp", "gnp", "foldp"), tap("ptap1", "vss"),
+        n(100, 0.5, 20, "outn", "gnn", "foldn"), tap("ptap1", "vss"),
+        n(9, 0.5, 2, "vbl", "gnp", "yr"), n(9, 0.5, 2, "vbl", "gnn", "yr"), n(10, 0.75, 2, "yr", "vbl", "vss"),
+        tap("ptap1", "vss"),
+        n(2, 3, 1, "dbp", "dbp", "vss"), n(2, 3, 1, "gnp", "dbp", "vss"),
+        n(2, 3, 1, "dbn", "dbn", "vss"), n(2, 3, 1, "gnn", "dbn", "vss"),
+        tap("ptap1", "vss"),
+        n(1, 1, 1, "tpp", "vbn", "csp"), n(1, 0.5, 1, "dpp", "vbpc", "tpp"), n(1, 0.5, 1, "hpp", "srcp", "tpp"),
+        n(4, 0.5, 1, "vdd", "hpp", "gpp"), n(2, 1, 1, "gpp", "vbn", "csp"), n(4, 0.13, 1, "csp", "pdb", "vss"),
+        tap("ptap1", "vss"),
+        n(1, 1, 1, "tpn", "vbn", "csn"), n(1, 0.5, 1, "dpn", "vbpc", "tpn"), n(1, 0.5, 1, "hpn", "srcn", "tpn"),
+        n(4, 0.5, 1, "vdd", "hpn", "gpn"), n(2, 1, 1, "gpn", "vbn", "csn"), n(4, 0.13, 1, "csn", "pdb", "vss"),
+        tap("ptap1", "vss"),
+        n(1, 0.13, 1, "vbl", "pd", "vss"), n(0.5, 0.13, 1, "gnp", "pd", "vss"), n(0.5, 0.13, 1, "gnn", "pd", "vss"),
+        n(0.74, 0.13, 1, "pdb", "pd", "vss"),
+        tap("ptap1", "vss"),
+        cmim(5.7, "hpp", "vss"), cmim(5.7, "hpn", "vss"),
+    ]
+    return build("nowtel_ota", lower, upper,
+                 ["inp", "inn", "outp", "outn", "cmfb", "vbn", "vbnc", "vbp", "vbpc", "pd", "vdd", "vss"])
+
+
 if __name__ == "__main__":
     folder = os.environ.get("LAYOUT_DIR", "build/layout")
     os.makedirs(folder, exist_ok=True)
-    for make in (cmfb,):
+    for make in (cmfb, ota):
         top = make()
         top.write(os.path.join(folder, top.name + ".gds"))

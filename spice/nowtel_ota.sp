@@ -72,14 +72,4 @@ xpgnn gnn pd vss vss sg13_lv_nmos w=0.5u l=0.13u            ; as xpgnp
 xpgpp gpp pdb vdd vdd sg13_lv_pmos w=0.5u l=1u              ; pmos cascode gate high, so xm7 and xm9 stack off
 xpgpn gpn pdb vdd vdd sg13_lv_pmos w=0.5u l=1u              ; as xpgpp
 
-* WIRING
-xwt tail vss cparasitic c=10f                               ; tail strap across both input devices
-xwfp foldp vss cparasitic c=8f
-xwfn foldn vss cparasitic c=8f
-xwop outp vss cparasitic c=10f                              ; output straps across xm5 and xm7
-xwon outn vss cparasitic c=10f
-xwc cmfb vss cparasitic c=10f                               ; gate strap across xm9 and xm10
-xwtm tm vss cparasitic c=5f
-xwcp csp vss cparasitic c=2f
-xwcn csn vss cparasitic c=2f
 .ends
