@@ -193,6 +193,41 @@ Logic leakage in power-down
    opens, is not built; its rail would also need clamps on every PMOS gate line, which would
    otherwise drift low and close their switches.
 
+Drawn MDAC
+----------
+
+The figures in this section are from extracted layouts, from ``signoff sim`` of the named bench at
+the named corner, unless a note says otherwise.
+
+Buried layer of ntap1 in a merged well
+   The kit's ntap1 draws its own nBuLay, and the DRC deck also generates nBuLay 1 um inside every
+   wide NWell. Where a tap sat near the edge of the well drawn over a row of PMOS, the two shapes
+   merged into a 0.85 um step and broke NBL.a. Every ntap1 now has at least 1.3 um of NWell on
+   each side, so its buried layer lies inside the generated one.
+
+Doubled shapes of the PMOS PCell
+   The PMOS PCell draws some poly fingers and strips twice. The script took the first ng poly
+   boxes as the fingers, so in the input pair each gate contact moved to the next finger and LVS
+   found inp shorted to inn. Shapes are now made distinct before they are counted.
+
+Taps too far from wide devices
+   A 61 um fold-sink pair and 37 to 39 um PMOS devices broke LU.a and LU.b, which want every
+   active within 20 um of a tap. Such devices are drawn as parallel parts of 20 um or less with a
+   tap between them, which LVS merges back into the schematic's device.
+
+Common-mode error from the wiring channel
+   With the Metal4 tracks at 0.6 um pitch, the first extracted nowtel_cmfb coupled 16 fF between
+   neighbouring tracks (cmfb to ba, an to ba) and, in the cmfb bench at typical, held the output
+   common mode 7.0 mV off before a 50 mV step and 12.6 mV off after it (schematic: 0.8 and 0.7 mV).
+   The tracks are now at 1.2 um pitch, and the phase lines sit at the channel's edges behind a
+   supply track. That leaves 1.4 and 6.3 mV, and the settling to 1 mV takes 1000 ns (schematic:
+   1166 ns). The cause of the remaining error is not traced yet.
+
+OTA bandwidth at slow_hot
+   With 1.6 pF on each output, the OTA's unity-gain frequency is 119 MHz at slow_hot (117 MHz from
+   the schematic), below the 123 MHz that the settling budget's 3.0 ns time constant implies at a
+   feedback factor of 0.43. The settling bench, which holds the real loads, is the judge of this.
+
 Open points
 -----------
 
