@@ -1,12 +1,7 @@
 import os
 import pya
 
-# Devices sit in two rows around a channel of Metal4 tracks, one track a net. Every terminal
-# reaches its track on a straight Metal3 stub. Stubs of the lower row use the even columns and
-# stubs of the upper row the odd ones, so the two never meet in the channel.
-
 GRID = 0.005
-COLUMN = 0.6
 TRACK = 1.2
 WIRE = 0.29
 GAP = 1.2
@@ -65,8 +60,8 @@ def climb(cell, x, y, start):
 
 
 # ELEMENTS
-# Each draws itself at (x, y) and gives its extent and its terminals as
-# (net, metal, y, x_low, x_high), a stub may land anywhere from x_low to x_high.
+# Each draws itself at (x, y) and gives its extent, its terminals as (net, metal, y, x_low,
+# x_high), where a stub may land anywhere from x_low to x_high, and the NWell it needs.
 
 def mos(kind, w, l, ng, d, g, s, well=None, span=3.9):
     def draw(cell, x, y):
@@ -193,6 +188,9 @@ def cmim(size, top_net, bottom_net):
 
 
 # CELL
+# Elements sit in two rows around a channel of Metal4 tracks, one track a net. Every terminal
+# reaches its track on a straight Metal3 stub. Stubs of the lower row use the even columns and
+# stubs of the upper row the odd ones, so the two never meet in the channel.
 
 def build(name, lower, upper, ports, bottom=(), top=()):
     cell = ly.create_cell(name)
