@@ -72,31 +72,34 @@ def mos(kind, w, l, ng, d, g, s, well=None, span=3.9):
         strips = [b for b in shapes_of(variant, "m1") if b.height() > 0.5 * finger]
         strips = sorted({(round(b.left, 3), round(b.right, 3)) for b in strips})
 
-        # gates joined above the active
+        # gates joined above the active; on short fingers both bars move out to clear the Metal2 bar
         top = y + finger
+        above = max(0.335, 0.555 - finger / 2)
+        below = max(0.325, 0.555 - finger / 2)
         centres = [x + (b.left + b.right) / 2 for b in gates[:ng]]
         box(cell, "poly", min(x + gates[0].left, centres[0] - 0.15), top + 0.18,
-            max(x + gates[ng - 1].right, centres[-1] + 0.15), top + 0.48)
+            max(x + gates[ng - 1].right, centres[-1] + 0.15), top + above + 0.15)
         for centre in centres:
-            square(cell, "cont", centre, top + 0.33, 0.16)
-        box(cell, "m1", x, top + 0.19, x + width, top + 0.48)
+            square(cell, "cont", centre, top + above, 0.16)
+        box(cell, "m1", x, top + above - 0.145, x + width, top + above + 0.145)
 
         # even strips to a Metal1 bar below, odd strips to a Metal2 bar across the middle
         middle = y + finger / 2
         for index, (left, right) in enumerate(strips):
             if index % 2 == 0:
-                box(cell, "m1", x + left, y - 0.18, x + right, y)
+                box(cell, "m1", x + left, y - below + 0.145, x + right, y)
             else:
-                square(cell, "m1", x + (left + right) / 2, middle, 0.29)
-                square(cell, "v1", x + (left + right) / 2, middle, 0.19)
-        box(cell, "m1", x, y - 0.47, x + width, y - 0.18)
+                centre = x + (left + right) / 2
+                box(cell, "m1", centre - 0.145, middle - 0.2, centre + 0.145, middle + 0.2)
+                square(cell, "v1", centre, middle, 0.19)
+        box(cell, "m1", x, y - below - 0.145, x + width, y - below + 0.145)
         box(cell, "m2", x, middle - WIRE / 2, x + width, middle + WIRE / 2)
 
-        terminals = [(g, 1, top + 0.335, x + 0.25, x + width - 0.25),
-                     (s, 1, y - 0.325, x + 0.25, x + width - 0.25),
+        terminals = [(g, 1, top + above, x + 0.25, x + width - 0.25),
+                     (s, 1, y - below, x + 0.25, x + width - 0.25),
                      (d, 2, middle, x + 0.25, x + width - 0.25)]
         well_box = (x - 0.31, y - 0.31, x + variant.dbbox().right + 0.31, top + 0.31)
-        return (x, y - 0.55, x + width, top + 0.55), terminals, well_box
+        return (x, y - below - 0.225, x + width, top + above + 0.215), terminals, well_box
     return draw, kind == "pmos" and (well or "vdd")
 
 
@@ -160,6 +163,61 @@ def spacer(width):
     return draw, None
 
 
+def sub(name, nets):
+    """An instance of a drawn subcell, its exposed ports renamed by `nets`."""
+    def draw(cell, x, y):
+        child = ly.cell(ly.cell_by_name(name))
+        outline = child.dbbox()
+        dx, dy = snap(x - outline.left), snap(y - outline.bottom)
+        cell.insert(pya.DCellInstArray(child.cell_index(), pya.DTrans(dx, dy)))
+        terminals = [(nets[net], 4, level + dy, low + dx, high + dx) for net, level, low, high in PORTS[name]]
+        return (x, y, x + outline.width(), y + outline.height()), terminals, None
+    return draw, None
+
+
+def array(size, columns, dummy):
+    """Unit capacitors in a grid, each column's plates on Metal3 lanes at its right.
+
+    columns holds, per column, the top-plate net and the bottom-plate nets from the lowest row
+    up; a None unit is a dummy, both plates on `dummy`. Lanes end below the grid, where the
+    stubs to the channel start.
+    """
+    pitch_x, pitch_y = 18.0, 16.8
+
+    def draw(cell, x, y):
+        lanes = {}
+        rows = len(columns[0][1])
+        for index, (top_net, bottoms) in enumerate(columns):
+            x0 = x + index * pitch_x
+            order = [top_net] + sorted({net for net in bottoms if net}) + [dummy]
+            for row, bottom_net in enumerate(bottoms):
+                left, base = x0 + 0.6, y + 4.8 + row * pitch_y
+                pcell(cell, "cmim", left, base, w=f"{size}u", l=f"{size}u")
+                box(cell, "m6", left + 0.14, base - 4.4, left + 2.74, base + 1.0)
+                box(cell, "m5", left + size - 2.0, base - 2.6, left + size + 0.6, base - 0.6)
+                plates = [(bottom_net and top_net, 6, base - 3.5, left + 1.44),
+                          (bottom_net, 5, base - 2.0, left + size - 0.4)]
+                for net, metal, level, spot in plates:
+                    net = net or dummy
+                    lane = x0 + 12.0 + 1.2 * order.index(net)
+                    low, high = sorted((metal, 4))
+                    for cut in range(4, metal):
+                        square(cell, f"v{cut}", spot, level, CUT[cut])
+                    if metal == 6:
+                        square(cell, "m5", spot, level, PAD[5])
+                    square(cell, "m4", spot, level, 0.4)
+                    box(cell, "m4", spot, level - WIRE / 2, lane + 0.2, level + WIRE / 2)
+                    square(cell, "v3", lane, level, 0.19)
+                    lanes.setdefault((lane, net), []).append(level)
+        foot = y + 0.4
+        for (lane, net), levels in lanes.items():
+            box(cell, "m3", lane - WIRE / 2, foot - 0.2, lane + WIRE / 2, max(levels) + 0.2)
+        terminals = [(net, 3, foot, lane, lane) for (lane, net) in sorted(lanes)]
+        top = y + 4.8 + (rows - 1) * pitch_y + size + 0.6
+        return (x, y, x + len(columns) * pitch_x, top), terminals, None
+    return draw, None
+
+
 def tap(kind, net):
     def draw(cell, x, y):
         pcell(cell, kind, x, y, w="1u", l="1u")
@@ -188,11 +246,12 @@ def cmim(size, top_net, bottom_net):
 
 
 # CELL
+PORTS = {}
 # Elements sit in two rows around a channel of Metal4 tracks, one track a net. Every terminal
 # reaches its track on a straight Metal3 stub. Stubs of the lower row use the even columns and
 # stubs of the upper row the odd ones, so the two never meet in the channel.
 
-def build(name, lower, upper, ports, bottom=(), top=()):
+def build(name, lower, upper, ports, bottom=(), top=(), exposed=()):
     cell = ly.create_cell(name)
 
     # dry run for the extents and the nets
@@ -244,10 +303,15 @@ def build(name, lower, upper, ports, bottom=(), top=()):
                 square(cell, "v3", column, wire, 0.19)
                 reach.setdefault(net, []).append(column)
 
-    # tracks and port labels
+    # tracks and port labels; a subcell's ports run on into a gap on its right, kept free for
+    # the stubs of the cell above it
+    right = max(max(columns) for columns in reach.values()) + 1.2
+    gap = (right, right + 1.2 * (len(exposed) + 1))
+    PORTS[name] = [(net, track[net], gap[0] + 0.3, gap[1] - 0.3) for net in exposed]
     for net, columns in reach.items():
         wire = track[net]
-        box(cell, "m4", min(columns) - 0.5, wire - WIRE / 2, max(columns) + 0.5, wire + WIRE / 2)
+        end = gap[1] if net in exposed else max(columns) + 0.5
+        box(cell, "m4", min(columns) - 0.5, wire - WIRE / 2, end, wire + WIRE / 2)
         if net in ports:
             x = min(columns) - 0.5
             box(cell, "m4pin", x, wire - WIRE / 2, x + 0.5, wire + WIRE / 2)
@@ -356,9 +420,78 @@ def ota():
                  ["inp", "inn", "outp", "outn", "cmfb", "vbn", "vbnc", "vbp", "vbpc", "pd", "vdd", "vss"])
 
 
+# NOWTEL_CAPARRAY
+
+def devices(path):
+    """MOS lines of a schematic as (name, nets, model, w, l)."""
+    found = []
+    for line in open(path):
+        words = line.split(";")[0].split()
+        if words and words[0].upper().startswith("XM"):
+            size = dict(word.split("=") for word in words[6:])
+            found.append((words[0], words[1:5], words[5], float(size["w"].rstrip("u")),
+                          float(size["l"].rstrip("u"))))
+    return found
+
+
+def bootswitch():
+    lower, upper = [tap("ptap1", "vss")], []
+    wells = {}
+    for name, (d, g, s, bulk), model, w, l in devices("spice/nowtel_bootswitch.sp"):
+        if model.endswith("nmos"):
+            lower.append(mos("nmos", w, l, 1, d, g, s))
+            if len(lower) % 4 == 0:
+                lower.append(tap("ptap1", "vss"))
+        else:
+            wells.setdefault(bulk, []).append(mos("pmos", w, l, 1, d, g, s, bulk))
+    for bulk, group in wells.items():
+        upper += [tap("ntap1", bulk), *group, spacer(4)]
+    upper.append(cmim(8, "top", "bot"))
+    return build("nowtel_bootswitch", lower, upper, [],
+                 top=("in", "out", "on", "vdd", "vss"), exposed=("in", "out", "on", "vdd", "vss"))
+
+
+def caparray():
+    bootswitch()
+
+    # common centroid: each side's columns mirror about the middle, and in the second column of a
+    # side Csa and Csb change places
+    sides = ["ap", "an", "bp", "bn", "bn", "bp", "an", "ap"]
+    columns, seen = [(None, [None] * 6)], set()
+    for side in sides:
+        order = ["cf", "csb", "csa", "cf"] if side in seen else ["cf", "csa", "csb", "cf"]
+        seen.add(side)
+        columns.append((f"top_{side}", [None] + [f"{net}_{side}" for net in order] + [None]))
+    columns.append((None, [None] * 6))
+    upper = [array(9.13, columns, "vss"), spacer(2), tap("ntap1", "vdd")]
+    lower = [tap("ptap1", "vss")]
+
+    for count, (name, (d, g, s, bulk), model, w, l) in enumerate(devices("spice/nowtel_caparray.sp")):
+        if model.endswith("nmos"):
+            lower.append(mos("nmos", w, l, 1, d, g, s))
+            if len(lower) % 4 == 0:
+                lower.append(tap("ptap1", "vss"))
+        else:
+            upper.append(mos("pmos", w, l, 1, d, g, s))
+            if len(upper) % 4 == 0:
+                upper.append(tap("ntap1", "vdd"))
+    upper += [tap("ntap1", "vdd"), spacer(2)]
+    lower += [tap("ptap1", "vss"), spacer(2)]
+
+    switches = [line.split() for line in open("spice/nowtel_caparray.sp")
+                if line.split() and line.split()[-1] == "nowtel_bootswitch"]
+    for index, words in enumerate(switches):
+        nets = dict(zip(["in", "out", "on", "vdd", "vss"], words[1:6]))
+        (lower if index % 2 else upper).extend([sub("nowtel_bootswitch", nets), spacer(2)])
+
+    ports = open("spice/nowtel_caparray.sp").read().split(".subckt nowtel_caparray")[1]
+    ports = ports.split("\n\n")[0].replace("+", " ").split()
+    return build("nowtel_caparray", lower, upper, ports)
+
+
 if __name__ == "__main__":
     folder = os.environ.get("LAYOUT_DIR", "build/layout")
     os.makedirs(folder, exist_ok=True)
-    for make in (cmfb, ota):
+    for make in (cmfb, ota, caparray):
         top = make()
         top.write(os.path.join(folder, top.name + ".gds"))

@@ -149,26 +149,5 @@ XMidle_n sumn idle vcmi vss sg13_lv_nmos w=2u l=0.13u ; as XMidle_p
 XMshort_n outp idle outn vss sg13_lv_nmos w=2u l=0.13u ; the outputs only need to meet within S0 to S9
 XMshort_p outp idleb outn vdd sg13_lv_pmos w=4u l=0.13u ; twice the NMOS width
 
-* WIRE LOADS
-XW1 sump vss cparasitic c=15f ; top-plate bus of both pairs to the OTA
-XW2 sumn vss cparasitic c=15f ; as XW1
-XW3 outp vss cparasitic c=30f ; residue bus to six switches of each side
-XW4 outn vss cparasitic c=30f ; as XW3
-XWa_topp top_ap vss cparasitic c=10f ; top plate across the array
-XWa_topn top_an vss cparasitic c=10f ; top plate across the array
-XWb_topp top_bp vss cparasitic c=10f ; top plate across the array
-XWb_topn top_bn vss cparasitic c=10f ; top plate across the array
-XWa_csap csa_ap vss cparasitic c=5f ; bottom plate across the array
-XWa_csbp csb_ap vss cparasitic c=5f ; bottom plate across the array
-XWa_cfp cf_ap vss cparasitic c=5f ; bottom plate across the array
-XWa_csan csa_an vss cparasitic c=5f ; bottom plate across the array
-XWa_csbn csb_an vss cparasitic c=5f ; bottom plate across the array
-XWa_cfn cf_an vss cparasitic c=5f ; bottom plate across the array
-XWb_csap csa_bp vss cparasitic c=5f ; bottom plate across the array
-XWb_csbp csb_bp vss cparasitic c=5f ; bottom plate across the array
-XWb_cfp cf_bp vss cparasitic c=5f ; bottom plate across the array
-XWb_csan csa_bn vss cparasitic c=5f ; bottom plate across the array
-XWb_csbn csb_bn vss cparasitic c=5f ; bottom plate across the array
-XWb_cfn cf_bn vss cparasitic c=5f ; bottom plate across the array
 
 .ends nowtel_caparray
