@@ -180,7 +180,8 @@ def array(size, columns, dummy):
 
     columns holds, per column, the top-plate net and the bottom-plate nets from the lowest row
     up; a None unit is a dummy, both plates on `dummy`. Lanes end below the grid, where the
-    stubs to the channel start.
+    stubs to the channel start. The dummy lane lies between the top-plate lane and the
+    bottom-plate ones, so the lanes add no capacitance across the units.
     """
     pitch_x, pitch_y = 18.0, 16.8
 
@@ -189,7 +190,7 @@ def array(size, columns, dummy):
         rows = len(columns[0][1])
         for index, (top_net, bottoms) in enumerate(columns):
             x0 = x + index * pitch_x
-            order = [top_net] + sorted({net for net in bottoms if net}) + [dummy]
+            order = [top_net, dummy] + sorted({net for net in bottoms if net})
             for row, bottom_net in enumerate(bottoms):
                 left, base = x0 + 0.6, y + 4.8 + row * pitch_y
                 pcell(cell, "cmim", left, base, w=f"{size}u", l=f"{size}u")
@@ -486,7 +487,13 @@ def caparray():
 
     ports = open("spice/nowtel_caparray.sp").read().split(".subckt nowtel_caparray")[1]
     ports = ports.split("\n\n")[0].replace("+", " ").split()
-    return build("nowtel_caparray", lower, upper, ports)
+
+    # The summing tracks lie at the channel's lower edge, next to their switches, and the plate
+    # tracks at its upper edge, next to the array, each beside a quiet track. A long stub beside
+    # one of theirs adds to Cs or Cf unequally and moves the gain off 2.
+    return build("nowtel_caparray", lower, upper, ports,
+                 bottom=("sump", "vss", "sumn", "vcmi"),
+                 top=("vdd", "top_ap", "refp", "top_an", "refn", "top_bp", "vcm", "top_bn"))
 
 
 if __name__ == "__main__":
