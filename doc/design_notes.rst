@@ -223,6 +223,18 @@ Common-mode error from the wiring channel
    supply track. That leaves 1.4 and 6.3 mV, and the settling to 1 mV takes 1000 ns (schematic:
    1166 ns). The cause of the remaining error is not traced yet.
 
+Pair gain moved by the wiring
+   The first extracted caparray gave (Cs + Cf)/Cf from 2.016 to 2.055 at typical in the caparray
+   bench. Each column's top-plate lane ran beside its Cf lane (15 fF), and long stubs of the lower
+   row ran beside summing-node stubs across the whole channel (8 fF from sump to csb_an). A dummy
+   lane now separates the top-plate lane from the bottom-plate ones, and the summing and plate
+   tracks sit at the channel's edges beside quiet tracks, which gives 2.001 to 2.005.
+
+Operating point of the caparray bench
+   With eight arrays in one deck, the operating point at slow_cold failed gmin and source
+   stepping, and the transient start left some switches half on: the schematic gave a gain of
+   1.9965 and the extraction 2.06. The deck now sets rshunt=1e12, and both converge.
+
 OTA bandwidth at slow_hot
    With 1.6 pF on each output, the OTA's unity-gain frequency is 119 MHz at slow_hot (117 MHz from
    the schematic), below the 123 MHz that the settling budget's 3.0 ns time constant implies at a
@@ -241,9 +253,10 @@ Co-simulation runs that hang
    hang repeats.
 
 Wire loads counted twice
-   The caparray carries 15 fF on sump and sumn and 30 fF on outp and outn, and nowtel_mdac and nowtel
-   add their own estimates on the same nets. The double count errs on the slow side, and one file is
-   to own these loads.
+   The schematic caparray carried 15 fF on sump and sumn and 30 fF on outp and outn, and nowtel_mdac
+   and nowtel add their own estimates on the same nets. The caparray is now drawn and its estimates
+   are gone, but the estimates in nowtel_mdac and nowtel still cover wiring that the extraction of
+   the three cells partly holds too, so they still err on the slow side.
 
 Model agreement
    In the convert runs at typical, a linear fit of each pair's gain and DAC levels to the simulated
