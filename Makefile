@@ -62,7 +62,8 @@ signoff: sequencer
 # LAYOUT: the drawn MDAC cells
 layout: $(BUILD)/layout/drawn
 
-$(BUILD)/layout/drawn: layout/mdac.py
+# The caparray and bootswitch layouts take their switches from the schematics.
+$(BUILD)/layout/drawn: layout/mdac.py spice/nowtel_caparray.sp spice/nowtel_bootswitch.sp
 	mkdir -p $(@D)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout LAYOUT_DIR=$(@D) klayout -zz -r layout/mdac.py
 	touch $@

@@ -267,6 +267,7 @@ def build(name, lower, upper, ports, bottom=(), top=(), exposed=()):
             rows[side].append((draw, well, left, extent))
             x = left + extent[2] + GAP
             nets += [pin[0] for pin in pins if pin[0] not in nets]
+    nets += [port for port in ports if port not in nets]
     nets = list(bottom) + [net for net in nets if net not in bottom + top] + list(top)
     height = 1.0 + TRACK * len(nets)
     track = {net: 0.5 + TRACK * index for index, net in enumerate(nets)}
@@ -317,9 +318,14 @@ def build(name, lower, upper, ports, bottom=(), top=(), exposed=()):
             x = min(columns) - 0.5
             box(cell, "m4pin", x, wire - WIRE / 2, x + 0.5, wire + WIRE / 2)
             cell.shapes(layer["m4text"]).insert(pya.DText(net, snap(x + 0.25), snap(wire)))
-    missing = [port for port in ports if port not in reach]
-    if missing:
-        raise ValueError(f"{name}: ports without a wire: {missing}")
+
+    # a port that no device uses still gets its labelled piece of track
+    for net in ports:
+        if net not in reach:
+            wire = track[net]
+            box(cell, "m4", -2.0, wire - WIRE / 2, -1.0, wire + WIRE / 2)
+            box(cell, "m4pin", -2.0, wire - WIRE / 2, -1.0, wire + WIRE / 2)
+            cell.shapes(layer["m4text"]).insert(pya.DText(net, snap(-1.5), snap(wire)))
     return cell
 
 
