@@ -201,7 +201,6 @@ def array(size, columns, dummy):
                 for net, metal, level, spot in plates:
                     net = net or dummy
                     lane = x0 + 12.0 + 1.2 * order.index(net)
-                    low, high = sorted((metal, 4))
                     for cut in range(4, metal):
                         square(cell, f"v{cut}", spot, level, CUT[cut])
                     if metal == 6:
@@ -247,10 +246,12 @@ def cmim(size, top_net, bottom_net):
 
 
 # CELL
-PORTS = {}
 # Elements sit in two rows around a channel of Metal4 tracks, one track a net. Every terminal
 # reaches its track on a straight Metal3 stub. Stubs of the lower row use the even columns and
 # stubs of the upper row the odd ones, so the two never meet in the channel.
+
+PORTS = {}  # exposed port tracks of each subcell built so far
+
 
 def build(name, lower, upper, ports, bottom=(), top=(), exposed=()):
     cell = ly.create_cell(name)
