@@ -133,8 +133,10 @@ def pair(kind, w, l, pattern, a, b, s, well=None):
         box(cell, "m1", x, top + 0.19, x + width, top + 0.48)
         box(cell, "m1", x, y - 0.48, x + width, y - 0.19)
 
-        # sources on the middle Metal2 bar, A's drains above it and B's below
-        rails = {"S": y + w / 2, "A": y + w / 2 + 0.5, "B": y + w / 2 - 0.5}
+        # sources on the middle Metal2 bar, A's drains above it and B's below, as far apart as the
+        # finger allows, since the bars of the fold nodes run the whole pair
+        apart = min(1.5, w / 2 - 0.6)
+        rails = {"S": y + w / 2, "A": y + w / 2 + apart, "B": y + w / 2 - apart}
         for index, (left, right) in enumerate(strips):
             if index % 2:
                 owner = "S"
@@ -365,13 +367,28 @@ def ota():
     def n(w, l, ng, d, g, s):
         return mos("nmos", w, l, ng, d, g, s)
 
-    # Large devices are split so that every active lies within 20 um of a tap (LU.a, LU.b).
+    # Large devices are split so that every active lies within 20 um of a tap (LU.a, LU.b). The
+    # input and booster pairs sit above the fold sinks and the cascodes beside them, so that the
+    # fold tracks stay short.
     upper = [
+        # input pair in a well on its source
+        tap("ntap1", "tail"),
+        pair("pmos", 5, 0.3, "A" + "BBAA" * 5 + "BBA", ("foldn", "inp"), ("foldp", "inn"), "tail", "tail"),
+        tap("ntap1", "tail"),
+        pair("pmos", 5, 0.3, "A" + "BBAA" * 5 + "BBA", ("foldn", "inp"), ("foldp", "inn"), "tail", "tail"),
+        tap("ntap1", "tail"), spacer(4),
+
+        # nmos booster pairs, each in a well on its tail
+        tap("ntap1", "tbp"),
+        pair("pmos", 4, 2, "AB", ("dbp", "vbnc"), ("gnp", "foldp"), "tbp", "tbp"), spacer(4),
+        tap("ntap1", "tbn"),
+        pair("pmos", 4, 2, "AB", ("dbn", "vbnc"), ("gnn", "foldn"), "tbn", "tbn"), spacer(4),
+
         tap("ntap1", "vdd"),
+        p(24, 0.13, 6, "tail", "pd", "tm"), tap("ntap1", "vdd"),
         p(36, 1, 9, "tm", "vbp", "vdd"), tap("ntap1", "vdd"),
         p(36, 1, 9, "tm", "vbp", "vdd"), tap("ntap1", "vdd"),
         p(36, 1, 9, "tm", "vbp", "vdd"), tap("ntap1", "vdd"),
-        p(24, 0.13, 6, "tail", "pd", "tm"),
         p(110, 0.5, 22, "srcp", "cmfb", "vdd"), tap("ntap1", "vdd"),
         p(110, 0.5, 22, "srcp", "cmfb", "vdd"), tap("ntap1", "vdd"),
         p(80, 0.4, 16, "outp", "gpp", "srcp"), tap("ntap1", "vdd"),
@@ -385,20 +402,7 @@ def ota():
         tap("ntap1", "vdd"),
         p(1, 1, 1, "cmfb", "pdb", "vdd"), p(0.5, 1, 1, "gpp", "pdb", "vdd"),
         p(0.5, 1, 1, "gpn", "pdb", "vdd"), p(1.12, 0.13, 1, "pdb", "pd", "vdd"),
-        tap("ntap1", "vdd"), spacer(4),
-
-        # input pair in a well on its source
-        tap("ntap1", "tail"),
-        pair("pmos", 5, 0.3, "A" + "BBAA" * 5 + "BBA", ("foldn", "inp"), ("foldp", "inn"), "tail", "tail"),
-        tap("ntap1", "tail"),
-        pair("pmos", 5, 0.3, "A" + "BBAA" * 5 + "BBA", ("foldn", "inp"), ("foldp", "inn"), "tail", "tail"),
-        tap("ntap1", "tail"), spacer(4),
-
-        # nmos booster pairs, each in a well on its tail
-        tap("ntap1", "tbp"),
-        pair("pmos", 4, 2, "AB", ("dbp", "vbnc"), ("gnp", "foldp"), "tbp", "tbp"), spacer(4),
-        tap("ntap1", "tbn"),
-        pair("pmos", 4, 2, "AB", ("dbn", "vbnc"), ("gnn", "foldn"), "tbn", "tbn"),
+        tap("ntap1", "vdd"),
     ]
     sinks = []
     for _ in range(6):
@@ -424,8 +428,11 @@ def ota():
         tap("ptap1", "vss"),
         cmim(5.7, "hpp", "vss"), cmim(5.7, "hpn", "vss"),
     ]
+    # The fold tracks lie at the channel's lower edge with a free track beside each, since their
+    # capacitance sets the OTA's second pole.
     return build("nowtel_ota", lower, upper,
-                 ["inp", "inn", "outp", "outn", "cmfb", "vbn", "vbnc", "vbp", "vbpc", "pd", "vdd", "vss"])
+                 ["inp", "inn", "outp", "outn", "cmfb", "vbn", "vbnc", "vbp", "vbpc", "pd", "vdd", "vss"],
+                 bottom=("foldp", None, "foldn", None))
 
 
 # NOWTEL_CAPARRAY
