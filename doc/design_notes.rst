@@ -235,6 +235,15 @@ Operating point of the caparray bench
    stepping, and the transient start left some switches half on: the schematic gave a gain of
    1.9965 and the extraction 2.06. The deck now sets rshunt=1e12, and both converge.
 
+Fold-node capacitance of the drawn OTA
+   The first drawn OTA carried 160 fF of wiring on each fold node against the schematic's 8 fF
+   estimate, since the fold tracks ran across the whole 300 um cell beside the vbl and foldn
+   tracks, and the pairs' Metal2 bars lay 0.21 um apart. With all three cells extracted, settling
+   at slow_cold took 35.9 ns against 35 (27.5 ns on the schematic). The input and booster pairs
+   now sit above the fold sinks, the fold tracks lie at the channel's edge with a free track beside
+   each, and the bars are 1.2 um apart. That leaves 93 and 98 fF, much of it likely between the
+   sinks' own drain and source strips, and settling at slow_cold takes 34.9 ns.
+
 OTA bandwidth at slow_hot
    With 1.6 pF on each output, the OTA's unity-gain frequency is 119 MHz at slow_hot (117 MHz from
    the schematic), below the 123 MHz that the settling budget's 3.0 ns time constant implies at a
