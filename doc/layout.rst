@@ -1,0 +1,115 @@
+Drawn MDAC
+==========
+
+The MDAC's three leaf cells, nowtel_ota, nowtel_cmfb and nowtel_caparray, are drawn by one KLayout
+script, ``layout/mdac.py``, from the kit's PCells (SG13_dev nmos, pmos, cmim, ptap1, ntap1).
+``make layout`` writes ``build/layout/CELL.gds``, and ``layout/snapshot.py`` makes the pictures
+``doc/CELL.png``. The wires between the three cells stay estimated in nowtel_mdac.
+
+Scheme
+------
+
+Every cell is two rows of devices around a channel of Metal4 tracks, one track a net. Each terminal
+reaches its track on a straight Metal3 stub, and the lower row's stubs use other columns than the
+upper row's, so no router is needed. Within a device, gates are joined by a poly bar and Metal1
+above the active, one set of strips by a Metal1 bar below it, and the other set by a Metal2 bar
+across it.
+
+- The input pair, the fold sinks and the PMOS pairs of the NMOS-cascode boosters are drawn as
+  common-source devices with interdigitated fingers (A BBAA ... BBA, or A B for the boosters), A's
+  gates contacted above the active and B's below.
+- The 32 capacitor units of both pairs form an 8 by 4 common-centroid array inside a ring of 28
+  dummies, whose plates are both on vss. Each side of each pair holds two mirrored columns, and in
+  the second of them Csa and Csb change places.
+- The 18 bootstrapped switches are instances of one nowtel_bootswitch subcell, whose ports run into
+  a free gap at its right where the stubs of the caparray land.
+- Devices longer than 20 um are split into parallel parts with taps between them (LU.a, LU.b), and
+  the schematics keep their sizes, since LVS merges parallel devices.
+- The caparray and bootswitch layouts take their switches from the schematics, so ``make layout``
+  rebuilds them when those files change.
+
+Results
+-------
+
+Each cell has a configuration of kind analog (``signoff/CELL.toml``) with the macro's four
+corners, DRC, LVS, extraction and one row of its own. The figures below are from extracted layouts,
+from ``signoff run -j 1 signoff/CELL.toml`` on the layouts of commit 4024c08.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area
+     - Wiring
+     - Own row
+     - Worst figure
+     - Run
+   * - nowtel_ota
+     - 31,280 um2
+     - 999 fF
+     - phase margin in unity-gain feedback with 1.6 pF a side, >= 60 deg
+     - 74.7 deg at slow_cold
+     - 65 s
+   * - nowtel_cmfb
+     - 6,507 um2
+     - 220 fF
+     - common-mode settling to 1 mV after a 50 mV step, <= 1500 ns
+     - 1333 ns at fast_hot
+     - 128 s
+   * - nowtel_caparray
+     - 206,665 um2
+     - 3,121 fF
+     - departure of (Cs + Cf)/Cf from 2, <= 0.5%
+     - 0.26% at fast_hot
+     - 105 s
+
+Each configuration also plants one layout fault from ``tests/faults/``, and LVS catches all three.
+
+The macro's benches
+-------------------
+
+With the three layout keys in ``signoff/nowtel.toml``, the settling and loop benches simulate the
+extracted cells and the estimated wires of nowtel_mdac. The extracted figures come from
+``signoff sim signoff/nowtel.toml BENCH --corner CORNER`` on the layouts of commit 4024c08, and the
+schematic ones from the CI run of commit b5b7f0e.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settling, schematic
+     - Settling, extracted
+     - ota_phase_margin, extracted
+     - cm_phase_margin, extracted
+   * - typical
+     - 19.5 ns
+     - 24.8 ns
+     - 84.2 deg
+     - 89.8 deg
+   * - slow_cold
+     - 27.5 ns
+     - 34.9 ns
+     - 86.1 deg
+     - 73.4 deg
+   * - slow_hot
+     - 27.1 ns
+     - 32.8 ns
+     - 84.8 deg
+     - 88.9 deg
+   * - fast_hot
+     - 29.7 ns
+     - 27.0 ns
+     - 85.1 deg
+     - 98.1 deg
+
+Settling at slow_cold meets its 35 ns with 0.07 ns to spare, 7.4 ns slower than the schematic.
+At slow_hot, with the first OTA layout, the extracted OTA and CMFB alone added 4.7 ns and the
+caparray another 0.5 ns. The OTA's fold nodes carry most of its wiring (see the design notes).
+
+Not drawn as planned
+--------------------
+
+- The NMOS input pairs of the PMOS-cascode boosters (1 um fingers) are drawn as two plain devices,
+  since the three Metal2 bars of an interdigitated pair need fingers of at least 1.44 um.
+- The caparray is about 1 mm wide, since every one of its devices takes its own slot in one of the
+  two rows. Wire resistance is not extracted.
