@@ -5,7 +5,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK = ihp-sg13g2
 export TMPDIR ?= /tmp
 
-.PHONY: all convert check tools tests rtl-test sequencer netlist-check signoff switches cosim-repeat crossed clean
+.PHONY: all convert check tools tests rtl-test sequencer netlist-check signoff switches cosim-repeat crossed clean layout
 
 # MAIN JOB: the whole macro at the typical corner
 all: convert
@@ -34,7 +34,7 @@ $(BUILD)/tb/nowtel_sequencer_tb.vvp: rtl/nowtel_sequencer.sv tb/nowtel_sequencer
 # Verilator's model runs inside ngspice's own thread; Icarus's bridge thread hung in CI runs.
 # vlnggen names the library after the first .v file and leaves its objects in the current folder.
 COSIM_SOURCES = benches/nowtel_sequencer_cosim.vlt benches/nowtel_sequencer_cosim.v rtl/nowtel_sequencer.sv
-sequencer: $(BUILD)/sequencer/nowtel_sequencer_cosim.so $(BUILD)/sequencer/nowtel_sequencer_gates.sp
+sequencer: layout $(BUILD)/sequencer/nowtel_sequencer_cosim.so $(BUILD)/sequencer/nowtel_sequencer_gates.sp
 
 $(BUILD)/sequencer/nowtel_sequencer_cosim.so: $(COSIM_SOURCES)
 	rm -rf $(BUILD)/sequencer/verilator && mkdir -p $(BUILD)/sequencer/verilator
@@ -67,6 +67,15 @@ signoff: sequencer
 	  signoff run $$config || status=1; \
 	done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+# LAYOUT: the drawn MDAC cells
+layout: $(BUILD)/layout/drawn
+
+# The caparray and bootswitch layouts take their switches from the schematics.
+$(BUILD)/layout/drawn: layout/mdac.py spice/nowtel_caparray.sp spice/nowtel_bootswitch.sp
+	mkdir -p $(@D)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout LAYOUT_DIR=$(@D) klayout -zz -r layout/mdac.py
+	touch $@
 
 # RECORDS
 switches:

@@ -212,13 +212,70 @@ Logic leakage in power-down
    opens, is not built; its rail would also need clamps on every PMOS gate line, which would
    otherwise drift low and close their switches.
 
+Drawn MDAC
+----------
+
+The figures in this section are from extracted layouts, from ``signoff sim`` of the named bench at
+the named corner, unless a note says otherwise.
+
+Buried layer of ntap1 in a merged well
+   The kit's ntap1 draws its own nBuLay, and the DRC deck also generates nBuLay 1 um inside every
+   wide NWell. Where a tap sat near the edge of the well drawn over a row of PMOS, the two shapes
+   merged into a 0.85 um step and broke NBL.a. Every ntap1 now has at least 1.3 um of NWell on
+   each side, so its buried layer lies inside the generated one.
+
+Doubled shapes of the PMOS PCell
+   The PMOS PCell draws some poly fingers and strips twice. The script took the first ng poly
+   boxes as the fingers, so in the input pair each gate contact moved to the next finger and LVS
+   found inp shorted to inn. Shapes are now made distinct before they are counted.
+
+Taps too far from wide devices
+   A 61 um fold-sink pair and 37 to 39 um PMOS devices broke LU.a and LU.b, which want every
+   active within 20 um of a tap. Such devices are drawn as parallel parts of 20 um or less with a
+   tap between them, which LVS merges back into the schematic's device.
+
+Common-mode error from the wiring channel
+   With the Metal4 tracks at 0.6 um pitch, the first extracted nowtel_cmfb coupled 16 fF between
+   neighbouring tracks (cmfb to ba, an to ba) and, in the cmfb bench at typical, held the output
+   common mode 7.0 mV off before a 50 mV step and 12.6 mV off after it (schematic: 0.8 and 0.7 mV).
+   The tracks are now at 1.2 um pitch, and the phase lines sit at the channel's edges behind a
+   supply track. That leaves 1.4 and 6.3 mV, and the settling to 1 mV takes 1000 ns (schematic:
+   1166 ns). The cause of the remaining error is not traced yet.
+
+Pair gain moved by the wiring
+   The first extracted caparray gave (Cs + Cf)/Cf from 2.016 to 2.055 at typical in the caparray
+   bench. Each column's top-plate lane ran beside its Cf lane (15 fF), and long stubs of the lower
+   row ran beside summing-node stubs across the whole channel (8 fF from sump to csb_an). A dummy
+   lane now separates the top-plate lane from the bottom-plate ones, and the summing and plate
+   tracks sit at the channel's edges beside quiet tracks, which gives 2.001 to 2.005.
+
+Operating point of the caparray bench
+   With eight arrays in one deck, the operating point at slow_cold failed gmin and source
+   stepping, and the transient start left some switches half on: the schematic gave a gain of
+   1.9965 and the extraction 2.06. The deck now sets rshunt=1e12, and both converge.
+
+Fold-node capacitance of the drawn OTA
+   The first drawn OTA carried 160 fF of wiring on each fold node against the schematic's 8 fF
+   estimate, since the fold tracks ran across the whole 300 um cell beside the vbl and foldn
+   tracks, and the pairs' Metal2 bars lay 0.21 um apart. With all three cells extracted, settling
+   at slow_cold took 35.9 ns against 35 (27.5 ns on the schematic). The input and booster pairs
+   now sit above the fold sinks, the fold tracks lie at the channel's edge with a free track beside
+   each, and the bars are 1.2 um apart. That leaves 93 and 98 fF, much of it likely between the
+   sinks' own drain and source strips, and settling at slow_cold takes 34.9 ns.
+
+OTA bandwidth at slow_hot
+   With 1.6 pF on each output, the OTA's unity-gain frequency is 119 MHz at slow_hot (117 MHz from
+   the schematic), below the 123 MHz that the settling budget's 3.0 ns time constant implies at a
+   feedback factor of 0.43. The settling bench, which holds the real loads, is the judge of this.
+
 Open points
 -----------
 
 Wire loads counted twice
-   The caparray carries 15 fF on sump and sumn and 30 fF on outp and outn, and nowtel_mdac and nowtel
-   add their own estimates on the same nets. The double count errs on the slow side, and one file is
-   to own these loads.
+   The schematic caparray carried 15 fF on sump and sumn and 30 fF on outp and outn, and nowtel_mdac
+   and nowtel add their own estimates on the same nets. The caparray is now drawn and its estimates
+   are gone, but the estimates in nowtel_mdac and nowtel still cover wiring that the extraction of
+   the three cells partly holds too, so they still err on the slow side.
 
 Model agreement
    In the convert runs at typical, a linear fit of each pair's gain and DAC levels to the simulated
