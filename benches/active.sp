@@ -8,12 +8,13 @@ NOWTEL active supply current, continuous conversions with the synthesised sequen
 .param vin=0.2
 
 * SUPPLIES: the macro alone on vdd, the hub's buffers on vddh
-vdd vdd 0 pwl(0 0 20n {vdd})
-vddh vddh 0 pwl(0 0 20n {vdd})
+* The run starts from an operating point in power-down, so the header and its detector start settled.
+vdd vdd 0 {vdd}
+vddh vddh 0 {vdd}
 
 * HUB: strobes change on falling edges, conversions back to back from 8 clock periods
 vclk clk_in 0 pulse(0 {vdd} {period-50p} 100p 100p {period/2-100p} {period})
-vpd pd_in 0 pwl(0 0 20n {vdd} 168n {vdd} 168.1n 0)
+vpd pd_in 0 pwl(0 {vdd} 168n {vdd} 168.1n 0)
 vsample sample_in 0 pulse(0 {vdd} {6.5*period+1n} 100p 100p {period-100p} {12*period})
 vrst rst_in 0 0
 vcal cal_in 0 0
@@ -31,7 +32,7 @@ xsources inp inn refp refn vcm vinp vinn 0 nowtel_sources
 xhub clk_in sample_in rst_in pd_in cal_in cpos0_in cpos1_in cpos2_in cpos3_in vfix_in forceh_in forcel_in
 + clk sample rst pd cal cpos0 cpos1 cpos2 cpos3 vfix forceh forcel vddh 0 nowtel_hub
 xdut inp inn refp refn vcm clk sample rst pd cal cpos0 cpos1 cpos2 cpos3 vfix forceh forcel
-+ hi lo valid busy vdd 0 nowtel
++ hi lo valid busy vddl wen por vdd 0 nowtel
 
 .control
 save i(vdd) v(hi) v(lo) v(valid)

@@ -146,7 +146,7 @@ def deck(stimulus, sequencer="cosim", title="NOWTEL whole macro"):
                  " forceh_in forcel_in clk sample rst pd cal cpos0 cpos1 cpos2 cpos3 vfix forceh forcel"
                  " vddh 0 nowtel_hub")
     lines.append("xdut inp inn refp refn vcm clk sample rst pd cal cpos0 cpos1 cpos2 cpos3 vfix forceh"
-                 " forcel hi lo valid busy vdd 0 nowtel")
+                 " forcel hi lo valid busy vddl wen por vdd 0 nowtel")
     return "\n".join(lines) + "\n"
 
 

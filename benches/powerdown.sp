@@ -1,4 +1,4 @@
-NOWTEL power-down supply current, clock running, synthesised sequencer
+NOWTEL power-down supply current, clock running, synthesised sequencer behind the header, weight table holding a pattern
 .include spice/nowtel_mdac.sp
 .include spice/nowtel.sp
 .include spice/nowtel_sequencer.sp
@@ -7,12 +7,14 @@ NOWTEL power-down supply current, clock running, synthesised sequencer
 .param period={1u/12}
 
 * SUPPLIES: the macro alone on vdd, the hub's buffers on vddh
-vdd vdd 0 pwl(0 0 20n {vdd})
-vddh vddh 0 pwl(0 0 20n {vdd})
+* The run starts from an operating point with pd high. The first two clock edges register pd, and
+* the header opens after them.
+vdd vdd 0 {vdd}
+vddh vddh 0 {vdd}
 
 * HUB: pd held high, clock and strobes running
 vclk clk_in 0 pulse(0 {vdd} {period-50p} 100p 100p {period/2-100p} {period})
-vpd pd_in 0 pwl(0 0 20n {vdd})
+vpd pd_in 0 {vdd}
 vsample sample_in 0 pulse(0 {vdd} {10.5*period+1n} 100p 100p {period-100p} {12*period})
 vrst rst_in 0 0
 vcal cal_in 0 0
@@ -30,13 +32,116 @@ xsources inp inn refp refn vcm vinp vinn 0 nowtel_sources
 xhub clk_in sample_in rst_in pd_in cal_in cpos0_in cpos1_in cpos2_in cpos3_in vfix_in forceh_in forcel_in
 + clk sample rst pd cal cpos0 cpos1 cpos2 cpos3 vfix forceh forcel vddh 0 nowtel_hub
 xdut inp inn refp refn vcm clk sample rst pd cal cpos0 cpos1 cpos2 cpos3 vfix forceh forcel
-+ hi lo valid busy vdd 0 nowtel
++ hi lo valid busy vddl wen por vdd 0 nowtel
+
+* WEIGHT TABLE: holding a checkerboard, its data lines at the level that vddl gives them in power-down
+xtable clk 0 wen por 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ q11p_0 q11p_1 q11p_2 q11p_3 q11p_4 q11p_5 q11p_6 q11p_7 q11p_8 q11p_9 q11p_10 q11p_11 q11m_0
++ q11m_1 q11m_2 q11m_3 q11m_4 q11m_5 q11m_6 q11m_7 q11m_8 q11m_9 q11m_10 q11m_11 q10p_0 q10p_1
++ q10p_2 q10p_3 q10p_4 q10p_5 q10p_6 q10p_7 q10p_8 q10p_9 q10p_10 q10m_0 q10m_1 q10m_2 q10m_3 q10m_4
++ q10m_5 q10m_6 q10m_7 q10m_8 q10m_9 q10m_10 q9p_0 q9p_1 q9p_2 q9p_3 q9p_4 q9p_5 q9p_6 q9p_7 q9p_8
++ q9p_9 q9m_0 q9m_1 q9m_2 q9m_3 q9m_4 q9m_5 q9m_6 q9m_7 q9m_8 q9m_9 q8p_0 q8p_1 q8p_2 q8p_3 q8p_4
++ q8p_5 q8p_6 q8p_7 q8p_8 q8m_0 q8m_1 q8m_2 q8m_3 q8m_4 q8m_5 q8m_6 q8m_7 q8m_8 q7p_0 q7p_1 q7p_2
++ q7p_3 q7p_4 q7p_5 q7p_6 q7p_7 q7m_0 q7m_1 q7m_2 q7m_3 q7m_4 q7m_5 q7m_6 q7m_7 q6p_0 q6p_1 q6p_2
++ q6p_3 q6p_4 q6p_5 q6p_6 q6m_0 q6m_1 q6m_2 q6m_3 q6m_4 q6m_5 q6m_6 q5p_0 q5p_1 q5p_2 q5p_3 q5p_4
++ q5p_5 q5m_0 q5m_1 q5m_2 q5m_3 q5m_4 q5m_5 q4p_0 q4p_1 q4p_2 q4p_3 q4p_4 q4m_0 q4m_1 q4m_2 q4m_3
++ q4m_4 q3p_0 q3p_1 q3p_2 q3p_3 q3m_0 q3m_1 q3m_2 q3m_3 q2p_0 q2p_1 q2p_2 q2m_0 q2m_1 q2m_2 q1p_0
++ q1p_1 q1p_2 q1m_0 q1m_1 q1m_2 q0p_0 q0p_1 q0p_2 q0m_0 q0m_1 q0m_2
++ table_valid vddl vdd 0 nowtel_retention
+.ic v(q11p_0)=1 v(xtable.xb11p_0.qb)=0 v(q11p_1)=0 v(xtable.xb11p_1.qb)=1
++ v(q11p_2)=1 v(xtable.xb11p_2.qb)=0 v(q11p_3)=0 v(xtable.xb11p_3.qb)=1
++ v(q11p_4)=1 v(xtable.xb11p_4.qb)=0 v(q11p_5)=0 v(xtable.xb11p_5.qb)=1
++ v(q11p_6)=1 v(xtable.xb11p_6.qb)=0 v(q11p_7)=0 v(xtable.xb11p_7.qb)=1
++ v(q11p_8)=1 v(xtable.xb11p_8.qb)=0 v(q11p_9)=0 v(xtable.xb11p_9.qb)=1
++ v(q11p_10)=1 v(xtable.xb11p_10.qb)=0 v(q11p_11)=0 v(xtable.xb11p_11.qb)=1
++ v(q11m_0)=0 v(xtable.xb11m_0.qb)=1 v(q11m_1)=1 v(xtable.xb11m_1.qb)=0
++ v(q11m_2)=0 v(xtable.xb11m_2.qb)=1 v(q11m_3)=1 v(xtable.xb11m_3.qb)=0
++ v(q11m_4)=0 v(xtable.xb11m_4.qb)=1 v(q11m_5)=1 v(xtable.xb11m_5.qb)=0
++ v(q11m_6)=0 v(xtable.xb11m_6.qb)=1 v(q11m_7)=1 v(xtable.xb11m_7.qb)=0
++ v(q11m_8)=0 v(xtable.xb11m_8.qb)=1 v(q11m_9)=1 v(xtable.xb11m_9.qb)=0
++ v(q11m_10)=0 v(xtable.xb11m_10.qb)=1 v(q11m_11)=1 v(xtable.xb11m_11.qb)=0
++ v(q10p_0)=1 v(xtable.xb10p_0.qb)=0 v(q10p_1)=0 v(xtable.xb10p_1.qb)=1
++ v(q10p_2)=1 v(xtable.xb10p_2.qb)=0 v(q10p_3)=0 v(xtable.xb10p_3.qb)=1
++ v(q10p_4)=1 v(xtable.xb10p_4.qb)=0 v(q10p_5)=0 v(xtable.xb10p_5.qb)=1
++ v(q10p_6)=1 v(xtable.xb10p_6.qb)=0 v(q10p_7)=0 v(xtable.xb10p_7.qb)=1
++ v(q10p_8)=1 v(xtable.xb10p_8.qb)=0 v(q10p_9)=0 v(xtable.xb10p_9.qb)=1
++ v(q10p_10)=1 v(xtable.xb10p_10.qb)=0 v(q10m_0)=0 v(xtable.xb10m_0.qb)=1
++ v(q10m_1)=1 v(xtable.xb10m_1.qb)=0 v(q10m_2)=0 v(xtable.xb10m_2.qb)=1
++ v(q10m_3)=1 v(xtable.xb10m_3.qb)=0 v(q10m_4)=0 v(xtable.xb10m_4.qb)=1
++ v(q10m_5)=1 v(xtable.xb10m_5.qb)=0 v(q10m_6)=0 v(xtable.xb10m_6.qb)=1
++ v(q10m_7)=1 v(xtable.xb10m_7.qb)=0 v(q10m_8)=0 v(xtable.xb10m_8.qb)=1
++ v(q10m_9)=1 v(xtable.xb10m_9.qb)=0 v(q10m_10)=0 v(xtable.xb10m_10.qb)=1
++ v(q9p_0)=1 v(xtable.xb9p_0.qb)=0 v(q9p_1)=0 v(xtable.xb9p_1.qb)=1
++ v(q9p_2)=1 v(xtable.xb9p_2.qb)=0 v(q9p_3)=0 v(xtable.xb9p_3.qb)=1
++ v(q9p_4)=1 v(xtable.xb9p_4.qb)=0 v(q9p_5)=0 v(xtable.xb9p_5.qb)=1
++ v(q9p_6)=1 v(xtable.xb9p_6.qb)=0 v(q9p_7)=0 v(xtable.xb9p_7.qb)=1
++ v(q9p_8)=1 v(xtable.xb9p_8.qb)=0 v(q9p_9)=0 v(xtable.xb9p_9.qb)=1
++ v(q9m_0)=0 v(xtable.xb9m_0.qb)=1 v(q9m_1)=1 v(xtable.xb9m_1.qb)=0
++ v(q9m_2)=0 v(xtable.xb9m_2.qb)=1 v(q9m_3)=1 v(xtable.xb9m_3.qb)=0
++ v(q9m_4)=0 v(xtable.xb9m_4.qb)=1 v(q9m_5)=1 v(xtable.xb9m_5.qb)=0
++ v(q9m_6)=0 v(xtable.xb9m_6.qb)=1 v(q9m_7)=1 v(xtable.xb9m_7.qb)=0
++ v(q9m_8)=0 v(xtable.xb9m_8.qb)=1 v(q9m_9)=1 v(xtable.xb9m_9.qb)=0
++ v(q8p_0)=1 v(xtable.xb8p_0.qb)=0 v(q8p_1)=0 v(xtable.xb8p_1.qb)=1
++ v(q8p_2)=1 v(xtable.xb8p_2.qb)=0 v(q8p_3)=0 v(xtable.xb8p_3.qb)=1
++ v(q8p_4)=1 v(xtable.xb8p_4.qb)=0 v(q8p_5)=0 v(xtable.xb8p_5.qb)=1
++ v(q8p_6)=1 v(xtable.xb8p_6.qb)=0 v(q8p_7)=0 v(xtable.xb8p_7.qb)=1
++ v(q8p_8)=1 v(xtable.xb8p_8.qb)=0 v(q8m_0)=0 v(xtable.xb8m_0.qb)=1
++ v(q8m_1)=1 v(xtable.xb8m_1.qb)=0 v(q8m_2)=0 v(xtable.xb8m_2.qb)=1
++ v(q8m_3)=1 v(xtable.xb8m_3.qb)=0 v(q8m_4)=0 v(xtable.xb8m_4.qb)=1
++ v(q8m_5)=1 v(xtable.xb8m_5.qb)=0 v(q8m_6)=0 v(xtable.xb8m_6.qb)=1
++ v(q8m_7)=1 v(xtable.xb8m_7.qb)=0 v(q8m_8)=0 v(xtable.xb8m_8.qb)=1
++ v(q7p_0)=1 v(xtable.xb7p_0.qb)=0 v(q7p_1)=0 v(xtable.xb7p_1.qb)=1
++ v(q7p_2)=1 v(xtable.xb7p_2.qb)=0 v(q7p_3)=0 v(xtable.xb7p_3.qb)=1
++ v(q7p_4)=1 v(xtable.xb7p_4.qb)=0 v(q7p_5)=0 v(xtable.xb7p_5.qb)=1
++ v(q7p_6)=1 v(xtable.xb7p_6.qb)=0 v(q7p_7)=0 v(xtable.xb7p_7.qb)=1
++ v(q7m_0)=0 v(xtable.xb7m_0.qb)=1 v(q7m_1)=1 v(xtable.xb7m_1.qb)=0
++ v(q7m_2)=0 v(xtable.xb7m_2.qb)=1 v(q7m_3)=1 v(xtable.xb7m_3.qb)=0
++ v(q7m_4)=0 v(xtable.xb7m_4.qb)=1 v(q7m_5)=1 v(xtable.xb7m_5.qb)=0
++ v(q7m_6)=0 v(xtable.xb7m_6.qb)=1 v(q7m_7)=1 v(xtable.xb7m_7.qb)=0
++ v(q6p_0)=1 v(xtable.xb6p_0.qb)=0 v(q6p_1)=0 v(xtable.xb6p_1.qb)=1
++ v(q6p_2)=1 v(xtable.xb6p_2.qb)=0 v(q6p_3)=0 v(xtable.xb6p_3.qb)=1
++ v(q6p_4)=1 v(xtable.xb6p_4.qb)=0 v(q6p_5)=0 v(xtable.xb6p_5.qb)=1
++ v(q6p_6)=1 v(xtable.xb6p_6.qb)=0 v(q6m_0)=0 v(xtable.xb6m_0.qb)=1
++ v(q6m_1)=1 v(xtable.xb6m_1.qb)=0 v(q6m_2)=0 v(xtable.xb6m_2.qb)=1
++ v(q6m_3)=1 v(xtable.xb6m_3.qb)=0 v(q6m_4)=0 v(xtable.xb6m_4.qb)=1
++ v(q6m_5)=1 v(xtable.xb6m_5.qb)=0 v(q6m_6)=0 v(xtable.xb6m_6.qb)=1
++ v(q5p_0)=1 v(xtable.xb5p_0.qb)=0 v(q5p_1)=0 v(xtable.xb5p_1.qb)=1
++ v(q5p_2)=1 v(xtable.xb5p_2.qb)=0 v(q5p_3)=0 v(xtable.xb5p_3.qb)=1
++ v(q5p_4)=1 v(xtable.xb5p_4.qb)=0 v(q5p_5)=0 v(xtable.xb5p_5.qb)=1
++ v(q5m_0)=0 v(xtable.xb5m_0.qb)=1 v(q5m_1)=1 v(xtable.xb5m_1.qb)=0
++ v(q5m_2)=0 v(xtable.xb5m_2.qb)=1 v(q5m_3)=1 v(xtable.xb5m_3.qb)=0
++ v(q5m_4)=0 v(xtable.xb5m_4.qb)=1 v(q5m_5)=1 v(xtable.xb5m_5.qb)=0
++ v(q4p_0)=1 v(xtable.xb4p_0.qb)=0 v(q4p_1)=0 v(xtable.xb4p_1.qb)=1
++ v(q4p_2)=1 v(xtable.xb4p_2.qb)=0 v(q4p_3)=0 v(xtable.xb4p_3.qb)=1
++ v(q4p_4)=1 v(xtable.xb4p_4.qb)=0 v(q4m_0)=0 v(xtable.xb4m_0.qb)=1
++ v(q4m_1)=1 v(xtable.xb4m_1.qb)=0 v(q4m_2)=0 v(xtable.xb4m_2.qb)=1
++ v(q4m_3)=1 v(xtable.xb4m_3.qb)=0 v(q4m_4)=0 v(xtable.xb4m_4.qb)=1
++ v(q3p_0)=1 v(xtable.xb3p_0.qb)=0 v(q3p_1)=0 v(xtable.xb3p_1.qb)=1
++ v(q3p_2)=1 v(xtable.xb3p_2.qb)=0 v(q3p_3)=0 v(xtable.xb3p_3.qb)=1
++ v(q3m_0)=0 v(xtable.xb3m_0.qb)=1 v(q3m_1)=1 v(xtable.xb3m_1.qb)=0
++ v(q3m_2)=0 v(xtable.xb3m_2.qb)=1 v(q3m_3)=1 v(xtable.xb3m_3.qb)=0
++ v(q2p_0)=1 v(xtable.xb2p_0.qb)=0 v(q2p_1)=0 v(xtable.xb2p_1.qb)=1
++ v(q2p_2)=1 v(xtable.xb2p_2.qb)=0 v(q2m_0)=0 v(xtable.xb2m_0.qb)=1
++ v(q2m_1)=1 v(xtable.xb2m_1.qb)=0 v(q2m_2)=0 v(xtable.xb2m_2.qb)=1
++ v(q1p_0)=1 v(xtable.xb1p_0.qb)=0 v(q1p_1)=0 v(xtable.xb1p_1.qb)=1
++ v(q1p_2)=1 v(xtable.xb1p_2.qb)=0 v(q1m_0)=0 v(xtable.xb1m_0.qb)=1
++ v(q1m_1)=1 v(xtable.xb1m_1.qb)=0 v(q1m_2)=0 v(xtable.xb1m_2.qb)=1
++ v(q0p_0)=1 v(xtable.xb0p_0.qb)=0 v(q0p_1)=0 v(xtable.xb0p_1.qb)=1
++ v(q0p_2)=1 v(xtable.xb0p_2.qb)=0 v(q0m_0)=0 v(xtable.xb0m_0.qb)=1
++ v(q0m_1)=1 v(xtable.xb0m_1.qb)=0 v(q0m_2)=0 v(xtable.xb0m_2.qb)=1
++ v(table_valid)=1 v(xtable.xvalid.qb)=0
 
 .control
-save i(vdd)
-tran 1n 2u
-meas tran idd avg i(vdd) from=1u to=2u
+save i(vdd) v(vddl)
+tran 1n 0.85u
+* six clock periods, once the header is open and vddl has fallen
+meas tran idd avg i(vdd) from=0.35u to=0.85u
+meas tran vddl avg v(vddl) from=0.35u to=0.85u
 let idd_ua = -idd * 1e6
 echo "idd_ua = $&idd_ua"
+echo "vddl_v = $&vddl"
 .endc
 .end

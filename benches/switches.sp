@@ -42,7 +42,7 @@ xamp_drv ph ph phb phb low
 + amp_a_sa_pos amp_a_sa_posb amp_a_sa_neg amp_a_sa_negb amp_a_sb_pos amp_a_sb_posb amp_a_sb_neg amp_a_sb_negb
 + amp_b_top amp_b_sum amp_b_res amp_b_vcm amp_b_vcmb amp_b_vcma amp_b_vcmab
 + amp_b_sa_pos amp_b_sa_posb amp_b_sa_neg amp_b_sa_negb amp_b_sb_pos amp_b_sb_posb amp_b_sb_neg amp_b_sb_negb
-+ amp_fres amp_idle amp_idleb vdd 0 nowtel_switch_drivers
++ amp_fres amp_idle amp_idleb low high vdd vdd 0 nowtel_switch_drivers
 xamp mid mid lev lev lev lev lev mid lev lev
 + amp_a_top amp_a_sum amp_a_in amp_a_res amp_a_vcm amp_a_vcmb amp_a_vcma amp_a_vcmab
 + amp_a_sa_pos amp_a_sa_posb amp_a_sa_neg amp_a_sa_negb amp_a_sb_pos amp_a_sb_posb amp_a_sb_neg amp_a_sb_negb
@@ -66,7 +66,7 @@ xtrk_drv ph ph phb phb low
 + trk_a_sa_pos trk_a_sa_posb trk_a_sa_neg trk_a_sa_negb trk_a_sb_pos trk_a_sb_posb trk_a_sb_neg trk_a_sb_negb
 + trk_b_top trk_b_sum trk_b_res trk_b_vcm trk_b_vcmb trk_b_vcma trk_b_vcmab
 + trk_b_sa_pos trk_b_sa_posb trk_b_sa_neg trk_b_sa_negb trk_b_sb_pos trk_b_sb_posb trk_b_sb_neg trk_b_sb_negb
-+ trk_fres trk_idle trk_idleb vdd 0 nowtel_switch_drivers
++ trk_fres trk_idle trk_idleb low high vdd vdd 0 nowtel_switch_drivers
 xtrk lev lev lev trk_outn trk_sump trk_sumn cmi lev rp rn
 + trk_a_top trk_a_sum trk_a_in trk_a_res trk_a_vcm trk_a_vcmb trk_a_vcma trk_a_vcmab
 + trk_a_sa_pos trk_a_sa_posb trk_a_sa_neg trk_a_sa_negb trk_a_sb_pos trk_a_sb_posb trk_a_sb_neg trk_a_sb_negb

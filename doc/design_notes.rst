@@ -188,10 +188,34 @@ Mid-rail transmission gates
    within the 417 ns of a Vfix sample.
 
 Logic leakage in power-down
-   Phase generator and drivers leak 1.87 uA at fast_hot, over the 1.0 uA that the plan gives all the
-   macro's logic, and the sequencer's 108 cells come on top. The plan's remedy, a header that pd
-   opens, is not built; its rail would also need clamps on every PMOS gate line, which would
-   otherwise drift low and close their switches.
+   Phase generator and drivers leaked 1.87 uA at fast_hot, over the 1.0 uA that the plan gives all
+   the macro's logic, and the sequencer's 108 cells came on top (4.61 uA in all). The phase
+   generator, the drivers and the sequencer now sit on vddl behind nowtel_header. The last gate of
+   every switch control is an isolation gate on vdd, a NOR with iso for NMOS and bootstrapped
+   switches and a NAND with isob for PMOS switches, so the PMOS gate lines are held at vdd while
+   vddl is down and no vdd net reaches a vddl drain.
+
+Logic rail and weight table
+---------------------------
+
+Slow fall of vddl
+   With the header open, vddl falls only by the leakage of the logic behind it, a time constant of
+   microseconds on 20 pF, and would settle where that leakage meets the header's own. An NMOS clamp
+   driven with the header gate now empties the rail in about 100 ns.
+
+Reset that tears a commit
+   pd itself cannot assert lrst. A commit that starts at the edge after pd rises is allowed, because
+   pd was low at the edge before, and an lrst that followed pd would reset the working table while
+   the strobe is writing it. pd is registered twice, iso and lrst follow the second register, and
+   the strobe of 2 to 4 ns ends long before. The release follows pd at once, and iso and lrst fall
+   two edges after the detector sees vddl above 90%.
+
+Supply ramps with the header
+   The powerdown deck with the header stopped with 'Timestep too small' at 6.5 ns of its 20 ns
+   supply ramp at fast_hot, and a retention deck with the sequencer stopped at 17 ns of the ramp at
+   typical (gear integration stopped there too). A copy of the retention deck limited to 60 ns, so
+   with a finer maximum step, passed the same point. The powerdown and active decks now start from an
+   operating point in power-down, and the retention bench's ramp run uses a 0.5 ns maximum step.
 
 Open points
 -----------

@@ -1,15 +1,18 @@
 .subckt nowtel inp inn refp refn vcm clk sample rst pd cal cpos0 cpos1 cpos2 cpos3 vfix forceh forcel
-+ hi lo valid busy vdd vss
++ hi lo valid busy vddl wen por vdd vss
 
 * BIAS AND THRESHOLDS
 xbias pd vbn vbnc vbp vbpc vbcm vcmi vdd vss nowtel_bias
 xladder refp refn vthp vthn pd vss nowtel_ladder
 
+* LOGIC RAIL
+xheader pd clk vddl iso isob lrst wen por vdd vss nowtel_header
+
 * TIMING
-xphase clk pd ph1 ph1e ph2 ph2e latch gclk vdd vss nowtel_phasegen
-xseq gclk pd rst sample cal cpos0 cpos1 cpos2 cpos3 vfix forceh forcel
+xphase clk lrst ph1 ph1e ph2 ph2e latch gclk vddl vss nowtel_phasegen
+xseq gclk lrst rst sample cal cpos0 cpos1 cpos2 cpos3 vfix forceh forcel
 + trka1 trkb1 ampa1 ampb1 rsta1 rstb1 idle1 frc1 trka2 trkb2 ampa2 ampb2 rsta2 rstb2 idle2 frc2
-+ calo vfp fh fl busy valid vdd vss nowtel_sequencer
++ calo vfp fh fl busyl validl vddl vss nowtel_sequencer
 xdrv ph1 ph1e ph2 ph2e latch
 + trka1 trkb1 ampa1 ampb1 rsta1 rstb1 idle1 frc1 trka2 trkb2 ampa2 ampb2 rsta2 rstb2 idle2 frc2
 + calo vfp fh fl hi lo cph1 cph1b cph2 cph2b cmpclk cmpsel
@@ -18,7 +21,13 @@ xdrv ph1 ph1e ph2 ph2e latch
 + b_top b_sum b_res b_vcm b_vcmb b_vcma b_vcmab
 + b_sa_pos b_sa_posb b_sa_neg b_sa_negb b_sb_pos b_sb_posb b_sb_neg b_sb_negb
 + fres idle idleb
-+ vdd vss nowtel_switch_drivers
++ iso isob vddl vdd vss nowtel_switch_drivers
+
+* STATUS OUTPUTS
+xbusylb busylb busyl vddl vss sg13g2_inv_1
+xbusy busy iso busylb vdd vss sg13g2_nor2_1
+xvalidlb validlb validl vddl vss sg13g2_inv_1
+xvalid valid iso validlb vdd vss sg13g2_nor2_1
 
 * CONVERTER CORE
 xmdac inp inn outp outn refp refn vcm vcmi vbn vbnc vbp vbpc vbcm pd cph1 cph1b cph2 cph2b

@@ -1,9 +1,11 @@
 .subckt nowtel_phasegen clk pd ph1 ph1e ph2 ph2e latch gclk vdd vss
 
 * CLOCK GATE
-Xrun run pd vdd vss sg13g2_inv_1 ; one gate input
+Xrun run pd vdd vss sg13g2_inv_1 ; two gate inputs
 Xgate gated clk run vdd vss sg13g2_lgcp_1 ; three gate inputs
-Xgatedb gatedb gated vdd vss sg13g2_inv_1 ; one gate input
+* The latch of sg13g2_lgcp_1 has no reset and can power up open, so pd also clears both sides of
+* the gated clock at once.
+Xgatedb gatedb gated run vdd vss sg13g2_nand2_1 ; one gate input
 * The stopped clock rests low, which would leave ph2 high, so pd forces the ph2 side as if clk were high.
 Xhold hold gated pd vdd vss sg13g2_or2_1 ; one gate input
 
