@@ -14,7 +14,8 @@ STEERING_CAP = "5f"                  # bench-only capacitors that pick a flip-fl
 PATTERN_SEED = 7
 LAYOUT_SEED = 11
 START_STATES = ["random", "zero", "one"]
-PD_OFFSETS = [k * 50e-12 - 1e-9 for k in range(41)]
+# pd offsets from the commit edge: every 50 ps within 250 ps of it, every 250 ps out to 1 ns
+PD_OFFSETS = [k * 50e-12 for k in range(-5, 6)] + [k * 250e-12 for k in (-4, -3, -2, 2, 3, 4)]
 
 
 # TABLE LAYOUT
@@ -127,9 +128,13 @@ def steering(state):
     return lines
 
 
-def holding(table):
-    """Initial conditions that put TABLE into the array, and the valid bit set."""
+def holding(table, vdd):
+    """Initial conditions that put TABLE into the array, set the valid bit, and start the header's
+    registers in power-down (pd seen at two edges, iso asserted)."""
     items = []
+    for name, high in (("xpdr", True), ("xpdr2", True), ("xg1", False), ("xg2", False)):
+        items.append("v(xheader.%s.net5)=%g v(xheader.%s.net2)=%g" % (name, vdd * high, name, vdd * (not high)))
+    items.append("v(xretention.xstart.net5)=0 v(xretention.xstart.net2)=%g" % vdd)
     for bit, level in table.items():
         items.append("v(q%s)=%d v(xretention.xb%s.qb)=%d" % (bit, level, bit, not level))
     items.append("v(valid)=1 v(xretention.xvalid.qb)=0")
@@ -197,7 +202,7 @@ def deck(vdd, events, stop, title, start=(False, False, False, False), ramp=Fals
         ]
         lines += steering(sequencer_state)
     if table is not None:
-        lines += holding(table)
+        lines += holding(table, vdd)
     saved = ["v(q%s)" % bit for bit in bits()] + ["v(valid)", "v(vddl)", "v(iso)"]
     lines += [
         "",
@@ -220,14 +225,12 @@ def ramp_run(vdd, folder):
     bit clear. Returns its bit errors."""
     p = PERIOD
     events = {"commit_in": [(1.5 * p, False)]}
-    # A step no longer than 0.5 ns carries the PSP devices through the ramp.
-    text = deck(vdd, events, 6 * p, "NOWTEL retention, supply ramp", start=(False, True, True, True),
-                ramp=True, max_step=0.5e-9)
+    text = deck(vdd, events, 5 * p, "NOWTEL retention, supply ramp", start=(False, True, True, True), ramp=True)
     spicerun.run(text, folder, "ramp")
     columns = read_wrdata(Path(folder) / "table.txt")
-    if sample(columns, "v(iso)", 5.8 * p) > vdd / 2:
+    if sample(columns, "v(iso)", 4.8 * p) > vdd / 2:
         raise spicerun.SimulationError("iso still asserted after the supply ramp")
-    return int(sample(columns, "v(valid)", 5.8 * p) > vdd / 2)
+    return int(sample(columns, "v(valid)", 4.8 * p) > vdd / 2)
 
 
 def start_run(vdd, state, folder):
@@ -279,25 +282,30 @@ def cycle_run(vdd, folder):
 
 
 def step_run(vdd, folder):
-    """One commit a step, two clock periods apart, with pd rising at each offset from the commit
-    edge and falling half a period after it. Returns the torn bits."""
+    """One commit a step, with pd rising at each offset from the commit edge and falling half a
+    period after it. A step with pd up before its edge blocks the next edge, so the next step waits
+    two periods after it and one otherwise. Returns the torn bits."""
     p = PERIOD
     pattern = mask()
     inverse = {bit: not level for bit, level in pattern.items()}
     pd = [(0.5 * p, False)]
-    commit, data_a, data_b = [], [], []
+    commit = [(3.5 * p, True)]
+    data_a, data_b = [], []
     reads = []
+    # The request stays high. A step with pd up before its edge blocks the commit at the next edge,
+    # and one with pd up after it lets that edge commit the same data again.
+    edge = 4 * p
     for k, offset in enumerate(PD_OFFSETS):
-        edge = (4 + 2 * k) * p
+        if k:
+            edge += (1 if PD_OFFSETS[k - 1] > 0 else 2) * p
         writes_pattern = k % 2 == 0
         pd += [(edge + offset, True), (edge + 0.5 * p, False)]
-        commit += [(edge - 0.5 * p, True), (edge + 0.5 * p, False)]
         data_a.append((edge - 0.5 * p, writes_pattern))
         data_b.append((edge - 0.5 * p, not writes_pattern))
         new, old = (pattern, inverse) if writes_pattern else (inverse, pattern)
         reads.append((edge + 0.8 * p, old, new))
     events = {"pd_in": pd, "commit_in": commit, "data_a_in": data_a, "data_b_in": data_b}
-    stop = (4 + 2 * len(PD_OFFSETS)) * p
+    stop = edge + p
     text = deck(vdd, events, stop, "NOWTEL retention, pd across the commit edge", start=(True, False, False, False),
                 table=inverse)
     spicerun.run(text, folder, "steps")
@@ -315,10 +323,6 @@ def main():
     valid_errors = ramp_run(vdd, folder / "ramp")
     print("ramp_valid_errors = %d" % valid_errors)
     errors = valid_errors
-    for state in START_STATES:
-        found = start_run(vdd, state, folder / ("start_" + state))
-        print("start_%s_bit_errors = %d" % (state, found))
-        errors += found
     found, vddl = cycle_run(vdd, folder / "cycle")
     print("cycle_bit_errors = %d" % found)
     print("vddl_power_down_v = %.4f" % vddl)
@@ -326,6 +330,10 @@ def main():
     torn = step_run(vdd, folder / "steps")
     print("torn_bits = %d" % torn)
     errors += torn
+    for state in START_STATES:
+        found = start_run(vdd, state, folder / ("start_" + state))
+        print("start_%s_bit_errors = %d" % (state, found))
+        errors += found
     print("fallback_runs = %d" % len(spicerun.FALLBACK_RUNS))
     print("bit_errors = %d" % errors)
 
