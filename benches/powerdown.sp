@@ -35,7 +35,7 @@ xdut inp inn refp refn vcm clk sample rst pd cal cpos0 cpos1 cpos2 cpos3 vfix fo
 + hi lo valid busy vddl wen por vdd 0 nowtel
 
 * WEIGHT TABLE: holding a checkerboard, its data lines at the level that vddl gives them in power-down
-xtable clk 0 wen por 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+xtable vddl vdd 0 clk 0 wen por 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
@@ -50,7 +50,7 @@ xtable clk 0 wen por 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + q5p_5 q5m_0 q5m_1 q5m_2 q5m_3 q5m_4 q5m_5 q4p_0 q4p_1 q4p_2 q4p_3 q4p_4 q4m_0 q4m_1 q4m_2 q4m_3
 + q4m_4 q3p_0 q3p_1 q3p_2 q3p_3 q3m_0 q3m_1 q3m_2 q3m_3 q2p_0 q2p_1 q2p_2 q2m_0 q2m_1 q2m_2 q1p_0
 + q1p_1 q1p_2 q1m_0 q1m_1 q1m_2 q0p_0 q0p_1 q0p_2 q0m_0 q0m_1 q0m_2
-+ table_valid vddl vdd 0 nowtel_retention
++ table_valid nowtel_retention
 .ic v(q11p_0)=1 v(xtable.xb11p_0.qb)=0 v(q11p_1)=0 v(xtable.xb11p_1.qb)=1
 + v(q11p_2)=1 v(xtable.xb11p_2.qb)=0 v(q11p_3)=0 v(xtable.xb11p_3.qb)=1
 + v(q11p_4)=1 v(xtable.xb11p_4.qb)=0 v(q11p_5)=0 v(xtable.xb11p_5.qb)=1

@@ -148,7 +148,7 @@ def holding(table, vdd):
 
 
 def deck(vdd, events, stop, title, start=(False, False, False, False), ramp=False, table=None,
-         sequencer_state=None, max_step=0):
+         sequencer_state=None, max_step=0.0):
     """The header, the table and the hub's buffers, with the sequencer behind the header if a state
     is given. EVENTS maps pd_in, commit_in, data_a_in and data_b_in to (time, level) lists, and
     START holds their levels at time 0. With RAMP the supplies ramp from 0, otherwise the run starts
@@ -190,7 +190,7 @@ def deck(vdd, events, stop, title, start=(False, False, False, False), ramp=Fals
     ]
     data = " ".join("data_a" if table_mask[bit] else "data_b" for bit in bits())
     outputs = " ".join("q%s" % bit for bit in bits())
-    lines.append("xretention clk commit wen por %s %s valid vddl vdd 0 nowtel_retention" % (data, outputs))
+    lines.append("xretention vddl vdd 0 clk commit wen por %s %s valid nowtel_retention" % (data, outputs))
     for bit in bits():
         lines.append("xwq%s q%s 0 cparasitic c=2f" % (bit, bit))
     if sequencer_state:
@@ -245,8 +245,9 @@ def start_run(vdd, state, folder):
         "data_b_in": [(2.5 * p, False)],
     }
     pattern = mask()
+    # The header's turn-on with the sequencer behind it stopped the default step at 44 ns.
     text = deck(vdd, events, 4 * p, "NOWTEL retention, %s start" % state, start=(True,) + high,
-                table=pattern, sequencer_state=state)
+                table=pattern, sequencer_state=state, max_step=0.25e-9)
     spicerun.run(text, folder, "start_" + state)
     columns = read_wrdata(Path(folder) / "table.txt")
     if sample(columns, "v(iso)", 3.8 * p) > vdd / 2:

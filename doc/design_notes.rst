@@ -193,7 +193,8 @@ Logic leakage in power-down
    generator, the drivers and the sequencer now sit on vddl behind nowtel_header. The last gate of
    every switch control is an isolation gate on vdd, a NOR with iso for NMOS and bootstrapped
    switches and a NAND with isob for PMOS switches, so the PMOS gate lines are held at vdd while
-   vddl is down and no vdd net reaches a vddl drain.
+   vddl is down and no vdd net reaches a vddl drain. ``signoff sim`` of the powerdown bench at
+   fast_hot, with the weight table holding a checkerboard, gives 2.08 uA and vddl at 73 uV.
 
 Logic rail and weight table
 ---------------------------
@@ -207,15 +208,22 @@ Reset that tears a commit
    pd itself cannot assert lrst. A commit that starts at the edge after pd rises is allowed, because
    pd was low at the edge before, and an lrst that followed pd would reset the working table while
    the strobe is writing it. pd is registered twice, iso and lrst follow the second register, and
-   the strobe of 2 to 4 ns ends long before. The release follows pd at once, and iso and lrst fall
+   the strobe of a few nanoseconds ends long before. The release follows pd at once, and iso and lrst fall
    two edges after the detector sees vddl above 90%.
+
+Cost of the logic rail in simulation
+   The active bench at typical took 2401 s of CPU against about 20 minutes before, with the same two
+   conversions (0.745 mA, codes within 0.8 LSB), and the powerdown bench took 924 s for 0.85 us with
+   the 1.8k devices of the table beside the macro. A likely cause, not yet shown by a run, is that
+   the logic cells now share vddl, a node of the matrix, where they shared the vdd source before.
 
 Supply ramps with the header
    The powerdown deck with the header stopped with 'Timestep too small' at 6.5 ns of its 20 ns
    supply ramp at fast_hot, and a retention deck with the sequencer stopped at 17 ns of the ramp at
    typical (gear integration stopped there too). A copy of the retention deck limited to 60 ns, so
    with a finer maximum step, passed the same point. The powerdown and active decks now start from an
-   operating point in power-down, and the retention bench's ramp run uses a 0.5 ns maximum step.
+   operating point in power-down. The retention bench's ramp run, which holds no sequencer, passed
+   its ramp at typical with the default step.
 
 Open points
 -----------

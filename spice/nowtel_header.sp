@@ -51,7 +51,7 @@ Xg1 g1 clkc good run vdd vss sg13g2_dfrbpq_1
 Xg2 g2 clkc g1 run vdd vss sg13g2_dfrbpq_1
 
 * OUTPUTS
-Xiso iso g2 vdd vss sg13g2_inv_4 ; about 50 isolation gates
+Xiso iso g2 vdd vss sg13g2_inv_4 ; about 40 isolation gates
 Xisob isob g2 vdd vss sg13g2_buf_4 ; as Xiso
 Xlrst lrst g2 vdd vss sg13g2_inv_2 ; reset pins of the sequencer and the clock gate
 Xwen wen iso pdr vdd vss sg13g2_nor2_1 ; commit enable, changes only just after clock edges
@@ -62,7 +62,7 @@ Xhoff hoff pd pdr2 iso vdd vss sg13g2_and3_1
 Xhgate hgate hoff vdd vss sg13g2_buf_4 ; 0.6 pF of header gate
 
 * POWER-ON RESET
-XMpor porc vss vdd vdd sg13_lv_pmos w=0.15u l=2u ; charges XCpor in about 150 ns
+XMpor porc vss vdd vdd sg13_lv_pmos w=0.15u l=2u ; por ends 70 ns into a 20 ns ramp at fast_hot
 XCpor porc vss cap_cmim w=14u l=14u ; 300 fF
 Xpor por porc vdd vss sg13g2_inv_1
 .ends nowtel_header

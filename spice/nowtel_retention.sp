@@ -13,7 +13,7 @@ XMn2b n2 q vss vss sg13_lv_nmos w=0.15u l=0.13u ; as XMn1a
 * side that the strobe pulls low.
 XMdp db d vddl vddl sg13_lv_pmos w=0.15u l=0.13u
 XMdn db d vss vss sg13_lv_nmos w=0.15u l=0.13u
-XMw1 qb d x vss sg13_lv_nmos w=0.15u l=0.13u ; two in series still overpower XMp2 fivefold
+XMw1 qb d x vss sg13_lv_nmos w=0.15u l=0.13u ; two short NMOS in series against one long PMOS
 XMw0 q db x vss sg13_lv_nmos w=0.15u l=0.13u ; as XMw1
 XMs x wl vss vss sg13_lv_nmos w=0.15u l=0.13u ; as XMw1
 .ends nowtel_retention_bit
@@ -36,7 +36,9 @@ XMset qb wl vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMclear q por vss vss sg13_lv_nmos w=0.3u l=0.13u
 .ends nowtel_retention_valid
 
-.subckt nowtel_retention clk commit wen por d11p_0 d11p_1 d11p_2 d11p_3 d11p_4 d11p_5 d11p_6 d11p_7
+* Supplies come first. ngspice took a port named vdd at the end of this long list for the
+* expression {vdd} whenever the deck defines a parameter vdd, which left the array unpowered.
+.subckt nowtel_retention vddl vdd vss clk commit wen por d11p_0 d11p_1 d11p_2 d11p_3 d11p_4 d11p_5 d11p_6 d11p_7
 + d11p_8 d11p_9 d11p_10 d11p_11 d11m_0 d11m_1 d11m_2 d11m_3 d11m_4 d11m_5 d11m_6 d11m_7 d11m_8
 + d11m_9 d11m_10 d11m_11 d10p_0 d10p_1 d10p_2 d10p_3 d10p_4 d10p_5 d10p_6 d10p_7 d10p_8 d10p_9
 + d10p_10 d10m_0 d10m_1 d10m_2 d10m_3 d10m_4 d10m_5 d10m_6 d10m_7 d10m_8 d10m_9 d10m_10 d9p_0 d9p_1
@@ -59,7 +61,7 @@ XMclear q por vss vss sg13_lv_nmos w=0.3u l=0.13u
 + q5p_5 q5m_0 q5m_1 q5m_2 q5m_3 q5m_4 q5m_5 q4p_0 q4p_1 q4p_2 q4p_3 q4p_4 q4m_0 q4m_1 q4m_2 q4m_3
 + q4m_4 q3p_0 q3p_1 q3p_2 q3p_3 q3m_0 q3m_1 q3m_2 q3m_3 q2p_0 q2p_1 q2p_2 q2m_0 q2m_1 q2m_2 q1p_0
 + q1p_1 q1p_2 q1m_0 q1m_1 q1m_2 q0p_0 q0p_1 q0p_2 q0m_0 q0m_1 q0m_2
-+ valid vddl vdd vss
++ valid
 
 * COMMIT
 * wen is low while iso is asserted and from the first edge that finds pd high, and changes only
@@ -70,7 +72,7 @@ Xstart_d start_d requestb vdd vss sg13g2_inv_1
 Xstart strobe clk start_d strobe_reset vdd vss sg13g2_dfrbpq_1
 
 * STROBE WIDTH
-Xdelay1 delay1 strobe vdd vss sg13g2_dlygate4sd3_1 ; 2 to 4 ns in all, against 0.5 ns to flip a cell
+Xdelay1 delay1 strobe vdd vss sg13g2_dlygate4sd3_1 ; four delay cells, a few ns against the fraction of a ns that flips a cell
 Xdelay2 delay2 delay1 vdd vss sg13g2_dlygate4sd3_1
 Xdelay3 delay3 delay2 vdd vss sg13g2_dlygate4sd3_1
 Xdelay4 done delay3 vdd vss sg13g2_dlygate4sd3_1
