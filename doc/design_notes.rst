@@ -217,6 +217,26 @@ Cost of the logic rail in simulation
    the 1.8k devices of the table beside the macro. A likely cause, not yet shown by a run, is that
    the logic cells now share vddl, a node of the matrix, where they shared the vdd source before.
 
+Unpowered array from a port named like a parameter
+   In the powerdown deck the array sat on a node named ``{vdd}``, charged only through the initial
+   conditions, while the deck's ``vdd`` source fed the macro alone. ngspice took the port vdd, near
+   the end of the array's 332 ports, for the expression {vdd} because the deck defines a parameter
+   vdd. A copy with the supply node renamed, or with the supplies moved to the front of the port
+   list, powered the array. nowtel_retention now takes vddl, vdd and vss first. The powerdown
+   figure of 2.08 uA above came from that unpowered run. A deck of the array alone at fast_hot,
+   with its clock still and vddl at 0, draws 0.47 uA from vdd, control logic included.
+
+Retention bench
+   ``signoff sim`` of the retention bench at typical gave no errors in its ramp, write and
+   power-down, and pd-step runs (vddl at 0.0000 V in power-down, no torn word over 17 pd offsets
+   from -1 to +1 ns, 50 ps apart within 250 ps of the edge and 250 ps apart beyond). These runs
+   took about 18 minutes of CPU, six times the share planned for the bench, and the bench's time
+   limit ended it in its first start run with the sequencer, which had stopped with 'Timestep too
+   small' 2 ns after pd fell and was running again with gear integration. The start runs now use a
+   0.25 ns maximum step. Run alone at typical through the bench's own code, the random, all-1 and
+   all-0 starts then read the pattern back whole with the valid bit set, at 476, 426 and 472 s of
+   CPU. The whole bench has not yet run through signoff after that change.
+
 Supply ramps with the header
    The powerdown deck with the header stopped with 'Timestep too small' at 6.5 ns of its 20 ns
    supply ramp at fast_hot, and a retention deck with the sequencer stopped at 17 ns of the ramp at
