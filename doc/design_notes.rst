@@ -194,7 +194,8 @@ Logic leakage in power-down
    every switch control is an isolation gate on vdd, a NOR with iso for NMOS and bootstrapped
    switches and a NAND with isob for PMOS switches, so the PMOS gate lines are held at vdd while
    vddl is down and no vdd net reaches a vddl drain. ``signoff sim`` of the powerdown bench at
-   fast_hot, with the weight table holding a checkerboard, gives 2.08 uA and vddl at 73 uV.
+   fast_hot, with the weight table powered and holding a checkerboard, gives 2.77 uA and vddl at
+   74 uV, in 2035 s of CPU.
 
 Logic rail and weight table
 ---------------------------
@@ -222,8 +223,8 @@ Unpowered array from a port named like a parameter
    conditions, while the deck's ``vdd`` source fed the macro alone. ngspice took the port vdd, near
    the end of the array's 332 ports, for the expression {vdd} because the deck defines a parameter
    vdd. A copy with the supply node renamed, or with the supplies moved to the front of the port
-   list, powered the array. nowtel_retention now takes vddl, vdd and vss first. The powerdown
-   figure of 2.08 uA above came from that unpowered run. A deck of the array alone at fast_hot,
+   list, powered the array. nowtel_retention now takes vddl, vdd and vss first. The unpowered run
+   had given 2.08 uA against 2.77 uA now. A deck of the array alone at fast_hot,
    with its clock still and vddl at 0, draws 0.47 uA from vdd, control logic included.
 
 Retention bench
