@@ -214,7 +214,7 @@ Reset that tears a commit
 
 Cost of the logic rail in simulation
    The active bench at typical took 2401 s of CPU against about 20 minutes before, with the same two
-   conversions (0.745 mA, codes within 0.8 LSB), and the powerdown bench took 924 s for 0.85 us with
+   conversions (0.745 mA, codes within 0.8 LSB), and the powerdown bench took 2035 s for 0.85 us with
    the 1.8k devices of the table beside the macro. A likely cause, not yet shown by a run, is that
    the logic cells now share vddl, a node of the matrix, where they shared the vdd source before.
 
