@@ -207,10 +207,63 @@ Mid-rail transmission gates
    within the 417 ns of a Vfix sample.
 
 Logic leakage in power-down
-   Phase generator and drivers leak 1.87 uA at fast_hot, over the 1.0 uA that the plan gives all the
-   macro's logic, and the sequencer's 108 cells come on top. The plan's remedy, a header that pd
-   opens, is not built; its rail would also need clamps on every PMOS gate line, which would
-   otherwise drift low and close their switches.
+   Phase generator and drivers leaked 1.87 uA at fast_hot, over the 1.0 uA that the plan gives all
+   the macro's logic, and the sequencer's 108 cells came on top (4.61 uA in all). The phase
+   generator, the drivers and the sequencer now sit on vddl behind nowtel_header. The last gate of
+   every switch control is an isolation gate on vdd, a NOR with iso for NMOS and bootstrapped
+   switches and a NAND with isob for PMOS switches, so the PMOS gate lines are held at vdd while
+   vddl is down and no vdd net reaches a vddl drain. ``signoff sim`` of the powerdown bench at
+   fast_hot, with the weight table powered and holding a checkerboard, gives 2.77 uA and vddl at
+   74 uV, in 2035 s of CPU.
+
+Logic rail and weight table
+---------------------------
+
+Slow fall of vddl
+   With the header open, vddl falls only by the leakage of the logic behind it, a time constant of
+   microseconds on 20 pF, and would settle where that leakage meets the header's own. An NMOS clamp
+   driven with the header gate now empties the rail in about 100 ns.
+
+Reset that tears a commit
+   pd itself cannot assert lrst. A commit that starts at the edge after pd rises is allowed, because
+   pd was low at the edge before, and an lrst that followed pd would reset the working table while
+   the strobe is writing it. pd is registered twice, iso and lrst follow the second register, and
+   the strobe of a few nanoseconds ends long before. The release follows pd at once, and iso and lrst fall
+   two edges after the detector sees vddl above 90%.
+
+Cost of the logic rail in simulation
+   The active bench at typical took 2401 s of CPU against about 20 minutes before, with the same two
+   conversions (0.745 mA, codes within 0.8 LSB), and the powerdown bench took 2035 s for 0.85 us with
+   the 1.8k devices of the table beside the macro. A likely cause, not yet shown by a run, is that
+   the logic cells now share vddl, a node of the matrix, where they shared the vdd source before.
+
+Unpowered array from a port named like a parameter
+   In the powerdown deck the array sat on a node named ``{vdd}``, charged only through the initial
+   conditions, while the deck's ``vdd`` source fed the macro alone. ngspice took the port vdd, near
+   the end of the array's 332 ports, for the expression {vdd} because the deck defines a parameter
+   vdd. A copy with the supply node renamed, or with the supplies moved to the front of the port
+   list, powered the array. nowtel_retention now takes vddl, vdd and vss first. The unpowered run
+   had given 2.08 uA against 2.77 uA now. A deck of the array alone at fast_hot,
+   with its clock still and vddl at 0, draws 0.47 uA from vdd, control logic included.
+
+Retention bench
+   ``signoff sim`` of the retention bench at typical gave no errors in its ramp, write and
+   power-down, and pd-step runs (vddl at 0.0000 V in power-down, no torn word over 17 pd offsets
+   from -1 to +1 ns, 50 ps apart within 250 ps of the edge and 250 ps apart beyond). These runs
+   took about 18 minutes of CPU, six times the share planned for the bench, and the bench's time
+   limit ended it in its first start run with the sequencer, which had stopped with 'Timestep too
+   small' 2 ns after pd fell and was running again with gear integration. The start runs now use a
+   0.25 ns maximum step. Run alone at typical through the bench's own code, the random, all-1 and
+   all-0 starts then read the pattern back whole with the valid bit set, at 476, 426 and 472 s of
+   CPU. The whole bench has not yet run through signoff after that change.
+
+Supply ramps with the header
+   The powerdown deck with the header stopped with 'Timestep too small' at 6.5 ns of its 20 ns
+   supply ramp at fast_hot, and a retention deck with the sequencer stopped at 17 ns of the ramp at
+   typical (gear integration stopped there too). A copy of the retention deck limited to 60 ns, so
+   with a finer maximum step, passed the same point. The powerdown and active decks now start from an
+   operating point in power-down. The retention bench's ramp run, which holds no sequencer, passed
+   its ramp at typical with the default step.
 
 Drawn MDAC
 ----------
