@@ -18,6 +18,7 @@ RELEASE_PERIOD = 2                    # pd falls just after this rising edge
 STARTS_US = [1.0, 0.75, 0.5, 0.25]    # downward search, S0 after release
 REFERENCE_US = 3.0
 NONE_PASSED_US = 1.25
+WAKEUP_LIMIT_US = 1.0
 WORKERS = max(1, min(5, (os.cpu_count() or 2) // 2))
 
 
@@ -57,7 +58,9 @@ def pd_in_s15():
     first = conversion_after(0.5)
     assert_at = first.slot(15) + macro.SLOT / 2
     release_at = assert_at + 0.2e-6
-    second = macro.Conversion(round(release_at / macro.PERIOD) + 4, vin=VIN)
+    # The hub strobes again once the wake-up limit has passed; an earlier strobe meets a sequencer
+    # still held in reset by the power-good detector, and is ignored.
+    second = macro.Conversion(round((release_at + WAKEUP_LIMIT_US * 1e-6) / macro.PERIOD) - 1, vin=VIN)
     stimulus = macro.Stimulus(conversions=[first, second], pd_release=release_time(),
                               pd_again=[(assert_at, release_at)])
     stop = second.slot(24) + macro.SLOT

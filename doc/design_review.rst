@@ -117,3 +117,104 @@ Second review
      - medium
      - nowtel_digital's supply current is to be counted in the power-down figure.
      - Not built yet (digital_powerdown in signoff/pending).
+
+Third review
+------------
+
+The plan was read again after the first whole-macro landing, this time with its netlists, the decks
+and logs of a whole clean-clone run and the waveforms of one convert run. It moved the weight
+storage into the macro, put the logic behind a power switch, moved the comparator strobe and gave
+the model its own block characterisation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - Stdcell storage of 200 to 300 weight bits leaks 7 to 10 uA at fast_hot, and the landed macro
+       already drew 4.61 uA without it.
+     - high
+     - nowtel_retention, an own bitcell array on vdd, and every other logic cell on vddl behind
+       nowtel_header.
+     - ``powerdown`` at fast_hot with the array holding a pattern; ``retention`` at every corner.
+   * - L2
+     - The uncalibrated model was fitted to the residues of the very runs that it was compared with,
+       and no linear stage fits them.
+     - high
+     - A block characterisation deck (MDAC, drivers and comparators, no sequencer) gives the model
+       its stage at the corner; the model never sees the codes that it is compared with.
+     - ``convert`` at every corner (model_agreement); tests/test_characterise.py and
+       tests/test_characterise_bench.py on known transfers.
+   * - L3
+     - What the next pair holds differed from the OTA output by up to 11 mV at fast_hot, depending
+       on the decisions around it, because the comparators strobed 50 to 74 ps after the sampling
+       pair's top-plate control.
+     - high
+     - The strobe rises on the late phase, once the top plates are open.
+     - ``convert`` prints the held value that each next residue implies against the OTA output,
+       at every corner.
+   * - L4
+     - A co-simulated run could hang in Icarus's bridge, and a hung run fails the whole CI run.
+     - medium
+     - The sequencer is co-simulated through Verilator, whose model runs in ngspice's own thread.
+     - ``make cosim-repeat``: 50 runs at typical, none hung (doc/cosim_runs.csv).
+   * - L5
+     - The whole CI run took 82 minutes, with the model, the extracted MDAC, the retention array and
+       more faults still to come.
+     - high
+     - convert runs only the eight DC inputs that its rows need, active one conversion, powerdown
+       and retention start from an operating point; every bench prints the CPU of its runs.
+     - doc/cpu.rst, from the whole clean-clone CI run.
+   * - L6
+     - The settling bench applied its decisions 1 ns after the clock edge, ahead of the phases at
+       the slow corners, so it timed a corrupted step.
+     - medium
+     - The bench latches its decisions on the comparator strobe and checks each final value
+       against the ideal residue; a sampling pair starts at the opposite DAC level.
+     - ``settling`` at every corner, own row settling_final (within 1%).
+   * - L7
+     - Every bench ran at reltol=1e-3 with a damped trapezoidal rule, as loose as the 0.05%
+       settling band, and no run compared the figures under tighter settings.
+     - medium
+     - Accuracy-critical figures are to be compared once at reltol=1e-4, undamped.
+     - Not run yet (listed in signoff/pending as solver_comparison).
+   * - L8
+     - The four gain-boost loops of the OTA had no stability check in CI.
+     - medium
+     - The loop bench breaks each booster loop at a short rsil bar between the booster and its
+       cascode gate.
+     - ``loop`` at every corner, own rows booster_*_margin (at least 60 deg).
+   * - S1
+     - Clamps at the driver outputs would back-drive the powered-down rail through the driving
+       cell's PMOS drain.
+     - high
+     - The last gate of every switch control is an isolation gate on vdd (NAND or NOR with iso).
+     - ``powerdown`` at fast_hot prints vddl beside the supply current.
+   * - S2
+     - Nothing reset the logic when vddl returned, and a write strobe coming up high could write
+       random data into the committed table.
+     - high
+     - A power-good detector on vdd holds iso and lrst until vddl is above 90% and two clock edges
+       have passed; the write strobe is formed on vdd and gated by iso.
+     - ``retention`` from random, all-0 and all-1 starts of the logic behind the header.
+   * - S3
+     - At the measured CPU rates the whole-macro benches alone needed 32 minutes of eight cores.
+     - medium-high
+     - Shares per bench group, blocks that do not act in a run left out of it.
+     - doc/cpu.rst.
+   * - S4
+     - The committed table is random after the first power-up, and correction would use it.
+     - medium
+     - A table-valid bit, cleared by a power-on reset and written last in a commit.
+     - ``retention``: a supply ramp must leave the valid bit clear.
+   * - S5
+     - pd at the commit edge could tear the committed table.
+     - medium
+     - A commit starts only if pd was low at the edge before and then completes on vdd.
+     - ``retention`` steps pd across the commit edge in 50 ps steps; every word reads back wholly
+       old or wholly new.
