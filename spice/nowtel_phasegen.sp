@@ -14,9 +14,9 @@ Xcore2 core2 hold back1 vdd vss sg13g2_nor2_1 ; as Xcore1
 * PHASE 1
 Xtail1 tail1 core1 vdd vss sg13g2_dlygate4sd3_1 ; early lead of 0.36 to 0.65 ns
 Xlate1 late1 core1 tail1 vdd vss sg13g2_or2_1 ; one buffer
-Xout1 ph1 late1 vdd vss sg13g2_buf_4 ; nine gate inputs of the drivers and one of gclk
+Xout1 ph1 late1 vdd vss sg13g2_buf_4 ; nine gate inputs of the drivers, gclk and the strobe
 Xearly1 early1 core1 vdd vss sg13g2_buf_1 ; matches the rise of Xlate1
-Xoute1 ph1e early1 vdd vss sg13g2_buf_2 ; two gate inputs of the drivers and the strobe
+Xoute1 ph1e early1 vdd vss sg13g2_buf_2 ; two gate inputs of the drivers
 
 * PHASE 2
 Xtail2 tail2 core2 vdd vss sg13g2_dlygate4sd3_1 ; as phase 1
@@ -40,7 +40,9 @@ Xback2d back2d back2c vdd vss sg13g2_dlygate4sd3_1 ; as Xback1a
 Xback2e back2 back2d vdd vss sg13g2_buf_1 ; as Xback1e
 
 * COMPARATOR STROBE
-Xlatch latch ph1e ph2e pd vdd vss sg13g2_nor3_1 ; one buffer in the drivers
+* The strobe rises on the late phase, a whole early lead after the top-plate switches have opened, so
+* the comparators' kickback never reaches the charge that the sampling pair holds.
+Xlatch latch ph1 ph2 pd vdd vss sg13g2_nor3_1 ; one buffer in the drivers
 
 * SEQUENCER CLOCK
 * gclk rises after ph2 has fallen and falls after ph1 has fallen, so the enables that the sequencer
