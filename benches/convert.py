@@ -8,10 +8,11 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+import characterise as bench  # noqa: E402
 import comparator  # noqa: E402
 import macro  # noqa: E402
 import spicerun  # noqa: E402
-from model import assembly, characterise, cyclic  # noqa: E402
+from model import assembly  # noqa: E402
 from spicerun import SimulationError  # noqa: E402
 
 FULL_SCALE = 0.5                      # differential peak, V
@@ -25,7 +26,9 @@ MEASUREMENTS = [                      # (name, Vfix positive, forced code)
     ("fixn_d0", False, 0),
 ]
 PER_RUN = 3                           # back-to-back conversions after one wake-up
-WORKERS = max(1, min(4, (os.cpu_count() or 2) // 2))
+WORKERS = int(os.environ.get("NOWTEL_WORKERS", max(1, min(4, (os.cpu_count() or 2) // 2))))
+WAVES = ["residue", "v(xdut.cmpclk)", "v(xdut.ph1)", "v(xdut.ph2)", "v(xdut.a_top)", "v(xdut.b_top)",
+         "held_a", "held_b"]
 
 
 def run_group(name, jobs):
@@ -36,17 +39,38 @@ def run_group(name, jobs):
     measures = []
     for label, conversion in jobs:
         measures += macro.conversion_measures(label, conversion)
+    prefix = "xdut.xmdac.xcap."
+    extra = [bench.held_vector("a", prefix), bench.held_vector("b", prefix),
+             "wrdata %s.txt %s" % (name, " ".join(WAVES))]
+    saves = ["v(xdut.cmpclk)", "v(xdut.ph1)", "v(xdut.ph2)", "v(xdut.a_top)", "v(xdut.b_top)"]
     text = macro.deck(stimulus, title="NOWTEL convert %s" % name)
-    text += macro.control(measures, stop)
-    figures = spicerun.run(text, macro.run_folder(name), name)
+    text += macro.control(measures, stop, extra=extra, saves=saves + bench.held_nodes(prefix))
+    folder = macro.run_folder(name)
+    figures = spicerun.run(text, folder, name)
     vdd = spicerun.corner()["vdd"]
+    edges = bench.Edges(bench.read_waves(folder / ("%s.txt" % name)), vdd)
     results = {}
-    for label, _ in jobs:
+    for label, conversion in jobs:
         if figures["%s_valid" % label] < vdd / 2:
             raise SimulationError("%s: the conversion was not flagged valid" % label)
-        results[label] = (macro.decisions(figures, label, vdd),
-                          [figures["%s_res%d" % (label, j)] for j in range(12)])
+        decisions = macro.decisions(figures, label, vdd)
+        outputs, margins = [], []
+        for j in range(12):
+            output, _, margin = edges.at_slot_end(conversion.slot(11 + j), "b" if j % 2 == 0 else "a")
+            outputs.append(output)
+            margins.append(margin)
+        results[label] = (decisions, outputs, margins)
     return results
+
+
+def implied_errors(stage, decisions, outputs):
+    """Held value that each next residue implies through the characterised stage, less the OTA output."""
+    errors = []
+    for j in range(len(outputs) - 1):
+        pair = "a" if (j + 1) % 2 == 0 else "b"
+        law = stage.transfer(pair, decisions[j + 1])
+        errors.append((decisions[j], decisions[j + 1], law.inverse(outputs[j + 1], decisions[j]) - outputs[j]))
+    return errors
 
 
 def main():
@@ -65,39 +89,44 @@ def main():
         groups.append(("run%d" % (first // PER_RUN), group))
 
     with ThreadPoolExecutor(WORKERS) as pool:
+        staged = pool.submit(bench.run, Path(here["dir"]) / "characterise")
         found = {}
         for part in pool.map(lambda group: run_group(*group), groups):
             found.update(part)
+        stage, steps, char_inputs, char_held, char_margins = staged.result()
     results = [found[label] for label in labels]
 
     # CODES ON TRANSISTORS
     dc = results[:len(inputs)]
     worst_code = 0.0
-    for k, (vin, (decisions, _)) in enumerate(zip(inputs, dc)):
+    for k, (vin, (decisions, *_)) in enumerate(zip(inputs, dc)):
         raw = assembly.raw_code(decisions, assembly.NOMINAL)
         code = assembly.output_code(raw)
         ideal = vin / macro.LSB
         worst_code = max(worst_code, abs(code - ideal))
         print("raw_dc%d = %d" % (k, raw))
         print("code_dc%d = %d" % (k, code))
-    for (name, _, _), (decisions, _) in zip(MEASUREMENTS, results[len(inputs):]):
+    for (name, _, _), (decisions, *_) in zip(MEASUREMENTS, results[len(inputs):]):
         print("raw_%s = %d" % (name, assembly.raw_code([0] + decisions[1:], assembly.NOMINAL)))
+
+    # HELD VALUES
+    margins = [m for _, _, rows in results for m in rows]
+    implied = [row for decisions, outputs, _ in dc for row in implied_errors(stage, decisions, outputs)]
+    print("\n".join(bench.held_figures(implied, "convert")))
+    print("convert_strobe_after_top_open_ps = %.1f" % (min(m[0] for m in margins) * 1e12))
 
     # BLOCKS AT THIS CORNER
     trip_high, trip_low = comparator.trip_points(Path(here["dir"]) / "trip")
-    samples = characterise.residue_samples(inputs, [d for d, _ in dc], [r for _, r in dc])
-    pair_a, pair_b = characterise.fit_pairs(samples)
-    converter = cyclic.Converter(trip_high=trip_high, trip_low=trip_low, pair_a=pair_a, pair_b=pair_b)
+    converter = stage.converter(trip_high, trip_low)
     print("trip_hi_mv = %.3f" % (trip_high * 1e3))
     print("trip_lo_mv = %.3f" % (trip_low * 1e3))
-    for name, pair in (("a", pair_a), ("b", pair_b)):
-        print("gain_%s = %.6f" % (name, pair.gain))
-        for d, level in zip((-1, 0, 1), pair.dac):
-            print("dac_%s_%s = %.6f" % (name, "mzp"[d + 1], level))
+    bench.report(stage, steps, char_inputs, char_held, char_margins)
 
     # UNCALIBRATED MODEL
+    # The stage comes from the characterisation deck and the trip points from the trip search, never
+    # from the conversions that the model is compared with.
     worst_model = 0.0
-    for k, (vin, (decisions, _)) in enumerate(zip(inputs, dc)):
+    for k, (vin, (decisions, *_)) in enumerate(zip(inputs, dc)):
         model_raw = assembly.raw_code(converter.conversion(vin), assembly.NOMINAL)
         worst_model = max(worst_model, abs(assembly.raw_code(decisions, assembly.NOMINAL) - model_raw) / 16)
         print("model_raw_dc%d = %d" % (k, model_raw))

@@ -150,8 +150,8 @@ def deck(stimulus, sequencer="cosim", title="NOWTEL whole macro"):
     return "\n".join(lines) + "\n"
 
 
-def control(measures, stop, step=1e-9, extra=()):
-    lines = [".control", "save " + " ".join(TRACE), "tran %g %g" % (step, stop),
+def control(measures, stop, step=1e-9, extra=(), saves=()):
+    lines = [".control", "save " + " ".join(TRACE + list(saves)), "tran %g %g" % (step, stop),
              "let residue = v(xdut.outp) - v(xdut.outn)"]
     for name, expression, time in measures:
         lines.append("meas tran %s find %s at=%g" % (name, expression, time))

@@ -19,8 +19,65 @@ class Pair:
     offset: float = 0.0
     vfix: float = VFIX  # what Csa holds after a calibration sample, as a differential input
 
-    def amplify(self, v, d):
+    def amplify(self, v, d, previous=None):
         return self.gain * v - self.dac[d + 1] + self.offset
+
+
+@dataclass(frozen=True)
+class Law:
+    """v' = c0 + c1 v + c2 v^2 + c3 v^3 + shift, the shift set by the decision before.
+
+    The decision before is that of the other pair's last amplification, whose DAC levels the sampling
+    pair's bottom plates still hold when they meet the residue; None stands for the input sample.
+    """
+
+    coefficients: tuple
+    shifts: tuple = ()  # (decision before, shift in V)
+
+    def __call__(self, v, previous=None):
+        c0, c1, c2, c3 = self.coefficients
+        return c0 + c1 * v + c2 * v ** 2 + c3 * v ** 3 + dict(self.shifts).get(previous, 0.0)
+
+    def inverse(self, v_next, previous=None):
+        """The held v that gives V_NEXT, by Newton's method from the linear estimate."""
+        c0, c1, c2, c3 = self.coefficients
+        v = (v_next - c0) / c1
+        for _ in range(30):
+            step = (self(v, previous) - v_next) / (c1 + 2 * c2 * v + 3 * c3 * v * v)
+            v -= step
+            if abs(step) < 1e-12:
+                return v
+        raise ValueError("no held value gives %g" % v_next)
+
+
+@dataclass(frozen=True)
+class CharacterisedPair:
+    """A pair whose transfer for each decision is a Law measured on the transistors."""
+
+    laws: tuple  # Law for d = -1, 0, +1
+    vfix: float = VFIX
+
+    def amplify(self, v, d, previous=None):
+        return self.laws[d + 1](v, previous)
+
+    @property
+    def gain(self):
+        return self.laws[1].coefficients[1]
+
+    @property
+    def dac(self):
+        return tuple(-law.coefficients[0] for law in self.laws)
+
+
+@dataclass(frozen=True)
+class Sampling:
+    """What pair A holds for a differential input v: gain v + offset."""
+
+    gain: float = 1.0
+    offset: float = 0.0
+
+    def __call__(self, v):
+        return self.gain * v + self.offset
 
 
 @dataclass(frozen=True)
@@ -29,6 +86,7 @@ class Converter:
     trip_low: float = -VREF / 4
     pair_a: Pair = Pair()  # odd positions 11, 9 ... 1
     pair_b: Pair = Pair()  # even positions 10, 8 ... 0
+    sampling: Sampling = Sampling()
 
     def pair(self, position):
         return self.pair_a if position % 2 else self.pair_b
@@ -43,16 +101,22 @@ class Converter:
     def run(self, v, positions, first=None):
         """Decisions along POSITIONS from the sampled input v, and a last decision at the end."""
         decisions = []
+        previous = None
         for k, position in enumerate(positions):
             d = first if k == 0 and first is not None else self.decide(v)
             decisions.append(d)
-            v = self.pair(position).amplify(v, d)
+            v = self.pair(position).amplify(v, d, previous)
+            previous = d
         decisions.append(self.decide(v))
         return decisions
 
     def conversion(self, v):
-        """Thirteen decisions of a normal conversion of the differential input v (V)."""
-        return self.run(v, range(FIRST, -1, -1))
+        """Thirteen decisions of a normal conversion of the differential input v (V).
+
+        D0 is taken on the input itself, which the comparators see through their mux, and pair A
+        then amplifies what it sampled.
+        """
+        return self.run(self.sampling(v), range(FIRST, -1, -1), first=self.decide(v))
 
     def calibration(self, position, sign, forced):
         """Decisions and positions of a conversion that measures POSITION.
