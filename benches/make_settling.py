@@ -6,32 +6,42 @@ Usage: python3 benches/make_settling.py > benches/settling.sp
 PERIOD = 1e-6 / 6           # 6 MHz, so each slot shows its final value
 SLOT = PERIOD / 2
 START = 3                   # clock periods of wake-up before the first slot
-LEAD = 5e-9                 # enables change this long after the edge that starts the slot before
-DECISION = 1.0e-9           # decisions change inside the non-overlap that starts the slot
+LEAD = 5e-9                 # enables and decisions change this long after the edge that starts the slot before
+VREF = 0.5
 ENABLES = ["trka1", "trkb1", "ampa1", "ampb1", "rsta1", "rstb1", "idle1", "frc1",
            "trka2", "trkb2", "ampa2", "ampb2", "rsta2", "rstb2", "idle2", "frc2",
            "cal", "vfp", "fh", "fl"]
 
 # CASES: input, then (amplifying pair, decision) for each amplification; the last one is measured.
-# The input starts at -FS, so the first case follows a 1 V differential input step.
+# The input starts at -FS, so the first case follows a 1 V differential input step. In the last case
+# pair B first amplifies its reset charge with d = -1 while pair A tracks, so its bottom plates start
+# at the DAC level opposite to the full-scale residue that it then samples.
 CASES = [
     ("full_scale", 0.5, [("a", 1)]),
     ("dzero", 0.2, [("a", 0)]),
     ("midrail", 0.03, [("a", 0), ("b", 1)]),
+    ("opposite", 0.5, [("b", -1), ("a", 1)]),
 ]
 TRACK_SLOTS = 3
 IDLE_SLOTS = 1
 
 
 def schedule():
-    """Slot-by-slot enables, decisions, input, and the measured slots."""
+    """Slot-by-slot enables, decisions, input, and the measured slots with their ideal residues."""
     slots, measured = [], []
     for name, vin, amplifications in CASES:
         for _ in range(TRACK_SLOTS):
             slots.append(dict(on={"trka", "rstb", "idle"}, d=0, vin=vin))
+        held = {"a": vin, "b": 0.0}
+        amplified = set()
         for pair, d in amplifications:
-            slots.append(dict(on={"amp" + pair}, d=d, vin=vin))
-        measured.append((name, len(slots) - 1))
+            other = "b" if pair == "a" else "a"
+            tracking = {"trka"} if "a" not in amplified and pair == "b" else set()
+            slots.append(dict(on={"amp" + pair} | tracking, d=d, vin=vin))
+            residue = 2 * held[pair] - d * VREF
+            held[other] = residue
+            amplified.add(pair)
+        measured.append((name, len(slots) - 1, residue))
         for _ in range(IDLE_SLOTS):
             slots.append(dict(on={"rsta", "rstb", "idle"}, d=0, vin=vin))
     return slots, measured
@@ -98,12 +108,17 @@ def deck():
         when = slot_start(index - 1) + LEAD
         for kind in ("trka", "trkb", "ampa", "ampb", "rsta", "rstb", "idle", "frc"):
             levels[kind + phase].append((when, 1 if kind in slot["on"] else 0))
-        decided = slot_start(index) + DECISION
-        levels["hi"].append((decided, 1 if slot["d"] == 1 else 0))
-        levels["lo"].append((decided, 1 if slot["d"] >= 0 else 0))
+        levels["hi"].append((when, 1 if slot["d"] == 1 else 0))
+        levels["lo"].append((when, 1 if slot["d"] >= 0 else 0))
     for name, changes in levels.items():
         lines.append("v%s %s_in 0 %s" % (name, name, logic_source(sorted(changes))))
-        lines.append("xb%s %s %s_in vddh 0 sg13g2_buf_1" % (name, name, name))
+        if name in ("hi", "lo"):
+            # The decisions pass kit latches that the comparator strobe opens, so they reach the
+            # drivers when the comparators' own would, at every corner.
+            lines.append("xb%s %s_bench %s_in vddh 0 sg13g2_buf_1" % (name, name, name))
+            lines.append("xl%s %s %s_bench latch vddh 0 sg13g2_dlhq_1" % (name, name, name))
+        else:
+            lines.append("xb%s %s %s_in vddh 0 sg13g2_buf_1" % (name, name, name))
     lines += [
         "",
         "* BLOCKS UNDER TEST",
@@ -132,11 +147,12 @@ def deck():
         "tran 0.5n %.6g" % slot_start(len(slots)),
         "let residue = v(outp) - v(outn)",
     ]
-    for name, index in measured:
+    for name, index, ideal in measured:
         start, stop = slot_start(index), slot_start(index + 1)
         lines.append("echo \"window_%s_start = %.6g\"" % (name, start))
         lines.append("echo \"window_%s_stop = %.6g\"" % (name, stop))
         lines.append("echo \"window_%s_phase = %d\"" % (name, 1 if index % 2 == 0 else 2))
+        lines.append("echo \"window_%s_ideal = %.6g\"" % (name, ideal))
     lines += [
         "wrdata settling.txt residue v(ph1) v(ph2)",
         ".endc",

@@ -9,11 +9,11 @@ import numpy as np
 
 BAND = 0.0005                      # 0.05% of the final value
 FINAL_AHEAD = 2e-9                 # the final value is read this long before the slot ends
-WINDOW = re.compile(r"^window_(\w+)_(start|stop|phase)\s*=\s*([-+0-9.eE]+)\s*$")
+WINDOW = re.compile(r"^window_(\w+)_(start|stop|phase|ideal)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 def windows(text):
-    """Measured slots as {name: (start, stop, phase)} from the deck's echo lines."""
+    """Measured slots as {name: (start, stop, phase, ideal residue)} from the deck's echo lines."""
     found = {}
     for line in text.splitlines():
         match = WINDOW.match(line.strip())
@@ -21,9 +21,9 @@ def windows(text):
             found.setdefault(match.group(1), {})[match.group(2)] = float(match.group(3))
     result = {}
     for name, parts in found.items():
-        if set(parts) != {"start", "stop", "phase"}:
+        if set(parts) != {"start", "stop", "phase", "ideal"}:
             raise ValueError("window %s is incomplete: %s" % (name, sorted(parts)))
-        result[name] = (parts["start"], parts["stop"], int(parts["phase"]))
+        result[name] = (parts["start"], parts["stop"], int(parts["phase"]), parts["ideal"])
     if not result:
         raise ValueError("the log names no measured slot")
     return result
@@ -53,6 +53,13 @@ def settle_time(time, residue, phase, start, stop, vdd):
     return max(0.0, t[last + 1] - rise)
 
 
+def final_error(time, residue, stop, ideal):
+    """Distance of the final value from the ideal residue, as a fraction of the ideal."""
+    if ideal == 0:
+        raise ValueError("an ideal residue of zero gives no relative error")
+    return abs(np.interp(stop - FINAL_AHEAD, time, residue) - ideal) / abs(ideal)
+
+
 def read_columns(path):
     data = np.loadtxt(path)
     if data.ndim != 2 or data.shape[1] < 6:
@@ -65,12 +72,16 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     slots = windows((folder / "run.log").read_text(errors="replace"))
     time, residue, phases = read_columns(folder / "settling.txt")
-    worst = 0.0
-    for name, (start, stop, phase) in sorted(slots.items()):
+    worst, worst_final = 0.0, 0.0
+    for name, (start, stop, phase, ideal) in sorted(slots.items()):
         value = settle_time(time, residue, phases[phase], start, stop, vdd)
+        error = final_error(time, residue, stop, ideal)
         print("settle_%s_ns = %.3f" % (name, value * 1e9))
+        print("final_%s_error_pct = %.3f" % (name, error * 100))
         worst = max(worst, value)
+        worst_final = max(worst_final, error)
     print("settle_ns = %.3f" % (worst * 1e9))
+    print("final_error_pct = %.3f" % (worst_final * 100))
 
 
 if __name__ == "__main__":

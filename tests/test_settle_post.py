@@ -63,8 +63,10 @@ def test_no_phase_edge_fails():
 
 
 def test_window_lines_are_read_and_checked():
-    text = "window_a_start = 1e-6\nwindow_a_stop = 1.08e-6\nwindow_a_phase = 2\n"
-    assert settle_post.windows(text) == {"a": (1e-6, 1.08e-6, 2)}
+    text = "window_a_start = 1e-6\nwindow_a_stop = 1.08e-6\nwindow_a_phase = 2\nwindow_a_ideal = -0.38\n"
+    assert settle_post.windows(text) == {"a": (1e-6, 1.08e-6, 2, -0.38)}
+    with pytest.raises(ValueError):
+        settle_post.windows("window_a_start = 1e-6\nwindow_a_stop = 1.08e-6\nwindow_a_phase = 2\n")
     with pytest.raises(ValueError):
         settle_post.windows("window_a_start = 1e-6\n")
     with pytest.raises(ValueError):
@@ -76,3 +78,12 @@ def test_short_file_fails(tmp_path):
     path.write_text("0 1\n1 2\n")
     with pytest.raises(ValueError):
         settle_post.read_columns(path)
+
+
+def test_final_error_against_the_ideal_residue():
+    time = np.linspace(0, 80e-9, 801)
+    for final, ideal, expected in ((-0.447, -0.379, 0.1794), (0.0603, 0.06, 0.005), (0.027, 0.06, 0.55)):
+        residue = np.full_like(time, final)
+        assert settle_post.final_error(time, residue, 80e-9, ideal) == pytest.approx(expected, abs=1e-3)
+    with pytest.raises(ValueError):
+        settle_post.final_error(time, np.zeros_like(time), 80e-9, 0.0)
