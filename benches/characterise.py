@@ -293,7 +293,7 @@ class Edges:
 
 
 def measure(waves, episodes, vdd):
-    """Every amplification as (pair, d before, d, held, next held), the input samples and the edge margins.
+    """Every amplification as (pair, d before, d, held, next held, held before), the input samples and margins.
 
     The held value is the OTA output just before the strobe that ends the slot, which is what the
     comparators see and, with the strobe after the top plates open, what the next pair holds.
@@ -311,10 +311,11 @@ def measure(waves, episodes, vdd):
             outputs.append(output)
             late = edges.decision_after_phase(slot_start(first + step + 1)) if edges.decided is not None else None
             margins.append(margin + ((late,) if late is not None else ()))
-        steps.append(("a", None, decisions[0], inputs[-1][1], outputs[0]))
+        steps.append(("a", None, decisions[0], inputs[-1][1], outputs[0], 0.0))
+        held = [inputs[-1][1]] + outputs
         for step in range(1, len(decisions)):
             pair = "a" if step % 2 == 0 else "b"
-            steps.append((pair, decisions[step - 1], decisions[step], outputs[step - 1], outputs[step]))
+            steps.append((pair, decisions[step - 1], decisions[step], held[step], held[step + 1], held[step - 1]))
     return steps, inputs, margins
 
 
@@ -323,8 +324,8 @@ def implied_errors(stage, steps):
 
     Rows are (decision that made the held value, decision that amplifies it, error).
     """
-    return [(previous, d, stage.transfer(pair, d).inverse(v_next, previous) - v)
-            for pair, previous, d, v, v_next in steps if previous is not None]
+    return [(previous, d, stage.transfer(pair, d).inverse(v_next, previous, before) - v)
+            for pair, previous, d, v, v_next, before in steps if previous is not None]
 
 
 def held_figures(held_errors, prefix):
@@ -369,6 +370,7 @@ def report(stage, steps, inputs, held_errors, margins):
             print("%s_gain = %.6f" % (name, law.coefficients[1]))
             print("%s_level_mv = %.4f" % (name, -law.coefficients[0] * 1e3))
             print("%s_bend = %.6f" % (name, law.coefficients[3]))
+            print("%s_memory = %.6f" % (name, law.memory))
             for previous, shift in law.shifts:
                 print("%s_shift_%s_mv = %.4f" % (name, "i" if previous is None else "mzp"[previous + 1], shift * 1e3))
 

@@ -63,13 +63,15 @@ def run_group(name, jobs):
     return results
 
 
-def implied_errors(stage, decisions, outputs):
+def implied_errors(stage, vin, decisions, outputs):
     """Held value that each next residue implies through the characterised stage, less the OTA output."""
     errors = []
+    held = [stage.sampling(vin)] + list(outputs)
     for j in range(len(outputs) - 1):
         pair = "a" if (j + 1) % 2 == 0 else "b"
         law = stage.transfer(pair, decisions[j + 1])
-        errors.append((decisions[j], decisions[j + 1], law.inverse(outputs[j + 1], decisions[j]) - outputs[j]))
+        implied = law.inverse(outputs[j + 1], decisions[j], held[j])
+        errors.append((decisions[j], decisions[j + 1], implied - outputs[j]))
     return errors
 
 
@@ -111,7 +113,8 @@ def main():
 
     # HELD VALUES
     margins = [m for _, _, rows in results for m in rows]
-    implied = [row for decisions, outputs, _ in dc for row in implied_errors(stage, decisions, outputs)]
+    implied = [row for vin, (decisions, outputs, _) in zip(inputs, dc)
+               for row in implied_errors(stage, vin, decisions, outputs)]
     print("\n".join(bench.held_figures(implied, "convert")))
     print("convert_strobe_after_top_open_ps = %.1f" % (min(m[0] for m in margins) * 1e12))
 

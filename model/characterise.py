@@ -10,7 +10,7 @@ from model import cyclic
 PAIRS = ("a", "b")
 DECISIONS = (-1, 0, 1)
 MIN_LEVELS = 7
-LEVEL_SPACING = 0.01  # V; held values closer than this count as one level
+LEVEL_SPACING = 0.005  # V; held values closer than this count as one level
 
 
 @dataclass(frozen=True)
@@ -37,37 +37,39 @@ def _checked(value, what):
 
 
 def fit_pair(rows):
-    """Laws of one pair for d = -1, 0, +1 from rows (decision before, d, v, v next).
+    """Laws of one pair for d = -1, 0, +1 from rows (decision before, d, v, v next, v before).
 
     Each decision has its own cubic, which carries the gain, the DAC level and the bend of the OTA's
     gain over the swing. The decision before moves every law of the pair by the same shift, since it
-    sets where the sampling pair's bottom plates start, whatever this pair subtracts. The commonest
-    decision before is the reference and has no shift.
+    sets where the sampling pair's bottom plates start, whatever this pair subtracts, and the held
+    value before adds one memory term for the pair. The commonest decision before is the reference
+    and has no shift.
     """
     for d in DECISIONS:
-        levels = {round(v / LEVEL_SPACING) for _, dd, v, _ in rows if dd == d}
+        levels = {round(v / LEVEL_SPACING) for _, dd, v, _, _ in rows if dd == d}
         if len(levels) < MIN_LEVELS:
             raise ValueError("d = %+d: %d levels, the transfer needs %d" % (d, len(levels), MIN_LEVELS))
-    befores = sorted({previous for previous, _, _, _ in rows}, key=lambda p: (p is not None, p))
-    counts = {p: sum(1 for q, _, _, _ in rows if q == p) for p in befores}
+    befores = sorted({previous for previous, _, _, _, _ in rows}, key=lambda p: (p is not None, p))
+    counts = {p: sum(1 for q, _, _, _, _ in rows if q == p) for p in befores}
     reference = max(befores, key=lambda p: (counts[p], p == 0))
     shifted = [p for p in befores if p != reference]
 
-    matrix = np.zeros((len(rows), 12 + len(shifted)))
+    matrix = np.zeros((len(rows), 13 + len(shifted)))
     target = np.zeros(len(rows))
-    for k, (previous, d, v, v_next) in enumerate(rows):
+    for k, (previous, d, v, v_next, before) in enumerate(rows):
         column = 4 * DECISIONS.index(d)
         matrix[k, column:column + 4] = [1.0, v, v * v, v ** 3]
+        matrix[k, 12] = before
         if previous in shifted:
-            matrix[k, 12 + shifted.index(previous)] = 1.0
+            matrix[k, 13 + shifted.index(previous)] = 1.0
         target[k] = v_next
     solution, _, rank, _ = np.linalg.lstsq(matrix, target, rcond=None)
     if rank < matrix.shape[1]:
         raise ValueError("the levels do not fix the transfer")
-    shifts = tuple((p, float(s)) for p, s in zip(shifted, solution[12:]))
-    laws = tuple(cyclic.Law(coefficients=tuple(float(x) for x in solution[4 * k:4 * k + 4]), shifts=shifts)
-                 for k in range(3))
-    residues = [laws[d + 1](v, previous) - v_next for previous, d, v, v_next in rows]
+    shifts = tuple((p, float(s)) for p, s in zip(shifted, solution[13:]))
+    laws = tuple(cyclic.Law(coefficients=tuple(float(x) for x in solution[4 * k:4 * k + 4]), shifts=shifts,
+                            memory=float(solution[12])) for k in range(3))
+    residues = [laws[d + 1](v, previous, before) - v_next for previous, d, v, v_next, before in rows]
     return laws, residues
 
 
@@ -81,14 +83,15 @@ def fit_sampling(inputs):
 
 
 def fit_stage(steps, inputs):
-    """Stage from amplifications (pair, decision before, d, v, v next) and input samples (input, held)."""
+    """Stage from amplifications (pair, decision before, d, v, v next, v before) and input samples (input, held)."""
     grouped = {pair: [] for pair in PAIRS}
-    for pair, previous, d, v, v_next in steps:
+    for pair, previous, d, v, v_next, before in steps:
         if pair not in grouped or d not in DECISIONS:
             raise ValueError("no pair %r with decision %r" % (pair, d))
         if previous not in DECISIONS + (None,):
             raise ValueError("no decision %r before" % (previous,))
-        grouped[pair].append((previous, d, _checked(v, "a held value"), _checked(v_next, "a held value")))
+        grouped[pair].append((previous, d, _checked(v, "a held value"), _checked(v_next, "a held value"),
+                              _checked(before, "a held value")))
     pairs, residues = [], []
     for pair in PAIRS:
         try:

@@ -19,31 +19,35 @@ class Pair:
     offset: float = 0.0
     vfix: float = VFIX  # what Csa holds after a calibration sample, as a differential input
 
-    def amplify(self, v, d, previous=None):
+    def amplify(self, v, d, previous=None, before=0.0):
         return self.gain * v - self.dac[d + 1] + self.offset
 
 
 @dataclass(frozen=True)
 class Law:
-    """v' = c0 + c1 v + c2 v^2 + c3 v^3 + shift, the shift set by the decision before.
+    """v' = c0 + c1 v + c2 v^2 + c3 v^3 + shift + memory v_before.
 
-    The decision before is that of the other pair's last amplification, whose DAC levels the sampling
-    pair's bottom plates still hold when they meet the residue; None stands for the input sample.
+    The shift is set by the decision before, that of the other pair's last amplification, whose DAC
+    levels the sampling pair's bottom plates still hold when they meet the residue; None stands for
+    the input sample. v_before is the held value that the other pair amplified to give v (0 for the
+    input sample, after the idle OTA), and the memory term carries the slow tail of that step.
     """
 
     coefficients: tuple
     shifts: tuple = ()  # (decision before, shift in V)
+    memory: float = 0.0
 
-    def __call__(self, v, previous=None):
+    def __call__(self, v, previous=None, before=0.0):
         c0, c1, c2, c3 = self.coefficients
-        return c0 + c1 * v + c2 * v ** 2 + c3 * v ** 3 + dict(self.shifts).get(previous, 0.0)
+        return (c0 + c1 * v + c2 * v ** 2 + c3 * v ** 3 + dict(self.shifts).get(previous, 0.0)
+                + self.memory * before)
 
-    def inverse(self, v_next, previous=None):
+    def inverse(self, v_next, previous=None, before=0.0):
         """The held v that gives V_NEXT, by Newton's method from the linear estimate."""
         c0, c1, c2, c3 = self.coefficients
         v = (v_next - c0) / c1
         for _ in range(30):
-            step = (self(v, previous) - v_next) / (c1 + 2 * c2 * v + 3 * c3 * v * v)
+            step = (self(v, previous, before) - v_next) / (c1 + 2 * c2 * v + 3 * c3 * v * v)
             v -= step
             if abs(step) < 1e-12:
                 return v
@@ -57,8 +61,8 @@ class CharacterisedPair:
     laws: tuple  # Law for d = -1, 0, +1
     vfix: float = VFIX
 
-    def amplify(self, v, d, previous=None):
-        return self.laws[d + 1](v, previous)
+    def amplify(self, v, d, previous=None, before=0.0):
+        return self.laws[d + 1](v, previous, before)
 
     @property
     def gain(self):
@@ -101,11 +105,11 @@ class Converter:
     def run(self, v, positions, first=None):
         """Decisions along POSITIONS from the sampled input v, and a last decision at the end."""
         decisions = []
-        previous = None
+        previous, before = None, 0.0
         for k, position in enumerate(positions):
             d = first if k == 0 and first is not None else self.decide(v)
             decisions.append(d)
-            v = self.pair(position).amplify(v, d, previous)
+            v, before = self.pair(position).amplify(v, d, previous, before), v
             previous = d
         decisions.append(self.decide(v))
         return decisions
