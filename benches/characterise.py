@@ -277,38 +277,37 @@ class Edges:
         return edges[-1] - rise if len(edges) else None
 
     def at_slot_end(self, slot_end, sampler):
-        """OTA output just before the strobe that ends a slot, and what SAMPLER then holds.
+        """What SAMPLER holds at the end of a slot, the OTA output just before the strobe, and margins.
 
-        The charge is read just before the next amplifying phase rises, with both plates of the
-        sampling pair open. The margins are the strobe's delay after the top-plate control falls
-        through 10% and 50% of the supply.
+        The held value is the OTA output when the sampler's top-plate control has fallen to 10% of
+        the supply, which fixes the charge on its top plates. The margins are the strobe's delay after
+        the control falls through 10% and 50% of the supply.
         """
         strobe = first_after(self.strobes, slot_end - 2e-9)
-        output = sample(self.waves, "residue", strobe - BEFORE_STROBE)
-        rise = first_after(self.rises, strobe)
-        held = sample(self.waves, "held_" + sampler, rise - BEFORE_PHASE)
-        margins = (strobe - first_after(self.open[sampler], slot_end - 2e-9),
-                   strobe - first_after(self.half[sampler], slot_end - 2e-9))
-        return output, held, margins
+        opened = first_after(self.open[sampler], slot_end - 2e-9)
+        held = sample(self.waves, "residue", opened)
+        before_strobe = sample(self.waves, "residue", strobe - BEFORE_STROBE)
+        margins = (strobe - opened, strobe - first_after(self.half[sampler], slot_end - 2e-9))
+        return held, before_strobe, margins
 
 
 def measure(waves, episodes, vdd):
     """Every amplification as (pair, d before, d, held, next held, held before), the input samples and margins.
 
-    The held value is the OTA output just before the strobe that ends the slot, which is what the
-    comparators see and, with the strobe after the top plates open, what the next pair holds.
+    The held value is the OTA output when the next pair's top plates open.
     """
     _, marks = schedule(episodes)
     edges = Edges(waves, vdd)
-    steps, inputs, margins = [], [], []
+    steps, inputs, margins, drifts = [], [], [], []
     for vin, first, decisions in marks:
         rise = first_after(edges.rises, slot_start(first) - 2e-9)
         inputs.append((vin, sample(waves, "held_a", rise - BEFORE_PHASE)))
         outputs = []
         for step, d in enumerate(decisions):
             sampler = "b" if step % 2 == 0 else "a"
-            output, _, margin = edges.at_slot_end(slot_start(first + step + 1), sampler)
+            output, before_strobe, margin = edges.at_slot_end(slot_start(first + step + 1), sampler)
             outputs.append(output)
+            drifts.append(before_strobe - output)
             late = edges.decision_after_phase(slot_start(first + step + 1)) if edges.decided is not None else None
             margins.append(margin + ((late,) if late is not None else ()))
         steps.append(("a", None, decisions[0], inputs[-1][1], outputs[0], 0.0))
@@ -316,7 +315,7 @@ def measure(waves, episodes, vdd):
         for step in range(1, len(decisions)):
             pair = "a" if step % 2 == 0 else "b"
             steps.append((pair, decisions[step - 1], decisions[step], held[step], held[step + 1], held[step - 1]))
-    return steps, inputs, margins
+    return steps, inputs, margins, drifts
 
 
 def implied_errors(stage, steps):
@@ -346,14 +345,15 @@ def run(folder, options=""):
     spicerun.run(deck(episodes, options), folder, "characterise")
     vdd = spicerun.corner()["vdd"]
     waves = read_waves(folder / "characterise.txt", WAVES + DECISION_WAVES)
-    steps, inputs, margins = measure(waves, episodes, vdd)
+    steps, inputs, margins, drifts = measure(waves, episodes, vdd)
     stage = fit.fit_stage(steps, inputs)
-    return stage, steps, inputs, implied_errors(stage, steps), margins
+    return stage, steps, inputs, implied_errors(stage, steps), margins, drifts
 
 
-def report(stage, steps, inputs, held_errors, margins):
+def report(stage, steps, inputs, held_errors, margins, drifts):
     print("char_amplifications = %d" % len(steps))
     print("\n".join(held_figures(held_errors, "char")))
+    print("char_strobe_drift_max_mv = %.4f" % (max(abs(x) for x in drifts) * 1e3))
     print("strobe_after_top_open_ps = %.1f" % (min(m[0] for m in margins) * 1e12))
     print("strobe_after_top_half_ps = %.1f" % (min(m[1] for m in margins) * 1e12))
     late = [m[2] for m in margins if len(m) > 2]
@@ -377,8 +377,7 @@ def report(stage, steps, inputs, held_errors, margins):
 
 def main():
     here = spicerun.corner()
-    stage, steps, inputs, held_errors, margins = run(Path(here["dir"]) / "characterise")
-    report(stage, steps, inputs, held_errors, margins)
+    report(*run(Path(here["dir"]) / "characterise"))
     print("fallback_runs = %d" % len(spicerun.FALLBACK_RUNS))
 
 

@@ -27,8 +27,8 @@ MEASUREMENTS = [                      # (name, Vfix positive, forced code)
 ]
 PER_RUN = 3                           # back-to-back conversions after one wake-up
 WORKERS = int(os.environ.get("NOWTEL_WORKERS", max(1, min(4, (os.cpu_count() or 2) // 2))))
-WAVES = ["residue", "v(xdut.cmpclk)", "v(xdut.ph1)", "v(xdut.ph2)", "v(xdut.a_top)", "v(xdut.b_top)",
-         "held_a", "held_b"]
+WAVES = ["residue", "v(xdut.cmpclk)", "v(xdut.ph1)", "v(xdut.ph2)", "v(xdut.a_top)", "v(xdut.b_top)"]
+WAVE_NAMES = ["residue", "cmpclk", "ph1", "ph2", "a_top", "b_top"]
 
 
 def run_group(name, jobs):
@@ -39,27 +39,25 @@ def run_group(name, jobs):
     measures = []
     for label, conversion in jobs:
         measures += macro.conversion_measures(label, conversion)
-    prefix = "xdut.xmdac.xcap."
-    extra = [bench.held_vector("a", prefix), bench.held_vector("b", prefix),
-             "wrdata %s.txt %s" % (name, " ".join(WAVES))]
-    saves = ["v(xdut.cmpclk)", "v(xdut.ph1)", "v(xdut.ph2)", "v(xdut.a_top)", "v(xdut.b_top)"]
+    extra = ["wrdata %s.txt %s" % (name, " ".join(WAVES))]
     text = macro.deck(stimulus, title="NOWTEL convert %s" % name)
-    text += macro.control(measures, stop, extra=extra, saves=saves + bench.held_nodes(prefix))
+    text += macro.control(measures, stop, extra=extra, saves=WAVES[1:])
     folder = macro.run_folder(name)
     figures = spicerun.run(text, folder, name)
     vdd = spicerun.corner()["vdd"]
-    edges = bench.Edges(bench.read_waves(folder / ("%s.txt" % name)), vdd)
+    edges = bench.Edges(bench.read_waves(folder / ("%s.txt" % name), WAVE_NAMES), vdd)
     results = {}
     for label, conversion in jobs:
         if figures["%s_valid" % label] < vdd / 2:
             raise SimulationError("%s: the conversion was not flagged valid" % label)
         decisions = macro.decisions(figures, label, vdd)
-        outputs, margins = [], []
+        outputs, margins, drifts = [], [], []
         for j in range(12):
-            output, _, margin = edges.at_slot_end(conversion.slot(11 + j), "b" if j % 2 == 0 else "a")
+            output, before_strobe, margin = edges.at_slot_end(conversion.slot(11 + j), "b" if j % 2 == 0 else "a")
             outputs.append(output)
             margins.append(margin)
-        results[label] = (decisions, outputs, margins)
+            drifts.append(before_strobe - output)
+        results[label] = (decisions, outputs, margins, drifts)
     return results
 
 
@@ -95,7 +93,8 @@ def main():
         found = {}
         for part in pool.map(lambda group: run_group(*group), groups):
             found.update(part)
-        stage, steps, char_inputs, char_held, char_margins = staged.result()
+        characterised = staged.result()
+        stage = characterised[0]
     results = [found[label] for label in labels]
 
     # CODES ON TRANSISTORS
@@ -112,10 +111,12 @@ def main():
         print("raw_%s = %d" % (name, assembly.raw_code([0] + decisions[1:], assembly.NOMINAL)))
 
     # HELD VALUES
-    margins = [m for _, _, rows in results for m in rows]
-    implied = [row for vin, (decisions, outputs, _) in zip(inputs, dc)
+    margins = [m for _, _, rows, _ in results for m in rows]
+    drifts = [x for _, _, _, rows in dc for x in rows]
+    implied = [row for vin, (decisions, outputs, _, _) in zip(inputs, dc)
                for row in implied_errors(stage, vin, decisions, outputs)]
     print("\n".join(bench.held_figures(implied, "convert")))
+    print("convert_strobe_drift_max_mv = %.4f" % (max(abs(x) for x in drifts) * 1e3))
     print("convert_strobe_after_top_open_ps = %.1f" % (min(m[0] for m in margins) * 1e12))
 
     # BLOCKS AT THIS CORNER
@@ -123,7 +124,7 @@ def main():
     converter = stage.converter(trip_high, trip_low)
     print("trip_hi_mv = %.3f" % (trip_high * 1e3))
     print("trip_lo_mv = %.3f" % (trip_low * 1e3))
-    bench.report(stage, steps, char_inputs, char_held, char_margins)
+    bench.report(*characterised)
 
     # UNCALIBRATED MODEL
     # The stage comes from the characterisation deck and the trip points from the trip search, never

@@ -37,11 +37,13 @@ def test_crossings_both_ways():
     assert bench.crossings(time, values, 0.5, False) == pytest.approx([0.35])
 
 
-def test_slot_end_reads_before_the_strobe():
-    edges = bench.Edges(synthetic(), VDD)
-    output, held, (after_open, after_half) = edges.at_slot_end(9e-9, "b")
-    assert output == pytest.approx(0.3)
-    assert held - output == pytest.approx(0.0004, abs=1e-9)
+def test_slot_end_reads_the_output_when_the_top_plates_open():
+    waves = synthetic()
+    waves["residue"] = np.where(waves["time"] < 9.6e-9, 0.3, 0.2992)
+    edges = bench.Edges(waves, VDD)
+    held, before_strobe, (after_open, after_half) = edges.at_slot_end(9e-9, "b")
+    assert held == pytest.approx(0.3)
+    assert before_strobe - held == pytest.approx(-0.0008, abs=1e-9)
     assert after_open == pytest.approx(0.5e-9, abs=2e-12)
     assert after_half == pytest.approx(0.5e-9, abs=2e-12)
 
