@@ -81,6 +81,21 @@ Fold reference at fast_hot
    A PTAT fold reference rose to 0.23 V at fast_hot, and the output gain at 0.30 V fell to 44 dB. A
    divider that mixes a sink-density Vgs with a PTAT current now holds it at 0.14 V at every corner.
 
+Booster loops not shown in CI
+   The loop bench broke only the differential and common-mode loops, while the OTA holds four
+   booster loops, one of which rang with 27 to 35 deg before it was fixed. The bench cannot insert a
+   source into the OTA, because signoff replaces the deck's copy of a listed cell with its own and
+   later with the extraction. Each booster now reaches its cascode gate through a short rsil bar
+   (about 25 ohm, a pole far above 10 GHz on the gate). A current v/R between the two ends of the
+   bar is exactly a source v in series with it, and a current into the gate end is the current
+   injection, so the bench runs Middlebrook's double injection with currents into inner nets only. R
+   is read at the operating point from a copy of the bar in the bench. ``signoff sim`` of the loop
+   bench gave 76.2, 76.9, 78.8 and 84.6 deg for the NMOS-side boosters and 64.6, 65.8, 67.4 and 64.1
+   deg for the PMOS-side ones at typical, slow_cold, slow_hot and fast_hot (schematic), with
+   crossovers of 24 to 30 MHz and 33 to 55 MHz. The differential margin stayed at 82.7 deg at
+   typical. The injection nets are inner nets of nowtel_ota, so the extracted cell must keep the
+   names bnp, gnp, bnn, gnn, bpp, gpp, bpn and gpn as labels.
+
 Power-down leakage
    The bias and OTA leaked 4.2 uA at fast_hot, because the 160 um core NMOS saw the whole supply once
    vbp was clamped high. Long NMOS devices of this kit leak more than short ones at fast_hot (about
@@ -119,6 +134,33 @@ Slow decision path
    the positive ones, so lo reached a_sa_neg 1.01 ns after the decision at slow_cold. Phase and
    forced code are now combined ahead of the last gate, hi and lo enter that gate directly, and
    each DAC function has its own inv_2 and buf_2. The worst case is 0.59 ns.
+
+Comparator strobe on the early phase
+   The strobe was the NOR of the two early phases, so it rose with the edge that opens the sampling
+   pair's top plates, only 50 to 74 ps after the top-plate control passed its threshold at fast_hot.
+   The comparators' kickback could then reach the held charge through a switch that was still partly
+   on, and in the first landing the held values differed from the OTA output by up to 11 mV at
+   fast_hot, depending on the decisions around them. The strobe is now the NOR of the late phases.
+   In the characterisation runs of the convert bench at commit d807590 (schematic) it crosses vdd/2
+   389 ps after the top-plate control has fallen to 10% of vdd at fast_hot and 634 ps after it at
+   slow_cold, and the comparators' outputs settle 0.62 and 0.75 ns before the amplifying phase
+   rises. The slowest DAC path after the latch is 0.59 ns, so the DAC switches follow the amplifying
+   phase well within the 2 ns that the settling budget allows.
+
+Output moving before the strobe
+   The held charge is now safe, but the OTA output still moves between the opening of the top plates
+   and the strobe, so the comparators see up to 0.82 mV (fast_hot) and 0.71 mV (slow_cold) away from
+   what the next pair holds in the characterisation, and up to 1.6 mV in the whole macro at
+   slow_cold. This is over the 0.25 mV that the plan asks. Two other strobes were tried in a
+   development deck of the first two episodes of the characterisation. Two buffers after the early
+   phase gave 0.23 mV at fast_hot but 2.2 mV at slow_cold, where the buffers put the strobe close to
+   the late edge. A strobe gated by both top-plate controls in the drivers gave 0.24 mV at fast_hot
+   and 2.0 mV at slow_cold, 353 ps after the top plates opened. The output at slow_cold thus carries
+   a transient of about 2 mV right after the top plates open, likely their charge injection seen
+   through the closed loop, and no strobe inside the non-overlap meets 0.25 mV there. The late-phase
+   strobe, the best of the three over both corners, is kept. The model takes the held value at the
+   opening of the top plates (see Model), so the gap moves only the decisions, which the redundancy
+   absorbs.
 
 Gate-oxide stress in the bootstrapped switch
    Node x was pulled only to vdd - Vth, which would put about 1.67 V across the gate oxide of the
@@ -193,6 +235,33 @@ Logic leakage in power-down
    opens, is not built; its rail would also need clamps on every PMOS gate line, which would
    otherwise drift low and close their switches.
 
+Model
+-----
+
+Stage fitted to the residues it was compared with
+   The uncalibrated model of the convert bench took each pair's gain and DAC levels from a linear
+   fit to the residues of the very conversions it was then compared with, which left up to 8 mV at
+   typical and missed the codes by 9.1 LSB at fast_hot. The model now takes its stage from its own
+   deck (benches/characterise.py): the MDAC with its drivers, the phase generator, the bias and both
+   comparators as load, driven by bench enables at 12 MHz and started awake from an operating point.
+   Eight episodes of an input sample and six amplifications with forced decisions (pair A through
+   the forced-code path, pair B through hi and lo) cover every pair, decision and decision before,
+   with 7 to 9 levels for each pair and decision. The held value is the OTA output when the sampling
+   pair's top-plate control has fallen to 10% of vdd. Each pair's law is a cubic for each decision,
+   which holds the gain, the DAC level and the bend of the OTA's gain, a shift for each decision
+   before, and one memory term of the held value before. The trip points still come from the trip
+   search.
+
+Slow tail of the step before
+   With the held value read 20 ps before the strobe and no memory term, the laws left up to 1.56 mV
+   (0.53 mV rms) at fast_hot. The residue at the end of a slot still carries part of the step before
+   it at fast_hot, where the booster doublet sets the settling time, and the memory term brought
+   this to 0.40 mV. Read at the opening of the top plates, the fit leaves 0.38 mV (0.14 mV rms) at
+   fast_hot and 0.18 mV (0.07 mV rms) at slow_cold (characterisation of the convert runs at commit
+   d807590, schematic). The memory coefficient is poorly fixed for pair B, whose held value before
+   is nearly a linear mix of its held value and decision before, but a prediction along a conversion
+   is not affected.
+
 Open points
 -----------
 
@@ -210,15 +279,9 @@ Wire loads counted twice
    add their own estimates on the same nets. The double count errs on the slow side, and one file is
    to own these loads.
 
-Model agreement
-   In the convert runs at typical, a linear fit of each pair's gain and DAC levels to the simulated
-   residues leaves errors of up to 8 mV, and the uncalibrated model built on that fit misses the
-   transistor codes by 5.6 LSB at typical and 9.1 LSB at fast_hot (model_agreement). A likely cause,
-   not yet shown by a run, is the comparators' kickback: they latch on the early edge that opens the
-   sampling pair's top plates, and each decision moves their input nodes by tens of mV at that
-   moment. A run that strobes the comparators later in the non-overlap would tell.
-
-Characterisation of the stage
-   The convert bench takes the comparators' trip points from a separate trip search at its corner,
-   but it fits each pair's gain and DAC levels to the residues of its own whole-macro runs. A
-   separate MDAC characterisation run is not built yet.
+Characterisation deck over its CPU share
+   The block characterisation simulates 2.9 us of the MDAC with its drivers, phase generator,
+   bias and comparators, and took about 12 minutes of CPU at each of fast_hot and slow_cold, six
+   times its 2-minute share. Each time point costs about 60 ms, the evaluation of some 1800 PSP
+   devices, and the run needs about 200 s a simulated microsecond. Fewer episodes leave some pair
+   and decision with fewer than seven levels once the real path drifts from the plan.
