@@ -122,6 +122,18 @@ Loop bench fixtures
 Switched-capacitor array and timing
 -----------------------------------
 
+Settling bench decisions raced the phases
+   The settling bench applied each decision 1.0 ns after the clock edge, and at slow_cold and
+   slow_hot the phases came later, so in the mid-rail case pair B held 27 mV instead of 60 mV and
+   ended at -0.447 V against -0.379 V. The bench's decisions now pass kit latches (sg13g2_dlhq_1)
+   that the comparator strobe opens, so they reach the drivers when the comparators' own would. Each
+   case's final value is checked against its ideal residue (final_error_pct, at most 1%), and a
+   fourth case lets pair B amplify its reset charge with d = -1 while pair A tracks, so that B's
+   bottom plates start at the DAC level opposite to the full-scale residue that it then samples.
+   ``signoff sim`` of the settling bench at slow_cold (schematic) gave 27.8 ns (mid-rail case, 24.3
+   ns for the full-scale step and 21.1 ns for the opposite start) and final values within 0.27% of
+   ideal.
+
 Non-overlap spread
    Feedback taken from the late phase through dlygate4sd3 cells gave 0.89 ns of non-overlap at
    fast_hot and 1.69 ns at slow_hot, a spread of 1.9 over corners. The delay now starts at the core
@@ -150,7 +162,7 @@ Comparator strobe on the early phase
 Output moving before the strobe
    The held charge is now safe, but the OTA output still moves between the opening of the top plates
    and the strobe, so the comparators see up to 0.82 mV (fast_hot) and 0.71 mV (slow_cold) away from
-   what the next pair holds in the characterisation, and up to 1.6 mV in the whole macro at
+   what the next pair holds in the characterisation, and up to 1.53 mV in the whole macro at
    slow_cold. This is over the 0.25 mV that the plan asks. Two other strobes were tried in a
    development deck of the first two episodes of the characterisation. Two buffers after the early
    phase gave 0.23 mV at fast_hot but 2.2 mV at slow_cold, where the buffers put the strobe close to
@@ -261,6 +273,17 @@ Slow tail of the step before
    d807590, schematic). The memory coefficient is poorly fixed for pair B, whose held value before
    is nearly a linear mix of its held value and decision before, but a prediction along a conversion
    is not affected.
+
+Model agreement
+   ``signoff sim`` of the convert bench at slow_cold on commit d807590 (schematic, 65 minutes of CPU
+   with one worker) gave model_agreement 0.438 LSB and code_error_lsb 0.56 LSB, with the held value
+   then read 20 ps before the strobe. The same run's waveforms, read again with the code of commit
+   2ea61b8 (held value at the opening of the top plates), give 0.188 LSB, and the held values that
+   each next residue implies through the characterised stage differ from the OTA output at the
+   opening of the top plates by at most 0.36 mV over the eight inputs (0.25 mV or less except after
+   d = -1 followed by d = +1). The whole bench was not run again at slow_cold, and it was not run at
+   typical, slow_hot or fast_hot with the new model; a fast_hot run on commit d807590 was stopped in
+   its first conversion group, which needed the gear fallback.
 
 Open points
 -----------
