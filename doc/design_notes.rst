@@ -132,7 +132,7 @@ Settling bench decisions raced the phases
    bottom plates start at the DAC level opposite to the full-scale residue that it then samples.
    ``signoff sim`` of the settling bench at slow_cold (schematic) gave 27.8 ns (mid-rail case, 24.3
    ns for the full-scale step and 21.1 ns for the opposite start) and final values within 0.27% of
-   ideal.
+   ideal. At fast_hot it gave 30.1 ns (full-scale step, 20.8 ns for the opposite start) and 0.51%.
 
 Non-overlap spread
    Feedback taken from the late phase through dlygate4sd3 cells gave 0.89 ns of non-overlap at
