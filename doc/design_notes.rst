@@ -174,6 +174,15 @@ Output moving before the strobe
    opening of the top plates (see Model), so the gap moves only the decisions, which the redundancy
    absorbs.
 
+Tolerances of the settling figures
+   ``signoff sim`` of the settling bench at fast_hot with reltol=1e-4 and the trapezoidal rule
+   undamped (no xmu) gave 29.94 ns against 30.15 ns with the CI options (reltol=1e-3, xtrtol=7,
+   xmu=0.49), and a worst final value 0.62% from ideal against 0.51% (the opposite-start case moved
+   most, from 0.48% to 0.62%). The settling figure moves by less than a tenth of its 4.9 ns margin.
+   The final-value figure moves by about a quarter of its margin, so the CI options are not enough
+   for it. The run took 752 s of CPU against 371 s. The characterisation was not run under the
+   tighter options.
+
 Gate-oxide stress in the bootstrapped switch
    Node x was pulled only to vdd - Vth, which would put about 1.67 V across the gate oxide of the
    charging PMOS. A second NMOS, gated by the lifted gate, now holds x at the bottom plate, so no
