@@ -7,17 +7,20 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+import characterise as bench  # noqa: E402
 import comparator  # noqa: E402
 import macro  # noqa: E402
 import spicerun  # noqa: E402
-from model import assembly, characterise, cyclic  # noqa: E402
+from model import assembly  # noqa: E402
 from spicerun import SimulationError  # noqa: E402
 
 FULL_SCALE = 0.5                      # differential peak, V
 INPUTS_FS = [-0.9, -0.62, -0.33, -0.07, 0.15, 0.52, 0.71, 0.9]    # 0.52 FS is +0.26 V
 START_PERIOD = 7                      # strobe edge; S0 starts 0.57 us after pd release
 PER_RUN = 4                           # back-to-back conversions after one wake-up
-WORKERS = 2
+WORKERS = 3                           # both conversion runs and the characterisation
+WAVES = ["residue", "v(xdut.cmpclk)", "v(xdut.ph1)", "v(xdut.ph2)", "v(xdut.a_top)", "v(xdut.b_top)"]
+WAVE_NAMES = ["residue", "cmpclk", "ph1", "ph2", "a_top", "b_top"]
 
 
 def run_group(name, jobs):
@@ -28,17 +31,38 @@ def run_group(name, jobs):
     measures = []
     for label, conversion in jobs:
         measures += macro.conversion_measures(label, conversion)
+    extra = ["wrdata %s.txt %s" % (name, " ".join(WAVES))]
     text = macro.deck(stimulus, title="NOWTEL convert %s" % name)
-    text += macro.control(measures, stop)
-    figures = spicerun.run(text, macro.run_folder(name), name)
+    text += macro.control(measures, stop, extra=extra, saves=WAVES[1:])
+    folder = macro.run_folder(name)
+    figures = spicerun.run(text, folder, name)
     vdd = spicerun.corner()["vdd"]
+    edges = bench.Edges(bench.read_waves(folder / ("%s.txt" % name), WAVE_NAMES), vdd)
     results = {}
-    for label, _ in jobs:
+    for label, conversion in jobs:
         if figures["%s_valid" % label] < vdd / 2:
             raise SimulationError("%s: the conversion was not flagged valid" % label)
-        results[label] = (macro.decisions(figures, label, vdd),
-                          [figures["%s_res%d" % (label, j)] for j in range(12)])
+        decisions = macro.decisions(figures, label, vdd)
+        outputs, margins, drifts = [], [], []
+        for j in range(12):
+            output, before_strobe, margin = edges.at_slot_end(conversion.slot(11 + j), "b" if j % 2 == 0 else "a")
+            outputs.append(output)
+            margins.append(margin)
+            drifts.append(before_strobe - output)
+        results[label] = (decisions, outputs, margins, drifts)
     return results
+
+
+def implied_errors(stage, vin, decisions, outputs):
+    """Held value that each next residue implies through the characterised stage, less the OTA output."""
+    errors = []
+    held = [stage.sampling(vin)] + list(outputs)
+    for j in range(len(outputs) - 1):
+        pair = "a" if (j + 1) % 2 == 0 else "b"
+        law = stage.transfer(pair, decisions[j + 1])
+        implied = law.inverse(outputs[j + 1], decisions[j], held[j])
+        errors.append((decisions[j], decisions[j + 1], implied - outputs[j]))
+    return errors
 
 
 def main():
@@ -55,14 +79,17 @@ def main():
         groups.append(("run%d" % (first // PER_RUN), group))
 
     with ThreadPoolExecutor(WORKERS) as pool:
+        staged = pool.submit(bench.run, Path(here["dir"]) / "characterise")
         found = {}
         for part in pool.map(lambda group: run_group(*group), groups):
             found.update(part)
+        characterised = staged.result()
+        stage = characterised[0]
     dc = [found[label] for label in labels]
 
     # CODES ON TRANSISTORS
     worst_code = 0.0
-    for k, (vin, (decisions, _)) in enumerate(zip(inputs, dc)):
+    for k, (vin, (decisions, *_)) in enumerate(zip(inputs, dc)):
         raw = assembly.raw_code(decisions, assembly.NOMINAL)
         code = assembly.output_code(raw)
         ideal = vin / macro.LSB
@@ -70,21 +97,27 @@ def main():
         print("raw_dc%d = %d" % (k, raw))
         print("code_dc%d = %d" % (k, code))
 
+    # HELD VALUES
+    margins = [m for _, _, rows, _ in dc for m in rows]
+    drifts = [x for _, _, _, rows in dc for x in rows]
+    implied = [row for vin, (decisions, outputs, _, _) in zip(inputs, dc)
+               for row in implied_errors(stage, vin, decisions, outputs)]
+    print("\n".join(bench.held_figures(implied, "convert")))
+    print("convert_strobe_drift_max_mv = %.4f" % (max(abs(x) for x in drifts) * 1e3))
+    print("convert_strobe_after_top_open_ps = %.1f" % (min(m[0] for m in margins) * 1e12))
+
     # BLOCKS AT THIS CORNER
     trip_high, trip_low = comparator.trip_points(Path(here["dir"]) / "trip")
-    samples = characterise.residue_samples(inputs, [d for d, _ in dc], [r for _, r in dc])
-    pair_a, pair_b = characterise.fit_pairs(samples)
-    converter = cyclic.Converter(trip_high=trip_high, trip_low=trip_low, pair_a=pair_a, pair_b=pair_b)
+    converter = stage.converter(trip_high, trip_low)
     print("trip_hi_mv = %.3f" % (trip_high * 1e3))
     print("trip_lo_mv = %.3f" % (trip_low * 1e3))
-    for name, pair in (("a", pair_a), ("b", pair_b)):
-        print("gain_%s = %.6f" % (name, pair.gain))
-        for d, level in zip((-1, 0, 1), pair.dac):
-            print("dac_%s_%s = %.6f" % (name, "mzp"[d + 1], level))
+    bench.report(*characterised)
 
     # UNCALIBRATED MODEL
+    # The stage comes from the characterisation deck and the trip points from the trip search, never
+    # from the conversions that the model is compared with.
     worst_model = 0.0
-    for k, (vin, (decisions, _)) in enumerate(zip(inputs, dc)):
+    for k, (vin, (decisions, *_)) in enumerate(zip(inputs, dc)):
         model_raw = assembly.raw_code(converter.conversion(vin), assembly.NOMINAL)
         worst_model = max(worst_model, abs(assembly.raw_code(decisions, assembly.NOMINAL) - model_raw) / 16)
         print("model_raw_dc%d = %d" % (k, model_raw))
