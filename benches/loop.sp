@@ -46,6 +46,22 @@ iidn 0 outn dc 0 ac 0 180
 vicm cmfbo cmfb dc 0 ac 0
 iicm 0 cmfbo dc 0 ac 0
 
+* BOOSTER LOOPS
+* Each booster reaches its cascode gate through an rsil bar inside the OTA. A current v/R from the
+* booster end of the bar to the gate end stands for a source v in series with the bar, and a current
+* into the gate end for the current injection, so the loops break without touching the cell. R is
+* read from a copy of the bar at the operating point.
+ivnp xota.bnp xota.gnp dc 0 ac 0
+iinp 0 xota.gnp dc 0 ac 0
+ivnn xota.bnn xota.gnn dc 0 ac 0
+iinn 0 xota.gnn dc 0 ac 0
+ivpp xota.bpp xota.gpp dc 0 ac 0
+iipp 0 xota.gpp dc 0 ac 0
+ivpn xota.bpn xota.gpn dc 0 ac 0
+iipn 0 xota.gpn dc 0 ac 0
+xrbar rbar 0 0 rsil w=1u l=2u
+vrbar rbar 0 dc 0.01
+
 * CAPACITOR ARRAY, PAIR A AMPLIFYING AND PAIR B SAMPLING
 xcap vcm vcm outp outn sump sumn vcmi vcm refp refn
 + vss vdd vss vss vss vdd vss vdd
@@ -113,10 +129,12 @@ vbs8 fbs8 gbs8 {kbs*vdd}
 ebs8 gbs8 0 outn 0 1
 
 .control
-save outp outn oap oan cmfb cmfbo vcm vcmi sump sumn vidp#branch vidn#branch vicm#branch
+save outp outn oap oan cmfb cmfbo vcm vcmi sump sumn vidp#branch vidn#branch vicm#branch vrbar#branch xota.bnp xota.gnp xota.bnn xota.gnn xota.bpp xota.gpp xota.bpn xota.gpn
 op
 let vocm_op = 0.5*(v(outp)+v(outn))
 let vod_op_mv = 1000*(v(outp)-v(outn))
+let r_bar = -0.01/vrbar#branch
+set r_bar_s = "$&r_bar"
 set vocm_op_v = "$&vocm_op"
 set vod_op_s = "$&vod_op_mv"
 
@@ -168,12 +186,89 @@ set cm_pm_s = "$&cm_pm"
 set cm_fc_s = "$&cm_fc_mhz"
 set cm_dc_s = "$&cm_dc"
 
+* BOOSTER LOOPS
+alter @iicm[acmag]=0
+alter @ivnp[acmag]=1
+ac dec 40 1k 3g
+alter @ivnp[acmag]=0
+alter @iinp[acmag]=1
+ac dec 40 1k 3g
+alter @iinp[acmag]=0
+let tv_np = -(ac5.v(xota.gnp) - $r_bar_s)/ac5.v(xota.gnp)
+let id_np = (ac6.v(xota.bnp) - ac6.v(xota.gnp))/$r_bar_s
+let ti_np = -id_np/(id_np + 1)
+let t_np = (tv_np*ti_np - 1)/(tv_np + ti_np + 2)
+let t_np_db = db(t_np)
+let t_np_ph = 180/pi*cph(t_np)
+meas ac np_fc when t_np_db=0 fall=1
+meas ac np_ph find t_np_ph at=np_fc
+let np_pm = 180+np_ph
+let np_fc_mhz = np_fc/1e6
+set np_pm_s = "$&np_pm"
+set np_fc_s = "$&np_fc_mhz"
+
+alter @ivnn[acmag]=1
+ac dec 40 1k 3g
+alter @ivnn[acmag]=0
+alter @iinn[acmag]=1
+ac dec 40 1k 3g
+alter @iinn[acmag]=0
+let tv_nn = -(ac7.v(xota.gnn) - $r_bar_s)/ac7.v(xota.gnn)
+let id_nn = (ac8.v(xota.bnn) - ac8.v(xota.gnn))/$r_bar_s
+let ti_nn = -id_nn/(id_nn + 1)
+let t_nn = (tv_nn*ti_nn - 1)/(tv_nn + ti_nn + 2)
+let t_nn_db = db(t_nn)
+let t_nn_ph = 180/pi*cph(t_nn)
+meas ac nn_fc when t_nn_db=0 fall=1
+meas ac nn_ph find t_nn_ph at=nn_fc
+let nn_pm = 180+nn_ph
+let nn_fc_mhz = nn_fc/1e6
+set nn_pm_s = "$&nn_pm"
+set nn_fc_s = "$&nn_fc_mhz"
+
+alter @ivpp[acmag]=1
+ac dec 40 1k 3g
+alter @ivpp[acmag]=0
+alter @iipp[acmag]=1
+ac dec 40 1k 3g
+alter @iipp[acmag]=0
+let tv_pp = -(ac9.v(xota.gpp) - $r_bar_s)/ac9.v(xota.gpp)
+let id_pp = (ac10.v(xota.bpp) - ac10.v(xota.gpp))/$r_bar_s
+let ti_pp = -id_pp/(id_pp + 1)
+let t_pp = (tv_pp*ti_pp - 1)/(tv_pp + ti_pp + 2)
+let t_pp_db = db(t_pp)
+let t_pp_ph = 180/pi*cph(t_pp)
+meas ac pp_fc when t_pp_db=0 fall=1
+meas ac pp_ph find t_pp_ph at=pp_fc
+let pp_pm = 180+pp_ph
+let pp_fc_mhz = pp_fc/1e6
+set pp_pm_s = "$&pp_pm"
+set pp_fc_s = "$&pp_fc_mhz"
+
+alter @ivpn[acmag]=1
+ac dec 40 1k 3g
+alter @ivpn[acmag]=0
+alter @iipn[acmag]=1
+ac dec 40 1k 3g
+alter @iipn[acmag]=0
+let tv_pn = -(ac11.v(xota.gpn) - $r_bar_s)/ac11.v(xota.gpn)
+let id_pn = (ac12.v(xota.bpn) - ac12.v(xota.gpn))/$r_bar_s
+let ti_pn = -id_pn/(id_pn + 1)
+let t_pn = (tv_pn*ti_pn - 1)/(tv_pn + ti_pn + 2)
+let t_pn_db = db(t_pn)
+let t_pn_ph = 180/pi*cph(t_pn)
+meas ac pn_fc when t_pn_db=0 fall=1
+meas ac pn_ph find t_pn_ph at=pn_fc
+let pn_pm = 180+pn_ph
+let pn_fc_mhz = pn_fc/1e6
+set pn_pm_s = "$&pn_pm"
+set pn_fc_s = "$&pn_fc_mhz"
+
 * OPERATING POINT AGAINST A TRANSIENT
 * The fixtures drop to 1 H, since larger inductors stall the first time step. Over 210 ns a 1 H
 * fixture passes well under 1 fC for a 10 mV offset, so the switched circuit keeps its own
 * operating point. The output common mode is read at the end of the third ph1 slot, after both
 * cmfb refresh sets have switched twice.
-alter @iicm[acmag]=0
 alter lfsp=1
 alter lfsn=1
 alter lfcm=1
@@ -204,6 +299,14 @@ else
   echo "cm_fc_mhz = $cm_fc_s"
   echo "dm_dc_gain_db = $dm_dc_s"
   echo "cm_dc_gain_db = $cm_dc_s"
+  echo "booster_np_pm_deg = $np_pm_s"
+  echo "booster_nn_pm_deg = $nn_pm_s"
+  echo "booster_pp_pm_deg = $pp_pm_s"
+  echo "booster_pn_pm_deg = $pn_pm_s"
+  echo "booster_np_fc_mhz = $np_fc_s"
+  echo "booster_nn_fc_mhz = $nn_fc_s"
+  echo "booster_pp_fc_mhz = $pp_fc_s"
+  echo "booster_pn_fc_mhz = $pn_fc_s"
 end
 .endc
 

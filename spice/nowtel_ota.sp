@@ -30,14 +30,14 @@ xmr4 yr vbl vss vss sg13_lv_nmos w=10u l=0.75u ng=2         ; replica sink, same
 * Each compares its fold node with vbnc and drives its cascode gate.
 xbnp_t tbp vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2          ; 20 uA, booster loop crosses at 21 to 30 MHz
 xbnp_a dbp vbnc tbp tbp sg13_lv_pmos w=4u l=2u              ; pmos pair senses the 0.15 V fold node, long for gain
-xbnp_b gnp foldp tbp tbp sg13_lv_pmos w=4u l=2u             ; matches xbnp_a, small gate on the fold node
+xbnp_b bnp foldp tbp tbp sg13_lv_pmos w=4u l=2u             ; matches xbnp_a, small gate on the fold node
 xbnp_c dbp dbp vss vss sg13_lv_nmos w=2u l=3u               ; long load for booster gain
-xbnp_d gnp dbp vss vss sg13_lv_nmos w=2u l=3u               ; matches xbnp_c
+xbnp_d bnp dbp vss vss sg13_lv_nmos w=2u l=3u               ; matches xbnp_c
 xbnn_t tbn vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2          ; as xbnp_t
 xbnn_a dbn vbnc tbn tbn sg13_lv_pmos w=4u l=2u              ; as xbnp_a
-xbnn_b gnn foldn tbn tbn sg13_lv_pmos w=4u l=2u             ; as xbnp_b
+xbnn_b bnn foldn tbn tbn sg13_lv_pmos w=4u l=2u             ; as xbnp_b
 xbnn_c dbn dbn vss vss sg13_lv_nmos w=2u l=3u               ; as xbnp_c
-xbnn_d gnn dbn vss vss sg13_lv_nmos w=2u l=3u               ; as xbnp_c
+xbnn_d bnn dbn vss vss sg13_lv_nmos w=2u l=3u               ; as xbnp_c
 
 * PMOS CASCODE BOOSTERS
 * An nmos pair cannot reach the 0.4 to 0.8 V pmos cascode gate, so a follower shifts its output down.
@@ -46,8 +46,8 @@ xbpp_a dpp vbpc tpp vss sg13_lv_nmos w=1u l=0.5u            ; senses srcp, 0.14 
 xbpp_b hpp srcp tpp vss sg13_lv_nmos w=1u l=0.5u            ; matches xbpp_a
 xbpp_c dpp dpp vdd vdd sg13_lv_pmos w=16u l=1u              ; wide load keeps the pair out of triode at 1.08 V
 xbpp_d hpp dpp vdd vdd sg13_lv_pmos w=16u l=1u              ; matches xbpp_c
-xbpp_f vdd hpp gpp vss sg13_lv_nmos w=4u l=0.5u             ; level-shifting follower
-xbpp_s gpp vbn csp vss sg13_lv_nmos w=2u l=1u               ; 10 uA, keeps the follower pole above the booster crossover
+xbpp_f vdd hpp bpp vss sg13_lv_nmos w=4u l=0.5u             ; level-shifting follower
+xbpp_s bpp vbn csp vss sg13_lv_nmos w=2u l=1u               ; 10 uA, keeps the follower pole above the booster crossover
 xbpp_k hpp vss cap_cmim w=5.7u l=5.7u                       ; 50 fF dominant pole, booster loop margin above 65 deg
 xbpp_x csp pdb vss vss sg13_lv_nmos w=4u l=0.13u            ; power-down cut under this booster, 2 mV in use
 xbpn_t tpn vbn csn vss sg13_lv_nmos w=1u l=1u               ; as xbpp_t
@@ -55,10 +55,18 @@ xbpn_a dpn vbpc tpn vss sg13_lv_nmos w=1u l=0.5u            ; as xbpp_a
 xbpn_b hpn srcn tpn vss sg13_lv_nmos w=1u l=0.5u            ; as xbpp_a
 xbpn_c dpn dpn vdd vdd sg13_lv_pmos w=16u l=1u              ; as xbpp_c
 xbpn_d hpn dpn vdd vdd sg13_lv_pmos w=16u l=1u              ; as xbpp_c
-xbpn_f vdd hpn gpn vss sg13_lv_nmos w=4u l=0.5u             ; as xbpp_f
-xbpn_s gpn vbn csn vss sg13_lv_nmos w=2u l=1u               ; as xbpp_s
+xbpn_f vdd hpn bpn vss sg13_lv_nmos w=4u l=0.5u             ; as xbpp_f
+xbpn_s bpn vbn csn vss sg13_lv_nmos w=2u l=1u               ; as xbpp_s
 xbpn_k hpn vss cap_cmim w=5.7u l=5.7u                       ; as xbpp_k
 xbpn_x csn pdb vss vss sg13_lv_nmos w=4u l=0.13u            ; as xbpp_x
+
+* BOOSTER OUTPUTS
+* Each booster reaches its cascode gate through a short rsil bar. The loop bench breaks the booster
+* loops there, by currents into both ends of the bar, since it cannot insert a source into this cell.
+xrbnp bnp gnp vss rsil w=1u l=2u                            ; about 25 ohm, a pole far above 10 GHz with the cascode gate
+xrbnn bnn gnn vss rsil w=1u l=2u                            ; as xrbnp
+xrbpp bpp gpp vss rsil w=1u l=2u                            ; as xrbnp
+xrbpn bpn gpn vss rsil w=1u l=2u                            ; as xrbnp
 
 * POWER-DOWN
 * The bias block clamps vbn, vbnc, vbp and vbpc, and cmfb, vbl and the nmos cascode gates are
