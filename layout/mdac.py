@@ -159,6 +159,20 @@ def pair(kind, w, l, pattern, a, b, s, well=None):
     return draw, kind == "pmos" and (well or "vdd")
 
 
+def bar(w, l, a, b):
+    """An rsil bar standing upright, a at its foot and b at its head, each end on a Metal1 strip
+    across the element so that the two stubs find columns of their own."""
+    def draw(cell, x, y):
+        width, left = 3.6, x + 1.8 - w / 2
+        pcell(cell, "rsil", left, y + 0.53, w=f"{w}u", l=f"{l}u")
+        foot, head = y + 0.33, y + 0.53 + l + 0.2
+        for level in (foot, head):
+            box(cell, "m1", x, level - 0.2, x + width, level + 0.2)
+        terminals = [(a, 1, foot, x + 0.25, x + width - 0.25), (b, 1, head, x + 0.25, x + width - 0.25)]
+        return (x, y, x + width, head + 0.33), terminals, None
+    return draw, None
+
+
 def spacer(width):
     def draw(cell, x, y):
         return (x, y, x + width, y + 0.1), [], None
@@ -380,9 +394,9 @@ def ota():
 
         # nmos booster pairs, each in a well on its tail
         tap("ntap1", "tbp"),
-        pair("pmos", 4, 2, "AB", ("dbp", "vbnc"), ("gnp", "foldp"), "tbp", "tbp"), spacer(4),
+        pair("pmos", 4, 2, "AB", ("dbp", "vbnc"), ("bnp", "foldp"), "tbp", "tbp"), spacer(4),
         tap("ntap1", "tbn"),
-        pair("pmos", 4, 2, "AB", ("dbn", "vbnc"), ("gnn", "foldn"), "tbn", "tbn"), spacer(4),
+        pair("pmos", 4, 2, "AB", ("dbn", "vbnc"), ("bnn", "foldn"), "tbn", "tbn"), spacer(4),
 
         tap("ntap1", "vdd"),
         p(24, 0.13, 6, "tail", "pd", "tm"), tap("ntap1", "vdd"),
@@ -414,15 +428,15 @@ def ota():
         n(100, 0.5, 20, "outn", "gnn", "foldn"), tap("ptap1", "vss"),
         n(9, 0.5, 2, "vbl", "gnp", "yr"), n(9, 0.5, 2, "vbl", "gnn", "yr"), n(10, 0.75, 2, "yr", "vbl", "vss"),
         tap("ptap1", "vss"),
-        n(2, 3, 1, "dbp", "dbp", "vss"), n(2, 3, 1, "gnp", "dbp", "vss"),
-        n(2, 3, 1, "dbn", "dbn", "vss"), n(2, 3, 1, "gnn", "dbn", "vss"),
-        tap("ptap1", "vss"),
+        n(2, 3, 1, "dbp", "dbp", "vss"), n(2, 3, 1, "bnp", "dbp", "vss"),
+        n(2, 3, 1, "dbn", "dbn", "vss"), n(2, 3, 1, "bnn", "dbn", "vss"),
+        tap("ptap1", "vss"), bar(1, 2, "bnp", "gnp"), bar(1, 2, "bnn", "gnn"), tap("ptap1", "vss"),
         n(1, 1, 1, "tpp", "vbn", "csp"), n(1, 0.5, 1, "dpp", "vbpc", "tpp"), n(1, 0.5, 1, "hpp", "srcp", "tpp"),
-        n(4, 0.5, 1, "vdd", "hpp", "gpp"), n(2, 1, 1, "gpp", "vbn", "csp"), n(4, 0.13, 1, "csp", "pdb", "vss"),
-        tap("ptap1", "vss"),
+        n(4, 0.5, 1, "vdd", "hpp", "bpp"), n(2, 1, 1, "bpp", "vbn", "csp"), n(4, 0.13, 1, "csp", "pdb", "vss"),
+        tap("ptap1", "vss"), bar(1, 2, "bpp", "gpp"), tap("ptap1", "vss"),
         n(1, 1, 1, "tpn", "vbn", "csn"), n(1, 0.5, 1, "dpn", "vbpc", "tpn"), n(1, 0.5, 1, "hpn", "srcn", "tpn"),
-        n(4, 0.5, 1, "vdd", "hpn", "gpn"), n(2, 1, 1, "gpn", "vbn", "csn"), n(4, 0.13, 1, "csn", "pdb", "vss"),
-        tap("ptap1", "vss"),
+        n(4, 0.5, 1, "vdd", "hpn", "bpn"), n(2, 1, 1, "bpn", "vbn", "csn"), n(4, 0.13, 1, "csn", "pdb", "vss"),
+        tap("ptap1", "vss"), bar(1, 2, "bpn", "gpn"), tap("ptap1", "vss"),
         n(1, 0.13, 1, "vbl", "pd", "vss"), n(0.5, 0.13, 1, "gnp", "pd", "vss"), n(0.5, 0.13, 1, "gnn", "pd", "vss"),
         n(0.74, 0.13, 1, "pdb", "pd", "vss"),
         tap("ptap1", "vss"),
