@@ -151,8 +151,9 @@ def pair(kind, w, l, pattern, a, b, s, well=None):
             box(cell, "m2", x, level - WIRE / 2, x + width, level + WIRE / 2)
 
         low, high = x + 0.25, x + width - 0.25
+        # the source stub runs between the two drain stubs, so the fold nodes do not face each other
         terminals = [(a[1], 1, top + 0.335, low, high), (b[1], 1, y - 0.335, low, high),
-                     (s, 2, rails["S"], low, high), (a[0], 2, rails["A"], low, high),
+                     (a[0], 2, rails["A"], low, high), (s, 2, rails["S"], low, high),
                      (b[0], 2, rails["B"], low, high)]
         well_box = (x - 0.31, y - 0.31, x + variant.dbbox().right + 0.31, top + 0.31)
         return (x, y - 0.55, x + width, top + 0.55), terminals, well_box
