@@ -243,6 +243,17 @@ Fold-node capacitance of the drawn OTA
    now sit above the fold sinks, the fold tracks lie at the channel's edge with a free track beside
    each, and the bars are 1.2 um apart. That leaves 93 and 98 fF, much of it likely between the
    sinks' own drain and source strips, and settling at slow_cold takes 34.9 ns.
+   The drain stubs of each pair were then moved apart, with the source stub between them, which
+   cut the coupling between foldp and foldn from 13.5 to 9.6 fF (extraction of commit 06713e0).
+   Differential signals see that coupling twice, but settling at slow_cold stays at 32.9 ns and
+   the loop's unity-gain frequency moves by 0.1%, so the rest of the fold capacitance (37 to 41 fF
+   to vss, 16 fF to vbl) sets the pole.
+
+Booster loads cut off from their taps
+   The four rsil bars were first drawn inside the booster groups of the OTA's lower row, between
+   the last device and the group's tap. That moved the tap 4.8 um further out, and two booster
+   loads broke LU.b (more than 20 um of N+ active from a PWell tie). Each group now ends with its
+   tap as before, and the bars follow it with a tap of their own.
 
 OTA bandwidth at slow_hot
    With 1.6 pF on each output, the OTA's unity-gain frequency is 119 MHz at slow_hot (117 MHz from

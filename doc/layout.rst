@@ -2,7 +2,7 @@ Drawn MDAC
 ==========
 
 The MDAC's three leaf cells, nowtel_ota, nowtel_cmfb and nowtel_caparray, are drawn by one KLayout
-script, ``layout/mdac.py``, from the kit's PCells (SG13_dev nmos, pmos, cmim, ptap1, ntap1).
+script, ``layout/mdac.py``, from the kit's PCells (SG13_dev nmos, pmos, rsil, cmim, ptap1, ntap1).
 ``make layout`` writes ``build/layout/CELL.gds``, and ``layout/snapshot.py`` makes the pictures
 ``doc/CELL.png``. The wires between the three cells stay estimated in nowtel_mdac.
 
@@ -18,6 +18,12 @@ across it.
 - The input pair, the fold sinks and the PMOS pairs of the NMOS-cascode boosters are drawn as
   common-source devices with interdigitated fingers (A BBAA ... BBA, or A B for the boosters), A's
   gates contacted above the active and B's below.
+- The four rsil bars between the boosters and the cascode gates (1 um by 2 um) stand upright, each
+  in the lower row beside its booster and with a tap of its own, since a bar between two taps
+  would put the booster loads more than 20 um from either. Each end sits on a Metal1 strip across
+  the element, so the two ends reach their tracks on separate columns.
+- In every common-source pair the source stub runs between the two drain stubs, so foldp and foldn
+  do not run side by side across the channel.
 - The 32 capacitor units of both pairs form an 8 by 4 common-centroid array inside a ring of 28
   dummies, whose plates are both on vss. Each side of each pair holds two mirrored columns, and in
   the second of them Csa and Csb change places.
@@ -33,7 +39,8 @@ Results
 
 Each cell has a configuration of kind analog (``signoff/CELL.toml``) with the macro's four
 corners, DRC, LVS, extraction and one row of its own. The figures below are from extracted layouts,
-from ``signoff run -j 1 signoff/CELL.toml`` on the layouts of commit 4024c08.
+from ``signoff run -j 1 signoff/CELL.toml`` on the layouts of commit 4024c08, except the OTA's,
+which come from ``signoff run -j 2 signoff/nowtel_ota.toml`` on the layout of commit 06713e0.
 
 .. list-table::
    :header-rows: 1
@@ -45,11 +52,11 @@ from ``signoff run -j 1 signoff/CELL.toml`` on the layouts of commit 4024c08.
      - Worst figure
      - Run
    * - nowtel_ota
-     - 31,280 um2
-     - 999 fF
+     - 35,779 um2
+     - 1,051 fF
      - phase margin in unity-gain feedback with 1.6 pF a side, >= 60 deg
-     - 74.7 deg at slow_cold
-     - 65 s
+     - 74.9 deg at slow_cold
+     - 45 s
    * - nowtel_cmfb
      - 6,507 um2
      - 220 fF
@@ -103,6 +110,37 @@ schematic ones from the CI run of commit b5b7f0e.
      - 98.1 deg
 
 Settling at slow_cold meets its 35 ns with 0.07 ns to spare, 7.4 ns slower than the schematic.
+
+The booster outputs now reach the cascode gates through the rsil bars, and the loop bench breaks
+each booster loop there. On the layout of commit 06713e0, the same command gives the figures
+below. The slow_hot and fast_hot rows of the table above have not been rerun on it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (extracted)
+     - typical
+     - slow_cold
+   * - ota_phase_margin
+     - 84.7 deg
+     - 86.6 deg
+   * - cm_phase_margin
+     - 91.1 deg
+     - 74.9 deg
+   * - booster_np_margin, booster_nn_margin
+     - 76.7 and 76.6 deg
+     - 76.0 and 76.1 deg
+   * - booster_pp_margin, booster_pn_margin
+     - 65.9 and 66.3 deg
+     - 66.9 and 67.3 deg
+   * - settling
+     - not rerun
+     - 32.9 ns
+
+With the bars, their taps and four more tracks, the cell grows from 31,280 to 35,779 um2. Settling at
+slow_cold went from 34.9 to 32.9 ns with the bars, and the layout of commit 4024c08 with its
+schematic still gives 34.9 ns in the same tree. The bench's settling times move in steps of about
+0.5 ns as the last ripple leaves the error band, so part of the 2 ns may be such a step.
 At slow_hot, with the first OTA layout, the extracted OTA and CMFB alone added 4.7 ns and the
 caparray another 0.5 ns. The OTA's fold nodes carry most of its wiring (see the design notes).
 
