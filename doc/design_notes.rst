@@ -246,8 +246,8 @@ Fold-node capacitance of the drawn OTA
    The drain stubs of each pair were then moved apart, with the source stub between them, which
    cut the coupling between foldp and foldn from 13.5 to 9.6 fF (extraction of commit 06713e0).
    Differential signals see that coupling twice, but settling at slow_cold stays at 32.9 ns and
-   the loop's unity-gain frequency moves by 0.1%, so the rest of the fold capacitance (37 to 41 fF
-   to vss, 16 fF to vbl) sets the pole.
+   the loop's unity-gain frequency moves by less than 0.1%. Any further gain must come from the
+   37 to 41 fF to vss and the 16 fF to vbl, most of it inside the sink pairs.
 
 Booster loads cut off from their taps
    The four rsil bars were first drawn inside the booster groups of the OTA's lower row, between
