@@ -137,10 +137,11 @@ below. The slow_hot and fast_hot rows of the table above have not been rerun on 
      - not rerun
      - 32.9 ns
 
-With the bars, their taps and four more tracks, the cell grows from 31,280 to 35,779 um2. Settling at
-slow_cold went from 34.9 to 32.9 ns with the bars, and the layout of commit 4024c08 with its
-schematic still gives 34.9 ns in the same tree. The bench's settling times move in steps of about
-0.5 ns as the last ripple leaves the error band, so part of the 2 ns may be such a step.
+With the bars, their taps and four more tracks, the cell grows from 31,280 to 35,779 um2.
+Settling at slow_cold went from 34.9 to 32.9 ns with the bars, and the layout of commit 4024c08
+with its schematic still gives 34.9 ns in the same tree. The bench's settling times differ from
+one another in whole steps of 0.5 ns (32.43, 32.93 and 34.93 ns in these runs), so a small change
+in the loop can move them by a step or more. What in the bars gains the 2 ns is not traced yet.
 At slow_hot, with the first OTA layout, the extracted OTA and CMFB alone added 4.7 ns and the
 caparray another 0.5 ns. The OTA's fold nodes carry most of its wiring (see the design notes).
 
