@@ -55,5 +55,6 @@ repeat 13
 end
 meas tran v find v(valid) at=1.6875u
 echo "valid0 = $&v"
+rusage time
 .endc
 .end

@@ -171,6 +171,7 @@ echo "gain_bn = $&gain_bn"
 echo "cs_ap_ff = $&cs_ap_ff"
 echo "cf_ap_ff = $&cf_ap_ff"
 echo "gain_error_pct = $&error_pct"
+rusage time
 .endc
 
 .end

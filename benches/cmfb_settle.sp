@@ -70,6 +70,7 @@ let error_mv = (ending - final)*1e3
 echo "cm_settle_ns = $&settle_ns"
 echo "cm_error_mv = $&error_mv"
 echo "cm_error_before_mv = $&before_mv"
+rusage time
 .endc
 
 .end

@@ -308,6 +308,7 @@ else
   echo "booster_pp_fc_mhz = $pp_fc_s"
   echo "booster_pn_fc_mhz = $pn_fc_s"
 end
+rusage time
 .endc
 
 .end

@@ -155,6 +155,7 @@ def deck():
         lines.append("echo \"window_%s_ideal = %.6g\"" % (name, ideal))
     lines += [
         "wrdata settling.txt residue v(ph1) v(ph2)",
+        "rusage time",
         ".endc",
         ".end",
     ]

@@ -56,6 +56,7 @@ let pm_deg = 180 + phase_unity
 echo "ota_dc_gain_db = $&dc_gain_db"
 echo "ota_ugf_mhz = $&ugf_mhz"
 echo "ota_open_loop_pm_deg = $&pm_deg"
+rusage time
 .endc
 
 .end

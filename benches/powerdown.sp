@@ -143,5 +143,6 @@ meas tran vddl avg v(vddl) from=0.35u to=0.85u
 let idd_ua = -idd * 1e6
 echo "idd_ua = $&idd_ua"
 echo "vddl_v = $&vddl"
+rusage time
 .endc
 .end

@@ -90,6 +90,7 @@ echo "vbn_copy_ua = $&bias_na"
 echo "vbp_copy_ua = $&bias_pa"
 echo "vcmi_final_v = $&vcmi_end"
 echo "vcmi_2mv_us = $&vcmi_us"
+rusage time
 .endc
 
 .end
