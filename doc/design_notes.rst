@@ -1,11 +1,10 @@
 Design notes
 ============
 
-Each design failure met so far, with its cause and fix. Every figure is from the schematic: block
-figures come from the block's own development decks at the corner named, and row figures from the
-whole CI run of commit d2134d1, unless a note names another run. The notes on stops with a too
-small time step name the CI run or the copy of a failing deck that showed each one; doc/results.md
-holds the later CI run of commit b5b7f0e.
+Each design failure met so far, with its cause and fix. Each note names the run behind its figures
+and says whether they come from the schematic or from extracted layouts; the notes of the first
+landing are from the schematic, block figures from the block's own development decks at the corner
+named and row figures from the whole CI run of commit d2134d1, unless the note names another run.
 
 Comparator
 ----------
@@ -54,6 +53,14 @@ Back-to-back strobes missed
    started one edge later, so a strobe every twelve periods fell in period 10 and was lost. The
    strobe is now taken from period 10 on, which gives 1 MS/s, and the sequencer's bench has a
    back-to-back case.
+
+Strobe after pd in S15 ignored
+   With the logic behind the header, ``signoff sim`` of the wakeup bench at typical (drawn MDAC
+   cells extracted, the rest schematic) missed pd_next_conversion_valid: the run strobed the next
+   conversion four clock periods after pd fell, while the power-good detector still held the
+   sequencer in reset, so the strobe was ignored and no conversion followed. The macro behaved as
+   intended, since a strobe inside the wake-up time has no claim to a conversion. The run now
+   strobes once the specification's wake-up limit of 1.0 us has passed.
 
 Co-simulation runs that hang
    In the fresh-clone CI run of commit f69109c, 38 minutes in, eight of the co-simulated ngspice

@@ -100,8 +100,9 @@ Second review
      - Each recalibration starts from the stored weights, so gain errors accumulate and the second
        cycle overflows an 8-bit deviation table.
      - medium
-     - Every cycle starts from nominal weights in a shadow table, committed after position 11,
-       with 10-bit deviations; two successive cycles and an interrupted one are to be tested.
+     - Every cycle starts from nominal weights in a working table, committed to nowtel_retention
+       after position 11; the committed words hold 12 bits for W_11. Two successive cycles and an
+       interrupted one are to be tested.
      - Not built yet (calibration_engine in signoff/pending).
    * - C3
      - Enables that change on the clock edge race the phases that they gate once the sequencer has
@@ -115,8 +116,10 @@ Second review
    * - C4
      - The power-down row leaves out the calibration logic that stays powered.
      - medium
-     - nowtel_digital's supply current is to be counted in the power-down figure.
-     - Not built yet (digital_powerdown in signoff/pending).
+     - The weight storage is nowtel_retention on vdd and every other logic cell sits on vddl
+       behind nowtel_header; nowtel_digital's gate netlist is to join the powerdown deck.
+     - ``powerdown`` at fast_hot counts the array; nowtel_digital is not built yet
+       (digital_powerdown in signoff/pending).
 
 Third review
 ------------
@@ -149,15 +152,17 @@ the model its own block characterisation.
      - A block characterisation deck (MDAC, drivers and comparators, no sequencer) gives the model
        its stage at the corner; the model never sees the codes that it is compared with.
      - ``convert`` at every corner (model_agreement); tests/test_characterise.py and
-       tests/test_characterise_bench.py on known transfers.
+       tests/test_characterise_bench.py on known transfers. The characterisation costs about
+       12 minutes of CPU a corner against its 2-minute share.
    * - L3
      - What the next pair holds differed from the OTA output by up to 11 mV at fast_hot, depending
        on the decisions around it, because the comparators strobed 50 to 74 ps after the sampling
        pair's top-plate control.
      - high
-     - The strobe rises on the late phase, once the top plates are open.
-     - ``convert`` prints the held value that each next residue implies against the OTA output,
-       at every corner.
+     - The strobe rises on the late phase, 389 ps (fast_hot) to 634 ps (slow_cold) after the
+       top-plate control has fallen. The OTA output still moves 0.7 to 1.5 mV before the strobe, so
+       the 0.25 mV bound is not met yet.
+     - ``convert`` at every corner, own rows held_value and held_before_strobe (both pending).
    * - L4
      - A co-simulated run could hang in Icarus's bridge, and a hung run fails the whole CI run.
      - medium
@@ -168,8 +173,10 @@ the model its own block characterisation.
        more faults still to come.
      - high
      - convert runs only the eight DC inputs that its rows need, active one conversion, powerdown
-       and retention start from an operating point; every bench prints the CPU of its runs.
-     - doc/cpu.rst, from the whole clean-clone CI run.
+       starts from an operating point, the planted circuit fault reruns the settling bench instead
+       of convert; every bench prints the CPU of its runs.
+     - doc/cpu.rst, from the whole clean-clone CI run. The retention bench is kept out of the CI
+       run for its CPU (pending).
    * - L6
      - The settling bench applied its decisions 1 ns after the clock edge, ahead of the phases at
        the slow corners, so it timed a corrupted step.
@@ -181,8 +188,10 @@ the model its own block characterisation.
      - Every bench ran at reltol=1e-3 with a damped trapezoidal rule, as loose as the 0.05%
        settling band, and no run compared the figures under tighter settings.
      - medium
-     - Accuracy-critical figures are to be compared once at reltol=1e-4, undamped.
-     - Not run yet (listed in signoff/pending as solver_comparison).
+     - Accuracy-critical figures are compared once at reltol=1e-4, undamped.
+     - Settling at fast_hot only: 30.15 to 29.94 ns, but the final-value error moved from 0.51 to
+       0.62%, more than a tenth of its margin. The characterisation is not compared
+       (solver_comparison in signoff/pending).
    * - L8
      - The four gain-boost loops of the OTA had no stability check in CI.
      - medium
@@ -194,14 +203,16 @@ the model its own block characterisation.
        cell's PMOS drain.
      - high
      - The last gate of every switch control is an isolation gate on vdd (NAND or NOR with iso).
-     - ``powerdown`` at fast_hot prints vddl beside the supply current.
+     - ``powerdown`` at fast_hot prints vddl beside the supply current. The current of each
+       isolation gate is not printed yet.
    * - S2
      - Nothing reset the logic when vddl returned, and a write strobe coming up high could write
        random data into the committed table.
      - high
      - A power-good detector on vdd holds iso and lrst until vddl is above 90% and two clock edges
        have passed; the write strobe is formed on vdd and gated by iso.
-     - ``retention`` from random, all-0 and all-1 starts of the logic behind the header.
+     - Parts of benches/retention.py at typical (random, all-0 and all-1 starts of the logic behind
+       the header); the whole bench is not in the CI run yet (retention in signoff/pending).
    * - S3
      - At the measured CPU rates the whole-macro benches alone needed 32 minutes of eight cores.
      - medium-high
@@ -211,10 +222,11 @@ the model its own block characterisation.
      - The committed table is random after the first power-up, and correction would use it.
      - medium
      - A table-valid bit, cleared by a power-on reset and written last in a commit.
-     - ``retention``: a supply ramp must leave the valid bit clear.
+     - Parts of benches/retention.py at typical: a supply ramp left the valid bit clear, without
+       mismatch seeds (retention in signoff/pending).
    * - S5
      - pd at the commit edge could tear the committed table.
      - medium
      - A commit starts only if pd was low at the edge before and then completes on vdd.
-     - ``retention`` steps pd across the commit edge in 50 ps steps; every word reads back wholly
-       old or wholly new.
+     - Parts of benches/retention.py at typical: pd at 17 offsets, every 50 ps within 250 ps of
+       the edge and every 250 ps out to 1 ns, left no torn word (retention in signoff/pending).
