@@ -61,10 +61,14 @@ netlist: $(BUILD)/sequencer/nowtel_sequencer_gates.sp
 	cp $< spice/nowtel_sequencer_gates.sp
 
 # Every configuration in signoff/ but the locked limits, which nowtel.toml includes.
+# Every run of every corner and sample starts at once and the cores are shared by time. With one
+# worker a core, the long single runs (powerdown, active) started last, behind the command benches,
+# and set the wall time on their own.
+SIGNOFF_JOBS = 96
 signoff: sequencer
 	status=0; \
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	  signoff run $$config || status=1; \
+	  signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
 	done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
