@@ -186,7 +186,7 @@ def deck(episodes, options=""):
         "+ a_sa_pos a_sa_posb a_sa_neg a_sa_negb a_sb_pos a_sb_posb a_sb_neg a_sb_negb",
         "+ b_top b_sum b_res b_vcm b_vcmb b_vcma b_vcmab",
         "+ b_sa_pos b_sa_posb b_sa_neg b_sa_negb b_sb_pos b_sb_posb b_sb_neg b_sb_negb",
-        "+ fres idle idleb vdd 0 nowtel_switch_drivers",
+        "+ fres idle idleb 0 vdd vdd vdd 0 nowtel_switch_drivers",
         "xmdac inp inn outp outn refp refn vcm vcmi vbn vbnc vbp vbpc vbcm pd cph1 cph1b cph2 cph2b",
         "+ a_top a_sum a_in a_res a_vcm a_vcmb a_vcma a_vcmab",
         "+ a_sa_pos a_sa_posb a_sa_neg a_sa_negb a_sb_pos a_sb_posb a_sb_neg a_sb_negb",
