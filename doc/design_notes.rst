@@ -429,6 +429,13 @@ Slow tail of the step before
    is nearly a linear mix of its held value and decision before, but a prediction along a conversion
    is not affected.
 
+Characterisation deck on the drivers' old ports
+   The clean-clone CI run of commit 7b8b835 stopped the characterisation deck at every corner at its
+   netlist ("Too few parameters for subcircuit type nowtel_switch_drivers"): the drivers gained
+   their isolation and rail ports (iso, isob, vddl) in the same revision as the deck, and each was
+   tested on its own. The deck now ties iso low and isob and vddl to vdd, as the settling bench
+   does, since neither holds the header.
+
 Model agreement
    ``signoff sim`` of the convert bench at slow_cold on commit d807590 (schematic, 65 minutes of CPU
    with one worker) gave model_agreement 0.438 LSB and code_error_lsb 0.56 LSB, with the held value
