@@ -63,7 +63,8 @@ netlist: $(BUILD)/sequencer/nowtel_sequencer_gates.sp
 # Every configuration in signoff/ but the locked limits, which nowtel.toml includes.
 # Every run of every corner and sample starts at once and the cores are shared by time. With one
 # worker a core, the long single runs (powerdown, active) started last, behind the command benches,
-# and set the wall time on their own.
+# and set the wall time on their own. Each bench's minutes in signoff/nowtel.toml allow for the
+# shared cores, since signoff's time limit counts wall time.
 SIGNOFF_JOBS = 96
 signoff: sequencer
 	status=0; \

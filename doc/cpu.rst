@@ -1,109 +1,90 @@
 CPU time
 ========
 
-Every ngspice run uses one thread. The whole macro holds about 1500 PSP transistors with the
-sequencer in d_cosim, and about 2800 with the synthesised sequencer, so the benches that simulate it
-set the CI time.
+Every ngspice run uses one thread. Most of the CPU goes to the kit's standard cells at transistor
+level: the phase generator alone (about 40 cells behind the hub's buffers) costs about 34 s of CPU a
+simulated microsecond at typical, the drivers more, and the sequencer's gate netlist more than
+doubles the cost of a whole-macro microsecond. The analog blocks are a small share.
 
-Measured runs
--------------
+Scheduling
+----------
 
-The figures below were read from single runs on this machine, most of them while other runs shared
-its eight cores, so they are upper bounds on the CPU time of a quiet run.
+``make check`` runs ``signoff run -j 96`` on each configuration, so every corner and sample of every
+bench starts at once and the eight cores are shared by time. With one worker a core, the command
+benches (convert and wakeup, which start three and four ngspice runs each) held every worker for the
+first hour, and the long single runs that come later in the order of the rows (powerdown, active at
+slow_cold and fast_hot) then started last and set the wall time on their own. Started together,
+every run finishes close to the total CPU divided by eight. The first clean-clone run of commit
+40f7566, with one worker a core, was stopped after 21 minutes for this reason, when only convert
+and wakeup had started.
 
-.. list-table::
-   :header-rows: 1
+Changes in this revision
+------------------------
 
-   * - Run
-     - Simulated
-     - CPU
-     - Source
-   * - One whole-macro conversion with wake-up, typical, tmax 1 ns, every node saved
-     - 2.1 us
-     - 277 s
-     - ``signoff sim`` of a development bench, alone on the machine
-   * - The same deck, first 300 ns, tmax 0.2 ns, reltol 1e-4, gear
-     - 0.3 us
-     - 179 s
-     - the same, before the options were changed
-   * - The same 300 ns, tmax 1 ns, reltol 1e-3, xtrtol 7
-     - 0.3 us
-     - 35 s
-     - the same, with the options now in signoff/nowtel.toml
-   * - settling, typical, tmax 0.1 ns
-     - 2.4 us
-     - 655 s
-     - ``signoff sim signoff/nowtel.toml settling --corner typical``; the bench now uses 0.5 ns
-   * - comparator trip search, one sample
-     - 27 transients
-     - 22 s
-     - the comparator bench
-   * - loop, slow_cold
-     - AC and a short transient
-     - 24 s
-     - ``signoff sim``
-   * - startup, slow_cold
-     - 1 transient
-     - 16 s
-     - ``signoff sim``
-   * - active, typical, synthesised sequencer
-     - 3.7 us
-     - over 17 min
-     - whole CI run below, read while it ran
+- convert runs only the eight DC inputs that its rows need, in two runs of four conversions, which
+  is 9.3 us a corner against 14.8 us. The four measurement conversions of one position are not run
+  on the whole macro any more; the block characterisation drives forced codes and Vfix at block
+  level. ``signoff sim`` of convert at typical on commit ca54906, while other runs loaded the
+  machine, took 1019 and 1012 s of CPU for its two runs.
+- active runs one conversion, from its S0 to the next conversion's S0, which is 1.7 us against
+  3.7 us. ``signoff sim`` at typical on commit a4d27ef gave 0.7394 mA and 2.8 LSB, as the two
+  conversions had.
+- The planted caparray fault reruns the settling bench (four corners of about 400 s) instead of
+  convert at typical.
+- The sequencer's co-simulation moved from Icarus to Verilator. On a deck of the phase generator
+  and the co-simulated sequencer over 2.7 us at typical, one run each on a loaded machine, Icarus
+  took 131 s of CPU and Verilator 141 s, so the move is for the hangs, not for time.
+- New in the CI run: the block characterisation in convert (about 12 minutes a corner), the
+  weight table in powerdown, the drawn cells' extraction and their three configurations of kind
+  analog, the booster loop breaks in loop and the fourth settling case.
+- The retention bench (benches/retention.py) is not in the CI run. Its parts took about 40 minutes
+  of CPU at typical (design notes), more than the budget holds; the row stays in signoff/pending.
 
-Two option changes gave the largest saving. XSPICE devices make ngspice reduce trtol to 1, which
-multiplies the time steps, and ``xtrtol=7`` keeps the usual value. reltol=1e-3 with the
-trapezoidal rule took 2154 time points where reltol=1e-4 with gear took 4117 for the same 300 ns,
-and a maximum step of 1 ns cut them to 574. No run compared the codes under both settings.
+Tried and dropped
+-----------------
 
-Whole CI run
-------------
+- A maximum time step of 3 ns in place of 1 ns in the active deck stopped with a too small time
+  step at 6 ns, on node refp during the supply ramp, while the same deck ran with 1 ns. The
+  options stay as they are.
+- ``.option klu`` and ``.option sparse`` took 32.5 and 33.7 s of CPU against 34.0 s with the default
+  solver on 1 us of the phase generator deck.
+- Starting convert and active awake from an operating point was not tried. The capacitor plates,
+  the CMFB capacitors and the comparator latches have no DC path in the switched circuit, so the
+  operating point would not hold the state of a running macro.
 
-The CI run of commit d2134d1 on a clean clone took 94 minutes in all: 75 for the specification
-rows (4523 s of wall time for the spec check of ``signoff run``) and 18 (1101 s) for the planted
-fault, which reruns convert at typical. Two other block simulations shared the machine for most of
-it. That is within the 120-minute limit of a landing, and over three times the 30-minute aim.
+The clean-clone CI run of commit 7b8b835
+----------------------------------------
 
-The CI run of commit b5b7f0e on a clean clone, alone on the machine's eight cores, took 82 minutes
-in all: 4206 s (70 minutes) for the specification rows and 692 s (11.5 minutes) for the planted
-fault. Its active runs were last to finish, and ps read 22 minutes of CPU for the one at typical
-about ten minutes before it ended. The five wake-up runs at slow_hot each stopped at 168.9 ns and
-ran again with gear integration (design notes). It is the latest whole run; it is within the
-120-minute limit of a landing and still well over the 30-minute aim.
+The run started every bench at once (``-j 96``) on a machine with nothing else on it for its first
+35 minutes. It was not let to finish, for two reasons found while it ran. The characterisation deck
+stopped at its netlist at every corner (design notes), so the convert runs, 8 of about 100 ngspice
+runs, were stopped after 10 minutes of CPU each to free the cores for convert runs of the mended
+deck. From then on three convert benches of ``signoff sim`` shared the machine with it. The wall
+time of a whole run on this commit is therefore not known; the estimate below is from the CPU that
+the runs need.
 
-The CI run of commit 0c6b18e took 4483 s (75 minutes) in all and ended SIGNOFF FAIL; only the tail of
-its output was read, so its split between benches is not known. Rerun alone at slow_cold, the
-wakeup bench stopped with 'Timestep too small' (design notes); with the fix it took 14.6 minutes of
-wall time with four ngspice runs at once (41 minutes of CPU), and slow_hot and fast_hot took 14.1
-and 13.8 minutes. Those three runs used rshunt alone; the options now also damp the trapezoidal
-rule (xmu=0.49), and the hub's sources ramp with the supply (design notes).
+What the run measured, each figure read from its run folders:
 
-.. list-table::
-   :header-rows: 1
+- comparator: 64 runs (16 samples at four corners), 1657 s of CPU in all, 31 s the longest.
+- loop, startup and settling: ngspice counts its analysis time in wall time, so for these decks
+  only the wall times under the run's load are known (loop 708 to 1208 s, startup 588 to 631 s,
+  settling 2378 to 2551 s, against CPU times of about 100 to 240 s, 16 s and 375 to 410 s when the
+  same benches ran alone in ``signoff sim``).
+- convert, with its two conversion runs and the characterisation in parallel: each conversion run
+  had 10 minutes of CPU when it was stopped, about half its need.
+- wakeup, active and powerdown: see the table of whole-macro runs below.
 
-   * - Bench
-     - Simulated per corner
-     - CPU per corner, as read in that run
-   * - active (synthesised sequencer, 3.7 us)
-     - 3.7 us
-     - 20 to 22 min at slow_cold and fast_hot; typical passed 30 min of wall time and was stopped
-   * - convert (four runs of three conversions)
-     - 4 x 3.7 us
-     - about 8 min a run, 32 min in all
-   * - wakeup (four runs and the pd-in-S15 run)
-     - 9 us in all
-     - about 25 min
-   * - settling
-     - 1.8 us
-     - about 5 min
-   * - comparator, 16 samples
-     - 27 transients a sample
-     - about 22 s a sample
-   * - powerdown, loop, startup
-     - 2 us, AC, 1 transient
-     - a few minutes together
+Estimate for a whole run
+------------------------
 
-The active bench costs most, because its synthesised sequencer adds about 1300 transistors to the
-whole macro. After that run the bench's time limit went to 90 minutes, and convert runs up to four
-of its runs at once, so the fault's rerun takes one round of runs instead of two. The 30-minute aim
-needs fewer time points, most of which the digital edges cause, and a shorter active bench.
+From the single runs measured in this revision (``signoff sim``, loaded machine unless said):
+convert about 2 x 17 minutes and 12 for the characterisation a corner, wakeup about 30 minutes a
+corner, active 20 minutes a corner at three corners, powerdown 34 minutes, settling 7 minutes a
+corner, loop 2 to 4 minutes a corner, comparator 28 minutes in all, startup, the drawn cells and
+the fault (settling at four corners) about 35 minutes together. That is about 480 minutes of CPU, or
+60 minutes of eight cores perfectly shared, against a budget of 60 minutes for the whole run. Even
+started together the runs do not meet it: the whole-macro benches need about 360 of the 480 minutes,
+against their share of 35 minutes of the machine (280 minutes of CPU). The next cuts to study are
+the characterisation (12 minutes against its 2-minute share), the wake-up search (five runs of up to
+4.3 us a corner) and the powerdown deck, whose logic rail at 0 V costs about 2400 s of CPU a
+simulated microsecond.

@@ -429,6 +429,12 @@ Slow tail of the step before
    is nearly a linear mix of its held value and decision before, but a prediction along a conversion
    is not affected.
 
+Time limits of shared cores
+   In the clean-clone CI run of commit 7b8b835, which starts every run at once, the powerdown run
+   reached its 60-minute limit of wall time while it shared the cores with about 30 others, and was
+   stopped at its operating point. signoff's limits count wall time, so the heavy benches now allow
+   110 minutes, settling 90 and loop 60.
+
 Characterisation deck on the drivers' old ports
    The clean-clone CI run of commit 7b8b835 stopped the characterisation deck at every corner at its
    netlist ("Too few parameters for subcircuit type nowtel_switch_drivers"): the drivers gained

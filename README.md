@@ -18,6 +18,8 @@ of Monolithic Pipelined ADC's", Section VI).
  refp, refn ─► ladder                                  ▼
  clk ─► clock gate ─► phase generator ─► switch drivers ◄── sequencer ◄── sample, rst, cal
  pd  ─► bias (constant-gm, rppd, start-up, clamps) ─► vbn vbnc vbp vbpc vbcm vcmi
+ pd  ─► header ─► vddl (clock gate, phases, drivers, sequencer), iso and lrst from its power-good detector
+ weight table ─► retention array on vdd, kept through power-down
 ```
 
 ## Results
@@ -56,27 +58,36 @@ Two commands do all set-up:
 | Command | What it does |
 |---|---|
 | `make` | Builds the sequencer for co-simulation and converts eight DC inputs on the whole macro at typical, printing the raw codes |
-| `make check` | Installs the Python packages that the tests import, runs the tests (Python, the sequencer's Icarus bench, the gate-netlist check) and `signoff run` on each configuration in signoff/, then prints signoff/pending |
+| `make check` | Installs the Python packages that the tests import, draws the MDAC cells, runs the tests (Python, the sequencer's Icarus bench, the gate-netlist check) and `signoff run` on each configuration in signoff/, then prints signoff/pending |
 
 The project needs these tools on the PATH: ngspice 45 with its Verilator script (vlnggen),
 Verilator and g++ for the sequencer's co-simulation, Icarus Verilog for the sequencer's bench,
-Yosys with read_slang, Python 3 with numpy, and `signoff`, the sign-off command of this machine. `signoff` judges the benches against the locked limits in signoff/nowtel.limits.toml.
+Yosys with read_slang, KLayout with the kit's PCells for the drawn cells, Python 3 with numpy,
+and `signoff`, the sign-off command of this machine. `signoff` judges the benches against the
+locked limits in signoff/nowtel.limits.toml, and each drawn cell in its own configuration.
 Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed
 is on the pending list.
 
-`make switches` records the on-resistance of each switch type from 0.25 to 0.85 V at slow_cold in
-doc/switch_ron.csv and doc/switch_ron.png.
+Longer records are make targets outside CI:
+
+| Command | What it records |
+|---|---|
+| `make switches` | On-resistance of each switch type from 0.25 to 0.85 V at slow_cold (doc/switch_ron.csv, doc/switch_ron.png) |
+| `make cosim-repeat` | 50 runs of the co-simulated sequencer, to show that none hangs (doc/cosim_runs.csv) |
+| `make crossed` | Each block's shortest bench at the crossings of process, supply, temperature and passives (doc/crossed.md) |
+| `make layout` | The drawn MDAC cells in build/layout/ (doc/layout.rst, doc/nowtel_*.png) |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| spice/ | One subcircuit a file: the leaf blocks, nowtel_mdac and nowtel, and the sequencer's gate netlist |
+| spice/ | One subcircuit a file: the leaf blocks (header and retention array among them), nowtel_mdac and nowtel, and the sequencer's gate netlist |
+| layout/ | The KLayout script that draws nowtel_ota, nowtel_cmfb and nowtel_caparray, and its picture script |
 | rtl/ | nowtel_sequencer.sv |
 | tb/ | The sequencer's self-checking Icarus bench |
 | benches/ | ngspice decks and command benches, with their Python measurements |
-| model/ | Code assembly, the uncalibrated cyclic model and its characterisation |
+| model/ | Code assembly, the uncalibrated cyclic model and the stage laws of its block characterisation |
 | flow/ | Synthesis of the sequencer to sg13g2 cells and its SPICE netlister |
-| signoff/ | The sign-off configuration, the locked limits and the pending list |
+| signoff/ | The macro's configuration, one configuration for each drawn cell, the locked limits and the pending list |
 | tests/ | pytest tests, planted faults |
-| doc/ | Design review, design notes, CPU table, results |
+| doc/ | Design review, design notes, layout notes, CPU table, results |
