@@ -56,7 +56,7 @@ The clean-clone CI run of commit 7b8b835
 ----------------------------------------
 
 The run started every bench at once (``-j 96``) on a machine with nothing else on it for its first
-35 minutes. It was not let to finish, for two reasons found while it ran. The characterisation deck
+37 minutes. It was not let to finish, for two reasons found while it ran. The characterisation deck
 stopped at its netlist at every corner (design notes), so the convert runs, 8 of about 100 ngspice
 runs, were stopped after 10 minutes of CPU each to free the cores for convert runs of the mended
 deck. From then on three convert benches of ``signoff sim`` shared the machine with it. The wall
@@ -72,7 +72,11 @@ What the run measured, each figure read from its run folders:
   same benches ran alone in ``signoff sim``).
 - convert, with its two conversion runs and the characterisation in parallel: each conversion run
   had 10 minutes of CPU when it was stopped, about half its need.
-- wakeup, active and powerdown: see the table of whole-macro runs below.
+- active: the runs at typical and fast_hot completed at about 4400 s of wall time each; the one at
+  slow_cold stopped with a too small time step at 1.503 us (design notes).
+- powerdown: stopped by its 60-minute limit of wall time at its operating point (design notes).
+- wakeup: the pd-in-S15 runs had about 20 minutes of CPU each, and the runs that start 1 us after
+  release more than 21 minutes, still running 80 minutes into the run.
 
 Estimate for a whole run
 ------------------------

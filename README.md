@@ -24,32 +24,39 @@ of Monolithic Pipelined ADC's", Section VI).
 
 ## Results
 
-Every figure is from the schematic (no block is drawn yet), with estimated wire loads. Unless the
-run column says otherwise, it comes from the whole CI run of commit b5b7f0e on a clean clone
-(doc/results.md), and the worst corner is named. That run ended SIGNOFF FAIL only because signoff
-took a note on stderr from the wakeup bench at slow_hot as a failure; the next commit removed it.
-Rows that are not met, and parts not built yet, are listed in signoff/pending.
+The OTA, CMFB and capacitor array are drawn and extracted (capacitance only); every other block is
+simulated from its schematic with estimated wire loads. The column of this revision holds the
+extracted cells wherever a bench holds them (convert, wakeup, active, powerdown, settling, loop),
+and the schematic column gives the first landing (CI run of commit b5b7f0e, doc/results.md) for
+comparison. Unless the run column says otherwise, a figure
+comes from the clean-clone CI run of commit 7b8b835, which was stopped before it ended (doc/cpu.rst),
+and the worst corner is named. Rows that are not met, and parts not built yet, are listed in
+signoff/pending.
 
-| Row | Limit | Figure | Worst corner | Run | Status |
-|---|---|---|---|---|---|
-| convert_typical: code error, 8 DC inputs | <= 4 LSB | 2.04 LSB | typical | convert | met |
-| convert: code error, every corner | <= 4 LSB | 2.24 LSB | fast_hot | convert | met |
-| model_agreement | <= 2 LSB | 9.1 LSB | fast_hot | convert | missed |
-| wakeup | <= 1.0 us | 0.5 us | every corner | wakeup; at slow_hot from `signoff sim signoff/nowtel.toml wakeup --corner slow_hot` of the next commit (five runs needed gear integration) | met, stretch met |
-| pd_current | <= 3 uA | 4.61 uA | fast_hot | powerdown | missed |
-| active_current | <= 1.1 mA | 0.74 mA | typical | active | met |
-| settling | <= 35 ns | 29.7 ns | fast_hot | settling | met |
-| ota_phase_margin | >= 55 deg | 82.7 deg | typical | loop | met |
-| cm_phase_margin | >= 45 deg | 71.9 deg | slow_cold | loop | met |
-| startup | <= 1.0 us | 0.243 us | slow_hot | startup | met |
-| comparator_offset, 16 samples | <= 60 mV | 21.6 mV | fast_hot | comparator | met |
-| convert_gates (own row), synthesised sequencer | <= 4 LSB | 3.8 LSB | fast_hot | active | met |
-| pd_abandons_conversion, pd_next_conversion_valid (own rows) | 0 stale, 1 valid | 0, 1 | every corner | wakeup; slow_hot from the same `signoff sim` | met |
-| sndr, inl, logic rows | | | | | not built yet |
+| Row | Limit | Schematic (b5b7f0e) | This revision | Worst corner | Run | Status |
+|---|---|---|---|---|---|---|
+| convert_typical, convert: code error, 8 DC inputs | <= 4 LSB | 2.04, 2.24 LSB (fast_hot) | 0.56 LSB | slow_cold | convert at slow_cold on the branch of the strobe work; the CI run lost convert to the characterisation's netlist | met where run |
+| model_agreement | <= 2 LSB | 9.1 LSB (fast_hot) | 0.44 LSB | slow_cold | the same convert run, stage from the block characterisation | met where run |
+| wakeup | <= 1.0 us | 0.5 us | 0.5 us | every corner | wakeup, logic behind the header | met, stretch met |
+| pd_abandons_conversion, pd_next_conversion_valid (own rows) | 0 stale, 1 valid | 0, 1 | 0, 1 | every corner | wakeup, the second strobe 1 us after release | met |
+| pd_current | <= 3 uA | 4.61 uA | 2.77 uA | fast_hot | `signoff sim signoff/nowtel.toml powerdown --corner fast_hot` on the power-down work before the merge, schematic MDAC (the CI run stopped it at its 60-minute limit) | met |
+| active_current | <= 1.1 mA | 0.74 mA | 0.753 mA | typical | active, one conversion | met |
+| settling | <= 35 ns | 29.7 ns (fast_hot) | 39.6 ns | slow_hot | settling with decisions from the strobe and the opposite-start case | missed |
+| settling_final (own row) | <= 1% | | 0.73% | fast_hot | settling | met |
+| ota_phase_margin | >= 55 deg | 82.7 deg | 84.7 deg | typical | loop | met |
+| cm_phase_margin | >= 45 deg | 71.9 deg | 74.9 deg | slow_cold | loop | met |
+| booster_*_margin (own rows) | >= 60 deg | | 65.7 deg | fast_hot (PMOS-side booster) | loop | met |
+| startup | <= 1.0 us | 0.243 us | 0.246 us | slow_hot | startup | met |
+| comparator_offset, 16 samples | <= 60 mV | 21.6 mV | 21.6 mV | fast_hot | comparator | met |
+| convert_gates (own row), synthesised sequencer | <= 4 LSB | 3.8 LSB | 0.2 LSB | typical, fast_hot; slow_cold stopped with a too small time step | active | open |
+| held_value, held_before_strobe (own rows) | <= 0.25 mV | | 0.36 mV, 1.53 mV | slow_cold | convert at slow_cold on the branch of the strobe work (`signoff sim` of a copy of the configuration) | missed |
+| retention | 0 bit errors | | 0 in parts, typical only | typical | parts of benches/retention.py, outside CI | not in the CI run |
+| sndr, inl, logic rows | | | | | | not built yet |
 
-doc/results.md holds the figures of the last whole run at every corner, doc/cpu.rst the CPU time
-of each bench, doc/design_review.rst the review of the plan, and doc/design_notes.rst the design
-failures met so far with their causes and fixes.
+The three drawn cells pass DRC, LVS and their own rows in their configurations (doc/layout.rst).
+doc/results.md holds the figures of the last complete whole run at every corner (commit b5b7f0e, all
+schematic), doc/cpu.rst the CPU time of each bench, doc/design_review.rst the review of the plan,
+and doc/design_notes.rst the design failures met so far with their causes and fixes.
 
 ## Use
 
