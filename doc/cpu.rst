@@ -75,8 +75,8 @@ What the run measured, each figure read from its run folders:
 - active: the runs at typical and fast_hot completed at about 4400 s of wall time each; the one at
   slow_cold stopped with a too small time step at 1.503 us (design notes).
 - powerdown: stopped by its 60-minute limit of wall time at its operating point (design notes).
-- wakeup: the pd-in-S15 runs had about 20 minutes of CPU each, and the runs that start 1 us after
-  release more than 21 minutes, still running 80 minutes into the run.
+- wakeup: 4042 to 4727 s of CPU a corner (the bench's own cpu_s, five ngspice runs), under the
+  run's load; every corner gave 0.5 us.
 
 Estimate for a whole run
 ------------------------
