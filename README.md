@@ -35,8 +35,8 @@ signoff/pending.
 
 | Row | Limit | Schematic (b5b7f0e) | This revision | Worst corner | Run | Status |
 |---|---|---|---|---|---|---|
-| convert_typical, convert: code error, 8 DC inputs | <= 4 LSB | 2.04, 2.24 LSB (fast_hot) | 0.8 LSB | slow_hot, fast_hot | `signoff sim signoff/nowtel.toml convert --corner C` of commit ef7a938 in clean clones, slow_hot and fast_hot; slow_cold 0.56 LSB on the branch of the strobe work; typical not finished; the CI run lost convert to the characterisation's netlist | met where run |
-| model_agreement | <= 2 LSB | 9.1 LSB (fast_hot) | 0.44 LSB | slow_cold | the same runs, stage from the block characterisation: 0.312 LSB at slow_hot, 0.188 at fast_hot | met where run |
+| convert_typical, convert: code error, 8 DC inputs | <= 4 LSB | 2.04, 2.24 LSB (fast_hot) | 0.8 LSB | slow_hot, fast_hot | `signoff sim signoff/nowtel.toml convert --corner C` of commit ef7a938 in clean clones at typical (0.52 LSB), slow_hot and fast_hot; slow_cold 0.56 LSB on the branch of the strobe work; the CI run lost convert to the characterisation's netlist | met where run |
+| model_agreement | <= 2 LSB | 9.1 LSB (fast_hot) | 0.44 LSB | slow_cold | the same runs, stage from the block characterisation: 0.125 LSB at typical, 0.312 at slow_hot, 0.188 at fast_hot | met where run |
 | wakeup | <= 1.0 us | 0.5 us | 0.5 us | every corner | wakeup, logic behind the header | met, stretch met |
 | pd_abandons_conversion, pd_next_conversion_valid (own rows) | 0 stale, 1 valid | 0, 1 | 0, 1 | every corner | wakeup, the second strobe 1 us after release | met |
 | pd_current | <= 3 uA | 4.61 uA | 2.77 uA | fast_hot | `signoff sim signoff/nowtel.toml powerdown --corner fast_hot` on the power-down work before the merge, schematic MDAC (the CI run stopped it at its 60-minute limit) | met |
