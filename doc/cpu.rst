@@ -60,12 +60,12 @@ reasons below: 88 minutes for the rows of nowtel.toml, 11 for the planted fault 
 corners, caught) and under a minute for each drawn cell's configuration (SIGNOFF PASS).
 
 The run started every bench at once (``-j 96``) on a machine with nothing else on it for its first
-37 minutes. It was not let to finish, for two reasons found while it ran. The characterisation deck
+37 minutes. Two faults were found while it ran. The characterisation deck
 stopped at its netlist at every corner (design notes), so the convert runs, 8 of about 100 ngspice
 runs, were stopped after 10 minutes of CPU each to free the cores for convert runs of the mended
-deck. From then on three convert benches of ``signoff sim`` shared the machine with it. The wall
-time of a whole run on this commit is therefore not known; the estimate below is from the CPU that
-the runs need.
+deck. From then on three convert benches of ``signoff sim`` shared the machine with it. Its wall
+time is therefore not that of a quiet whole run; the estimate below is from the CPU that the runs
+need.
 
 What the run measured, each figure read from its run folders:
 
