@@ -9,6 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+import make_settling  # noqa: E402
 import spicerun  # noqa: E402
 from model import characterise as fit  # noqa: E402
 from spicerun import SimulationError  # noqa: E402
@@ -26,9 +27,7 @@ LIMIT = 0.42                          # planned held values stay within this, V 
 STEP = 1e-9                           # largest time step; the edges set their own
 BEFORE_STROBE = 20e-12
 BEFORE_PHASE = 50e-12
-ENABLES = ["trka1", "trkb1", "ampa1", "ampb1", "rsta1", "rstb1", "idle1", "frc1",
-           "trka2", "trkb2", "ampa2", "ampb2", "rsta2", "rstb2", "idle2", "frc2",
-           "cal", "vfp", "fh", "fl"]
+ENABLES = make_settling.ENABLES
 UNITS = {"csa": 0.25, "csb": 0.25, "cf": 0.5}   # share of each capacitor in its pair's 1 pF
 VREF = 0.5
 
@@ -177,26 +176,7 @@ def deck(episodes, options=""):
         lines.append("xb%s %s %s_in vddh 0 sg13g2_buf_1" % (name, name, name))
 
     # BLOCKS
-    lines += [
-        "xbias pd vbn vbnc vbp vbpc vbcm vcmi vdd 0 nowtel_bias",
-        "xladder refp refn vthp vthn pd 0 nowtel_ladder",
-        "xphase clk pd ph1 ph1e ph2 ph2e latch gclk vdd 0 nowtel_phasegen",
-        "xdrv ph1 ph1e ph2 ph2e latch " + " ".join(ENABLES) + " hi lo cph1 cph1b cph2 cph2b cmpclk cmpsel",
-        "+ a_top a_sum a_in a_res a_vcm a_vcmb a_vcma a_vcmab",
-        "+ a_sa_pos a_sa_posb a_sa_neg a_sa_negb a_sb_pos a_sb_posb a_sb_neg a_sb_negb",
-        "+ b_top b_sum b_res b_vcm b_vcmb b_vcma b_vcmab",
-        "+ b_sa_pos b_sa_posb b_sa_neg b_sa_negb b_sb_pos b_sb_posb b_sb_neg b_sb_negb",
-        "+ fres idle idleb 0 vdd vdd vdd 0 nowtel_switch_drivers",
-        "xmdac inp inn outp outn refp refn vcm vcmi vbn vbnc vbp vbpc vbcm pd cph1 cph1b cph2 cph2b",
-        "+ a_top a_sum a_in a_res a_vcm a_vcmb a_vcma a_vcmab",
-        "+ a_sa_pos a_sa_posb a_sa_neg a_sa_negb a_sb_pos a_sb_posb a_sb_neg a_sb_negb",
-        "+ b_top b_sum b_res b_vcm b_vcmb b_vcma b_vcmab",
-        "+ b_sa_pos b_sa_posb b_sa_neg b_sa_negb b_sb_pos b_sb_posb b_sb_neg b_sb_negb",
-        "+ fres idle idleb vdd 0 nowtel_mdac",
-        "xhigh inp inn outp outn vthp vthn cmpsel cmpclk outh vbn vdd 0 nowtel_comparator",
-        "xlow inp inn outp outn vthn vthp cmpsel cmpclk outl vbn vdd 0 nowtel_comparator",
-        "xwoutp outp 0 cparasitic c=15f",
-        "xwoutn outn 0 cparasitic c=15f",
+    lines += make_settling.STAGE + [
         "xwclk cmpclk 0 cparasitic c=15f",
     ]
 

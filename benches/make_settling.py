@@ -12,6 +12,30 @@ ENABLES = ["trka1", "trkb1", "ampa1", "ampb1", "rsta1", "rstb1", "idle1", "frc1"
            "trka2", "trkb2", "ampa2", "ampb2", "rsta2", "rstb2", "idle2", "frc2",
            "cal", "vfp", "fh", "fl"]
 
+
+# BLOCKS: the MDAC with its drivers, phases, bias and both comparators as load, driven by bench enables
+STAGE = [
+    "xbias pd vbn vbnc vbp vbpc vbcm vcmi vdd 0 nowtel_bias",
+    "xladder refp refn vthp vthn pd 0 nowtel_ladder",
+    "xphase clk pd ph1 ph1e ph2 ph2e latch gclk vdd 0 nowtel_phasegen",
+    "xdrv ph1 ph1e ph2 ph2e latch " + " ".join(ENABLES) + " hi lo cph1 cph1b cph2 cph2b cmpclk cmpsel",
+    "+ a_top a_sum a_in a_res a_vcm a_vcmb a_vcma a_vcmab",
+    "+ a_sa_pos a_sa_posb a_sa_neg a_sa_negb a_sb_pos a_sb_posb a_sb_neg a_sb_negb",
+    "+ b_top b_sum b_res b_vcm b_vcmb b_vcma b_vcmab",
+    "+ b_sa_pos b_sa_posb b_sa_neg b_sa_negb b_sb_pos b_sb_posb b_sb_neg b_sb_negb",
+    "+ fres idle idleb 0 vdd vdd vdd 0 nowtel_switch_drivers",
+    "xmdac inp inn outp outn refp refn vcm vcmi vbn vbnc vbp vbpc vbcm pd cph1 cph1b cph2 cph2b",
+    "+ a_top a_sum a_in a_res a_vcm a_vcmb a_vcma a_vcmab",
+    "+ a_sa_pos a_sa_posb a_sa_neg a_sa_negb a_sb_pos a_sb_posb a_sb_neg a_sb_negb",
+    "+ b_top b_sum b_res b_vcm b_vcmb b_vcma b_vcmab",
+    "+ b_sa_pos b_sa_posb b_sa_neg b_sa_negb b_sb_pos b_sb_posb b_sb_neg b_sb_negb",
+    "+ fres idle idleb vdd 0 nowtel_mdac",
+    "xhigh inp inn outp outn vthp vthn cmpsel cmpclk outh vbn vdd 0 nowtel_comparator",
+    "xlow inp inn outp outn vthn vthp cmpsel cmpclk outl vbn vdd 0 nowtel_comparator",
+    "xwoutp outp 0 cparasitic c=15f",
+    "xwoutn outn 0 cparasitic c=15f",
+]
+
 # CASES: input, then (amplifying pair, decision) for each amplification; the last one is measured.
 # The input starts at -FS, so the first case follows a 1 V differential input step. In the last case
 # pair B first amplifies its reset charge with d = -1 while pair A tracks, so its bottom plates start
@@ -122,25 +146,7 @@ def deck():
     lines += [
         "",
         "* BLOCKS UNDER TEST",
-        "xbias pd vbn vbnc vbp vbpc vbcm vcmi vdd 0 nowtel_bias",
-        "xladder refp refn vthp vthn pd 0 nowtel_ladder",
-        "xphase clk pd ph1 ph1e ph2 ph2e latch gclk vdd 0 nowtel_phasegen",
-        "xdrv ph1 ph1e ph2 ph2e latch " + " ".join(ENABLES) + " hi lo cph1 cph1b cph2 cph2b cmpclk cmpsel",
-        "+ a_top a_sum a_in a_res a_vcm a_vcmb a_vcma a_vcmab",
-        "+ a_sa_pos a_sa_posb a_sa_neg a_sa_negb a_sb_pos a_sb_posb a_sb_neg a_sb_negb",
-        "+ b_top b_sum b_res b_vcm b_vcmb b_vcma b_vcmab",
-        "+ b_sa_pos b_sa_posb b_sa_neg b_sa_negb b_sb_pos b_sb_posb b_sb_neg b_sb_negb",
-        "+ fres idle idleb 0 vdd vdd vdd 0 nowtel_switch_drivers",
-        "xmdac inp inn outp outn refp refn vcm vcmi vbn vbnc vbp vbpc vbcm pd cph1 cph1b cph2 cph2b",
-        "+ a_top a_sum a_in a_res a_vcm a_vcmb a_vcma a_vcmab",
-        "+ a_sa_pos a_sa_posb a_sa_neg a_sa_negb a_sb_pos a_sb_posb a_sb_neg a_sb_negb",
-        "+ b_top b_sum b_res b_vcm b_vcmb b_vcma b_vcmab",
-        "+ b_sa_pos b_sa_posb b_sa_neg b_sa_negb b_sb_pos b_sb_posb b_sb_neg b_sb_negb",
-        "+ fres idle idleb vdd 0 nowtel_mdac",
-        "xhigh inp inn outp outn vthp vthn cmpsel cmpclk outh vbn vdd 0 nowtel_comparator",
-        "xlow inp inn outp outn vthn vthp cmpsel cmpclk outl vbn vdd 0 nowtel_comparator",
-        "xwoutp outp 0 cparasitic c=15f",
-        "xwoutn outn 0 cparasitic c=15f",
+    ] + STAGE + [
         "",
         ".control",
         "save v(outp) v(outn) v(ph1) v(ph2)",
