@@ -64,12 +64,26 @@ netlist: $(BUILD)/sequencer/nowtel_sequencer_gates.sp
 # Every run of every corner and sample starts at once and the cores are shared by time. With one
 # worker a core, the long single runs (powerdown, active) started last, behind the command benches,
 # and set the wall time on their own. Each bench's minutes in signoff/nowtel.toml allow for the
-# shared cores, since signoff's time limit counts wall time.
+# shared cores, since signoff's time limit counts wall time. The drawn cells' configurations, a few
+# minutes of CPU together, run beside nowtel.toml instead of after it; each keeps its own log, which
+# is printed whole, and its exit status.
 SIGNOFF_JOBS = 96
+MACRO_CONFIG = signoff/nowtel.toml
+CELL_CONFIGS = $(filter-out %.limits.toml $(MACRO_CONFIG),$(wildcard signoff/*.toml))
 signoff: sequencer
+	rm -rf $(BUILD)/signoff-cells && mkdir -p $(BUILD)/signoff-cells
 	status=0; \
-	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	  signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
+	for config in $(CELL_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  { signoff run -j 4 $$config > $(BUILD)/signoff-cells/$$name.log 2>&1; \
+	    echo $$? > $(BUILD)/signoff-cells/$$name.rc; } & \
+	done; \
+	signoff run -j $(SIGNOFF_JOBS) $(MACRO_CONFIG) || status=1; \
+	wait; \
+	for config in $(CELL_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "--- $$config"; cat $(BUILD)/signoff-cells/$$name.log; \
+	  test "$$(cat $(BUILD)/signoff-cells/$$name.rc 2>/dev/null)" = 0 || { echo "$$config: exit status $$(cat $(BUILD)/signoff-cells/$$name.rc 2>/dev/null || echo missing)"; status=1; }; \
 	done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 

@@ -35,6 +35,11 @@ xhub clk_in sample_in rst_in pd_in cal_in cpos0_in cpos1_in cpos2_in cpos3_in vf
 xdut inp inn refp refn vcm clk sample rst pd cal cpos0 cpos1 cpos2 cpos3 vfix forceh forcel
 + hi lo valid busy vddl wen por vdd 0 nowtel
 
+* Under the trapezoidal rule the run at slow_cold stopped with a too small time step on refp at
+* 1.503 us (design notes). The figures are an average current and a code, so the damped
+* second-order rule serves at every corner.
+.option method=gear
+
 .control
 save i(vdd) v(hi) v(lo) v(valid)
 tran 1n 1.7u

@@ -4,6 +4,7 @@ import json
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -73,23 +74,35 @@ def run(bench, corner):
     return figures, failed, (result.stdout + result.stderr).strip().splitlines()[-3:]
 
 
+def crossings_of(bench):
+    """Every crossing of one bench, one after another, since signoff empties a bench's folder at each run."""
+    rows = []
+    for corner, _ in CROSSINGS:
+        figures, failed, tail = run(bench, corner)
+        rows.append((corner, figures, failed, tail))
+        print(bench, corner, "failed" if failed else "completed", flush=True)
+    return rows
+
+
 def main():
     CONFIG.parent.mkdir(parents=True, exist_ok=True)
     CONFIG.write_text(configuration())
     lines = ["# Crossed corners", "",
-             "Written by benches/crossed.py (`make crossed`); do not edit. Every figure is from the",
-             "schematic, one run of each bench at each crossing, nominal mismatch.", ""]
+             "Written by benches/crossed.py (`make crossed`); do not edit. Every figure is from one run",
+             "of each bench at each crossing, nominal mismatch, with the drawn MDAC cells extracted and",
+             "the other blocks from their schematics, as in signoff/nowtel.toml.", ""]
     failures = 0
-    for bench in BENCHES:
+    # The benches run side by side, one worker each.
+    with ThreadPoolExecutor(len(BENCHES)) as pool:
+        results = list(pool.map(crossings_of, BENCHES))
+    for bench, rows in zip(BENCHES, results):
         lines += ["## %s" % bench, "", "| Crossing | Figures | Run |", "|---|---|---|"]
-        for corner, _ in CROSSINGS:
-            figures, failed, tail = run(bench, corner)
+        for corner, figures, failed, tail in rows:
             failures += failed
             shown = ", ".join("%s %s" % item for item in sorted(figures.items())
                               if not item[0].startswith(("cpu_", "window_")))
             status = "failed: " + " / ".join(tail) if failed else "completed"
             lines.append("| %s | %s | %s |" % (corner, shown or "none", status))
-            print(bench, corner, status, flush=True)
         lines.append("")
     REPORT.write_text("\n".join(lines))
     return 1 if failures else 0

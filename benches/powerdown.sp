@@ -7,10 +7,15 @@ NOWTEL power-down supply current, clock running, synthesised sequencer behind th
 .param period={1u/12}
 
 * SUPPLIES: the macro alone on vdd, the hub's buffers on vddh
-* The run starts from an operating point with pd high. The first two clock edges register pd, and
-* the header opens after them.
-vdd vdd 0 {vdd}
-vddh vddh 0 {vdd}
+* The run starts from rest (uic, no operating point) and ramps the supplies over 20 ns with pd high;
+* the first two clock edges register pd and the header opens after them. An operating point of this
+* circuit with vddl down, every switch open and the table's latches did not converge within an hour
+* (design notes), and a ramp needs none. The weight table stays up through a real power-down, so it
+* sits on its own source, vddt, at full supply from the start with its pattern set by .ic, and its
+* current adds to the macro's.
+vdd vdd 0 pwl(0 0 20n {vdd})
+vddt vddt 0 {vdd}
+vddh vddh 0 pwl(0 0 20n {vdd})
 
 * HUB: pd held high, clock and strobes running
 vclk clk_in 0 pulse(0 {vdd} {period-50p} 100p 100p {period/2-100p} {period})
@@ -34,8 +39,11 @@ xhub clk_in sample_in rst_in pd_in cal_in cpos0_in cpos1_in cpos2_in cpos3_in vf
 xdut inp inn refp refn vcm clk sample rst pd cal cpos0 cpos1 cpos2 cpos3 vfix forceh forcel
 + hi lo valid busy vddl wen por vdd 0 nowtel
 
-* WEIGHT TABLE: holding a checkerboard, its data lines at the level that vddl gives them in power-down
-xtable vddl vdd 0 clk 0 wen por 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+* WEIGHT TABLE: holding a checkerboard, its data lines at the level that vddl gives them in power-down.
+* Its write strobe and power-on reset are held low, as they are once pd has been registered; the
+* macro's own wen and por would strobe and clear it during this bench's supply ramp, which a real
+* power-down never has.
+xtable vddl vddt 0 clk 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
@@ -134,13 +142,23 @@ xtable vddl vdd 0 clk 0 wen por 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 
 + v(q0m_1)=1 v(xtable.xb0m_1.qb)=0 v(q0m_2)=0 v(xtable.xb0m_2.qb)=1
 + v(table_valid)=1 v(xtable.xvalid.qb)=0
 
+* Under the trapezoidal rule the supply ramp stopped at 14 ns with a too small time step on refp at
+* fast_hot (design notes). The figure is an average current, not a settled value, so the damped
+* second-order rule serves.
+.option method=gear
+
 .control
-save i(vdd) v(vddl)
-tran 1n 0.85u
-* six clock periods, once the header is open and vddl has fallen
-meas tran idd avg i(vdd) from=0.35u to=0.85u
-meas tran vddl avg v(vddl) from=0.35u to=0.85u
-let idd_ua = -idd * 1e6
+save i(vdd) i(vddt) v(vddl) v(xdut.iso)
+tran 1n 0.5u uic
+* two whole clock periods, once the header is open and vddl has fallen
+meas tran idd avg i(vdd) from=333.333n to=500n
+meas tran iddt avg i(vddt) from=333.333n to=500n
+meas tran vddl avg v(vddl) from=333.333n to=500n
+meas tran iso min v(xdut.iso) from=333.333n to=500n
+let idd_ua = -(idd + iddt) * 1e6
+let table_ua = -iddt * 1e6
+echo "table_ua = $&table_ua"
+echo "iso_min_v = $&iso"
 echo "idd_ua = $&idd_ua"
 echo "vddl_v = $&vddl"
 rusage time

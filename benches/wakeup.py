@@ -1,6 +1,13 @@
-"""Wake-up: +0.9 FS conversions started ever sooner after pd release, and pd asserted in S15."""
+"""Wake-up: a +0.9 FS conversion started 0.5 us after pd release, and pd asserted in S15.
 
-import os
+The search goes up from the stretch goal: the first run converts 0.5, 1.5 and 2.5 us after release,
+back to back, the last being the reference, and only when the 0.5 us code is invalid or more than
+1 LSB from the reference do runs at 0.75 and 1.0 us follow. A second run beside it asserts pd in
+S15 of a conversion and releases it. The figure is the earliest start tried whose code is valid
+and within 1 LSB; a start before 0.5 us is not tried, so 0.5 is the least figure that the bench
+can print.
+"""
+
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -15,11 +22,12 @@ from spicerun import SimulationError  # noqa: E402
 
 VIN = 0.9 * 0.5
 RELEASE_PERIOD = 2                    # pd falls just after this rising edge
-STARTS_US = [1.0, 0.75, 0.5, 0.25]    # downward search, S0 after release
-REFERENCE_US = 3.0
+FIRST_US = 0.5                        # S0 after release, the stretch goal
+REFERENCE_US = 2.5                    # two conversions later, five times the stretch goal
+LATER_US = [0.75, 1.0]                # run only when the first start fails
 NONE_PASSED_US = 1.25
 WAKEUP_LIMIT_US = 1.0
-WORKERS = max(1, min(5, (os.cpu_count() or 2) // 2))
+WORKERS = 2
 
 
 def release_time():
@@ -73,26 +81,40 @@ def pd_in_s15():
     return figures["stale_valid"] > vdd / 2, figures["c_valid"] > vdd / 2
 
 
+def passes(found, start, reference):
+    code, valid = found[start]
+    return valid and abs(code - reference) <= 1
+
+
+def wakeup_figure(codes, tried, reference):
+    """The earliest start in TRIED whose code passes, or NONE_PASSED_US."""
+    for start in sorted(tried):
+        if passes(codes, start, reference):
+            return start
+    return NONE_PASSED_US
+
+
 def main():
-    runs = [[STARTS_US[0], 2.0, REFERENCE_US]] + [[start] for start in STARTS_US[1:]]
     with ThreadPoolExecutor(WORKERS) as pool:
         s15 = pool.submit(pd_in_s15)
-        codes = {}
-        for part in pool.map(codes_after, runs):
-            codes.update(part)
+        codes = codes_after([FIRST_US, FIRST_US + 1.0, REFERENCE_US])
+        reference, reference_valid = codes[REFERENCE_US]
+        if not reference_valid:
+            raise SimulationError("the reference conversion %g us after release was not valid" % REFERENCE_US)
+        tried = [FIRST_US]
+        if not passes(codes, FIRST_US, reference):
+            for part in pool.map(lambda start: codes_after([start]), LATER_US):
+                codes.update(part)
+            tried += LATER_US
         stale, next_valid = s15.result()
 
-    reference, reference_valid = codes[REFERENCE_US]
-    if not reference_valid:
-        raise SimulationError("the reference conversion 3 us after release was not valid")
     print("reference_code = %d" % reference)
-    figure = NONE_PASSED_US
-    for start in STARTS_US:
+    for start in tried:
         code, valid = codes[start]
         print("code_%dns = %d" % (round(start * 1000), code))
-        if not valid or abs(code - reference) > 1:
-            break
-        figure = start
+        print("valid_%dns = %d" % (round(start * 1000), valid))
+    figure = wakeup_figure(codes, tried, reference)
+    print("code_%dns = %d" % (round((FIRST_US + 1.0) * 1000), codes[FIRST_US + 1.0][0]))
     print("stale_valid = %d" % stale)
     print("next_valid = %d" % next_valid)
     print("wakeup_us = %.2f" % figure)

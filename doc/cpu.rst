@@ -1,25 +1,95 @@
 CPU time
 ========
 
-Every ngspice run uses one thread. Most of the CPU goes to the kit's standard cells at transistor
-level: the phase generator alone (about 40 cells behind the hub's buffers) costs about 34 s of CPU a
-simulated microsecond at typical, the drivers more, and the sequencer's gate netlist more than
-doubles the cost of a whole-macro microsecond. The analog blocks are a small share.
+Every ngspice run uses one thread. Nearly all of the CPU goes to the evaluation of the kit's PSP
+transistor model. The whole macro holds about 1750 MOS devices: 684 in the extracted MDAC (392 in
+the OTA, whose drawn fingers are extracted one device each, 268 in the capacitor array and 24 in
+the CMFB), 506 in the switch drivers, 198 in nowtel_header, 182 in the phase generator, 88 in the
+two comparators, 31 in the bias and 48 in the hub's buffers, with the sequencer's gate netlist on
+top in active and powerdown and the weight table's 1.8k devices in powerdown. Every device is
+evaluated at every Newton iteration whether it switches or not.
+
+Where the CPU goes
+------------------
+
+One run of the convert deck (run0 of ``signoff sim`` at typical, commit 50a60cd), cut to 1.3 us
+and run alone with ``rusage all``, took 431 s of CPU: 3093 time points (367 rejected) and 15611
+Newton iterations, about five a time point, of which the matrix load, the device evaluation, took
+360 s and the factorisation 43 s. ``perf record`` on a shorter cut put 38% of the samples in the
+PSP model's evaluation and another 12% in the math library under it. Copies of the first 0.5 us
+of the same deck, each run once at typical:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant of the first 0.5 us
+     - CPU (s)
+     - Time points
+     - Note
+   * - As in CI (extracted MDAC, trapezoidal, xmu=0.49, largest step 1 ns)
+     - 136
+     - 932
+     -
+   * - Schematic OTA in place of the extracted one
+     - 121
+     - 958
+     - the upper bound of wider fingers in the OTA layout
+   * - Schematic OTA, CMFB and capacitor array
+     - 114
+     - 960
+     -
+   * - Gear integration
+     - 157
+     - 1279
+     - 191 rejected against 75
+   * - Largest step 2 ns, or 3 ns with gear
+     - stopped
+     - 46
+     - too small a time step during the supply ramp, as with 3 ns before
+
+Eight and then 24 copies of a 0.1 us cut started at once took 25.8 to 28.0 s of CPU each, against
+25.5 s alone, so sharing the eight cores among many runs costs almost no CPU.
 
 Scheduling
 ----------
 
-``make check`` runs ``signoff run -j 96`` on each configuration, so every corner and sample of every
+``make check`` runs ``signoff run -j 96`` on nowtel.toml, so every corner and sample of every
 bench starts at once and the eight cores are shared by time. With one worker a core, the command
 benches (convert and wakeup, which start three and four ngspice runs each) held every worker for the
 first hour, and the long single runs that come later in the order of the rows (powerdown, active at
 slow_cold and fast_hot) then started last and set the wall time on their own. Started together,
-every run finishes close to the total CPU divided by eight. The first clean-clone run of commit
-40f7566, with one worker a core, was stopped after 21 minutes for this reason, when only convert
-and wakeup had started.
+every run finishes close to the total CPU divided by eight, unless a few long runs are left alone
+at the end. The first clean-clone run of commit 40f7566, with one worker a core, was stopped after
+21 minutes for this reason, when only convert and wakeup had started. The drawn cells'
+configurations, a few minutes of CPU together, now run beside nowtel.toml instead of after it.
 
-Changes in this revision
-------------------------
+Splitting a bench into fewer, longer runs saves CPU but can cost wall time. Folding the wake-up
+bench's run with pd in S15 into its first run saves about 370 s of CPU a corner, but leaves four
+runs of about 2500 s that finish alone at the end; a model of eight cores shared by time gives
+81.8 minutes for the folded bench and 80.8 for the split one, so the bench keeps two runs.
+
+Changes since commit 50a60cd
+----------------------------
+
+The landing run of commit 50a60cd did not finish within its 7200 s. It was stopped after it had
+printed the rows of nowtel.toml, while the planted fault's settling runs went on. Its runs needed about 780 minutes of CPU
+(estimate below from the runs of this page), so these changes cut what costs most.
+
+- wakeup converts first 0.5 us after release, the stretch goal, with back-to-back conversions at
+  1.5 and 2.5 us, the last being the reference, and runs starts of 0.75 and 1.0 us only when the
+  first misses. The run with pd in S15 stays beside it. That is 7.1 us a corner against 12 us;
+  ``signoff sim`` at typical took 2870 s of CPU (1512 s and 1358 s for its two runs) against 4042
+  to 4727 s in the clean-clone run of commit 7b8b835. The start of 0.25 us, which no row needs, is
+  not run, so 0.5 us is the least figure that the bench can print.
+- powerdown starts from rest and ramps its supply with pd high, instead of from an operating point
+  that never converged (design notes), and averages two clock periods once vddl is down. At
+  fast_hot it took 260 s of analysis time against a stop at the 60-minute limit.
+- active runs with gear integration, since the trapezoidal rule stopped at slow_cold (design
+  notes). At slow_cold it took 1499 s of analysis time with seven other runs on the machine.
+- The drawn cells' configurations run beside nowtel.toml.
+
+Earlier changes
+---------------
 
 - convert runs only the eight DC inputs that its rows need, in two runs of four conversions, which
   is 9.3 us a corner against 14.8 us. The four measurement conversions of one position are not run
@@ -43,6 +113,14 @@ Changes in this revision
 Tried and dropped
 -----------------
 
+- A largest step of 2 ns, or of 3 ns with gear integration, in the first 0.5 us of the convert
+  deck: both stopped with a too small time step during the supply ramp, after 46 and 45 time
+  points.
+- Gear integration on the same 0.5 us took 157 s against 136 s, with 1279 time points against 932.
+  It stays in the two deck benches whose trapezoidal runs stopped (active, powerdown) and in the
+  command benches' second runs.
+- An operating point of the powerdown deck with both pd registers set by .ic was still in gmin
+  stepping after 10 minutes at fast_hot.
 - A maximum time step of 3 ns in place of 1 ns in the active deck stopped with a too small time
   step at 6 ns, on node refp during the supply ramp, while the same deck ran with 1 ns. The
   options stay as they are.
@@ -85,14 +163,53 @@ What the run measured, each figure read from its run folders:
 Estimate for a whole run
 ------------------------
 
-From the single runs measured in this revision (``signoff sim``, loaded machine unless said):
-convert about 2 x 17 minutes and 12 for the characterisation a corner, wakeup about 30 minutes a
-corner, active 20 minutes a corner at three corners, powerdown 34 minutes, settling 7 minutes a
-corner, loop 2 to 4 minutes a corner, comparator 28 minutes in all, startup, the drawn cells and
-the fault (settling at four corners) about 35 minutes together. That is about 480 minutes of CPU, or
-60 minutes of eight cores perfectly shared, against a budget of 60 minutes for the whole run. Even
-started together the runs do not meet it: the whole-macro benches need about 360 of the 480 minutes,
-against their share of 35 minutes of the machine (280 minutes of CPU). The next cuts to study are
-the characterisation (12 minutes against its 2-minute share), the wake-up search (five runs of up to
-4.3 us a corner) and the powerdown deck, whose logic rail at 0 V costs about 2400 s of CPU a
-simulated microsecond.
+From single runs of this revision and of commit ef7a938 (``signoff sim``, CPU where the bench
+prints it, ngspice's analysis time for decks, loaded machine), a corner and a run at a time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Seconds each
+     - Source
+   * - convert
+     - two conversion runs, characterisation, trip search, at four corners
+     - 1523, 1602, 823, 30
+     - typical, commit ef7a938
+   * - wakeup
+     - first start and pd in S15, at four corners
+     - 1512, 1358
+     - typical, this revision
+   * - active
+     - one at typical, slow_cold and fast_hot
+     - 1385, 1499, 1366
+     - this revision, gear integration
+   * - powerdown
+     - one at fast_hot
+     - 260
+     - this revision
+   * - settling, loop, startup
+     - one each at four corners
+     - about 450, 200, 16
+     - commit 7b8b835 alone
+   * - comparator
+     - 64
+     - 26
+     - commit 7b8b835
+   * - planted fault
+     - settling at four corners, after the rows
+     - about 450
+     -
+
+That is about 600 minutes of CPU for the rows. Shared by time on eight cores the rows take about
+76 minutes (the model of the Scheduling section, all runs started at once), the fault about 8 more
+and the build and tests about 3, so about 87 minutes for the whole run against its budget of 60.
+The budget is not met. The whole-macro benches alone need about 530 of the 600 minutes, against
+their share of 35 minutes of the machine (280 minutes of CPU). At about 380 s of CPU a simulated
+microsecond of the whole macro, that share holds some 44 us over all corners, while the rows ask
+for about 85 (eight conversions and a characterisation for convert, a wake-up search and the S15
+run for wakeup, at four corners, and the gate-level conversion of active at three, counted
+twice). The levers left are the device count (the OTA's fingers, at most 11% of a whole-macro
+run, see above) and fewer conversions a corner, which the rows and the plan's benches do not allow
+now.

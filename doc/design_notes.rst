@@ -200,6 +200,14 @@ Output moving before the strobe
    opening of the top plates (see Model), so the gap moves only the decisions, which the redundancy
    absorbs.
 
+Settling at the crossed corners
+   ``make crossed`` on commit 50a60cd with this revision's benches (extracted MDAC, nominal
+   mismatch) ran loop, startup, comparator and settling at the six crossings, and every run
+   completed. Settling took 36.7 ns at ss, 110 C and 1.08 V with bcs passives, against 35 ns, the
+   same miss as at slow_hot; 34.8 ns at ff, 110 C and 1.08 V and 34.3 ns at ff with wcs passives
+   were within it. Every other figure met its row (doc/crossed.md). The crossing stays listed
+   under the settling row in signoff/pending.
+
 Tolerances of the settling figures
    ``signoff sim`` of the settling bench at fast_hot with reltol=1e-4 and the trapezoidal rule
    undamped (no xmu) gave 29.94 ns against 30.15 ns with the CI options (reltol=1e-3, xtrtol=7,
@@ -272,6 +280,14 @@ Stops at edges of the co-simulated sequencer
    nothing to stderr. This works round the symptom: the cause at the co-simulation bridges is not
    found, and the input bridges' thresholds, both at vdd/2, are the first suspect.
 
+Active run stopped at slow_cold
+   In the clean-clone CI run of commit 7b8b835 the active deck stopped at slow_cold with 'Timestep
+   too small' at 1.503 us on node refp, inside its conversion, so no code was read there. Deck
+   benches have no second run with another integration, so the active deck now uses gear
+   integration at every corner; its figures are an average current and a code, not a settled
+   value. ``signoff sim`` at slow_cold then completed with the code 0.2 LSB from ideal and
+   0.504 mA.
+
 Mid-rail transmission gates
    Gates of 1u/2u gave 72 kohm at slow_cold. 2u/4u gives 28 kohm, a 15 ns time constant on Cf,
    within the 417 ns of a Vfix sample.
@@ -306,6 +322,20 @@ Cost of the logic rail in simulation
    conversions (0.745 mA, codes within 0.8 LSB), and the powerdown bench took 2035 s for 0.85 us with
    the 1.8k devices of the table beside the macro. A likely cause, not yet shown by a run, is that
    the logic cells now share vddl, a node of the matrix, where they shared the vdd source before.
+
+Operating point in power-down
+   The powerdown bench started from an operating point with pd high. In the clean-clone CI run of
+   commit 7b8b835 it was stopped at that operating point by its time limit, and ``signoff sim`` at
+   fast_hot of a copy with both pd registers set by .ic was still in gmin stepping after 10 minutes
+   when it was stopped. The operating point holds some 3500 devices with vddl down, every switch
+   open and the table's latches bistable. The bench now starts from rest (uic) and ramps vdd with
+   pd high, so the first two clock edges register pd as in use. The weight table, which stays up
+   through a real power-down, sits on a source of its own at full supply from the start with its
+   pattern set by .ic, and its current is added. Under the trapezoidal rule this ramp stopped at
+   14.2 ns with a too small time step on refp at fast_hot; with gear integration it completes.
+   ``signoff sim`` at fast_hot (extracted MDAC) gives 2.92 uA (2.24 uA for the macro and 0.68 uA for
+   the table) and vddl at 95 uV, in 260 s of ngspice's analysis time (wall time, eight runs on the
+   eight cores), against 2035 s of CPU for 0.85 us after the operating point on the schematic.
 
 Unpowered array from a port named like a parameter
    In the powerdown deck the array sat on a node named ``{vdd}``, charged only through the initial

@@ -112,7 +112,8 @@ Second review
        rising edge, so each changes half a period before use; every switching instant comes from a
        phase.
      - tb/nowtel_sequencer_tb.sv fails when an enable changes while its phase is high; the
-       synthesised netlist converts in ``active``.
+       synthesised netlist converts in ``active`` at typical, slow_cold and fast_hot (own row
+       convert_gates).
    * - C4
      - The power-down row leaves out the calibration logic that stays powered.
      - medium
@@ -172,11 +173,14 @@ the model its own block characterisation.
      - The whole CI run took 82 minutes, with the model, the extracted MDAC, the retention array and
        more faults still to come.
      - high
-     - convert runs only the eight DC inputs that its rows need, active one conversion, powerdown
-       starts from an operating point, the planted circuit fault reruns the settling bench instead
-       of convert; every bench prints the CPU of its runs.
-     - doc/cpu.rst, from the whole clean-clone CI run. The retention bench is kept out of the CI
-       run for its CPU (pending).
+     - convert runs only the eight DC inputs that its rows need, active one conversion, the
+       wake-up search starts at 0.5 us and goes on only if that start misses, powerdown starts
+       from rest with the weight table on a source of its own, the planted circuit fault reruns
+       the settling bench instead of convert, and the drawn cells' configurations run beside
+       nowtel.toml; every bench prints the CPU of its runs.
+     - doc/cpu.rst, from single runs and the clean-clone CI run of commit 7b8b835. The whole run
+       still needs about 80 minutes of eight cores by that page's estimate, over its 60-minute
+       budget. The retention bench is kept out of the CI run for its CPU (pending).
    * - L6
      - The settling bench applied its decisions 1 ns after the clock edge, ahead of the phases at
        the slow corners, so it timed a corrupted step.

@@ -37,18 +37,18 @@ signoff/pending.
 |---|---|---|---|---|---|---|
 | convert_typical, convert: code error, 8 DC inputs | <= 4 LSB | 2.04, 2.24 LSB (fast_hot) | 0.8 LSB | slow_hot, fast_hot | `signoff sim signoff/nowtel.toml convert --corner C` of commit ef7a938 in clean clones at typical (0.52 LSB), slow_hot and fast_hot; slow_cold 0.56 LSB on the branch of the strobe work; the CI run lost convert to the characterisation's netlist | met where run |
 | model_agreement | <= 2 LSB | 9.1 LSB (fast_hot) | 0.44 LSB | slow_cold | the same runs, stage from the block characterisation: 0.125 LSB at typical, 0.312 at slow_hot, 0.188 at fast_hot | met where run |
-| wakeup | <= 1.0 us | 0.5 us | 0.5 us | every corner | wakeup, logic behind the header | met, stretch met |
-| pd_abandons_conversion, pd_next_conversion_valid (own rows) | 0 stale, 1 valid | 0, 1 | 0, 1 | every corner | wakeup, the second strobe 1 us after release | met |
-| pd_current | <= 3 uA | 4.61 uA | 2.77 uA | fast_hot | `signoff sim signoff/nowtel.toml powerdown --corner fast_hot` on the power-down work before the merge, schematic MDAC (the CI run stopped it at its 60-minute limit) | met |
-| active_current | <= 1.1 mA | 0.74 mA | 0.753 mA | typical | active, one conversion | met |
-| settling | <= 35 ns | 29.7 ns (fast_hot) | 39.6 ns | slow_hot | settling with decisions from the strobe and the opposite-start case | missed |
+| wakeup | <= 1.0 us | 0.5 us | 0.5 us | every corner | wakeup of the CI run (earlier downward search); the search of this revision (first start 0.5 us, reference 2.5 us) gave 0.5 us at typical in `signoff sim` | met, stretch met |
+| pd_abandons_conversion, pd_next_conversion_valid (own rows) | 0 stale, 1 valid | 0, 1 | 0, 1 | every corner | wakeup, the second strobe 1 us after release; typical again in `signoff sim` of this revision | met |
+| pd_current | <= 3 uA | 4.61 uA | 2.92 uA | fast_hot | `signoff sim signoff/nowtel.toml powerdown --corner fast_hot` of this revision, from rest, with the weight table's 0.68 uA counted (the CI run stopped the earlier deck at its 60-minute limit) | met |
+| active_current | <= 1.1 mA | 0.74 mA | 0.753 mA | typical | active, one conversion; the same with gear integration in `signoff sim` of this revision | met |
+| settling | <= 35 ns | 29.7 ns (fast_hot) | 39.6 ns | slow_hot | settling with decisions from the strobe and the opposite-start case; 36.7 ns at the crossing ss, 110 C, 1.08 V, bcs passives (doc/crossed.md) | missed |
 | settling_final (own row) | <= 1% | | 0.73% | fast_hot | settling | met |
 | ota_phase_margin | >= 55 deg | 82.7 deg | 84.7 deg | typical | loop | met |
 | cm_phase_margin | >= 45 deg | 71.9 deg | 74.9 deg | slow_cold | loop | met |
 | booster_*_margin (own rows) | >= 60 deg | | 65.7 deg | fast_hot (PMOS-side booster) | loop | met |
 | startup | <= 1.0 us | 0.243 us | 0.246 us | slow_hot | startup | met |
 | comparator_offset, 16 samples | <= 60 mV | 21.6 mV | 21.6 mV | fast_hot | comparator | met |
-| convert_gates (own row), synthesised sequencer | <= 4 LSB | 3.8 LSB | 0.2 LSB | typical, fast_hot; slow_cold stopped with a too small time step | active | open |
+| convert_gates (own row), synthesised sequencer | <= 4 LSB | 3.8 LSB | 0.2 LSB | every corner of the row | active with gear integration, `signoff sim` of this revision at typical, slow_cold and fast_hot (the CI run's trapezoidal run at slow_cold stopped with a too small time step) | met |
 | held_value, held_before_strobe (own rows) | <= 0.25 mV | | 0.56 mV, 1.53 mV | slow_hot, slow_cold | convert of commit ef7a938 at slow_hot (0.56, 0.42 mV) and fast_hot (0.48, 0.64 mV); slow_cold on the branch of the strobe work | missed |
 | retention | 0 bit errors | | 0 in parts, typical only | typical | parts of benches/retention.py, outside CI | not in the CI run |
 | sndr, inl, logic rows | | | | | | not built yet |
