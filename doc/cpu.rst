@@ -85,7 +85,8 @@ printed the rows of nowtel.toml, while the planted fault's settling runs went on
   that never converged (design notes), and averages two clock periods once vddl is down. At
   fast_hot it took 260 s of analysis time against a stop at the 60-minute limit.
 - active runs with gear integration, since the trapezoidal rule stopped at slow_cold (design
-  notes). At slow_cold it took 1499 s of analysis time with seven other runs on the machine.
+  notes). ``signoff sim`` took 1385, 1499 and 1366 s of analysis time at typical, slow_cold and
+  fast_hot, with about eight runs on the eight cores.
 - The drawn cells' configurations run beside nowtel.toml.
 
 Earlier changes
