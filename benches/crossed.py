@@ -12,9 +12,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicerun  # noqa: E402
 
 ROOT = spicerun.ROOT
-CONFIG = ROOT / "build/crossed/crossed.toml"
+CONFIGS = ROOT / "build/crossed"
 REPORT = ROOT / "doc/crossed.md"
 BENCHES = ["loop", "startup", "comparator", "settling"]
+LONGEST_FIRST = ["settling", "loop", "comparator", "startup"]
+WORKERS = 8
 
 # CROSSINGS
 # Each pairs what the locked corners keep together: process with temperature and supply, and
@@ -43,8 +45,8 @@ def table(name, entries):
     return ["[%s]" % name] + ["%s = %s" % (key, value(item)) for key, item in entries.items()]
 
 
-def configuration():
-    """The project's cells, options and benches at the crossings, without its rows."""
+def configuration(crossing):
+    """The project's cells, options and benches at one crossing, without its rows."""
     project = tomllib.loads((ROOT / "signoff/nowtel.toml").read_text())
     limits = tomllib.loads((ROOT / project["include"]).read_text())
     lines = ['kind = "models"', 'kit = %s' % value(limits["kit"]), ""]
@@ -53,51 +55,52 @@ def configuration():
     lines += table("spice", project["spice"]) + [""]
     for cell in project.get("cell", []):
         lines += table("[cell]", cell) + [""]
-    for name, corner in CROSSINGS:
-        lines += table("[corner]", dict(name=name, **corner)) + [""]
+    name, corner = crossing
+    lines += table("[corner]", dict(name=name, **corner)) + [""]
     for bench in project["bench"]:
         if bench["name"] in BENCHES:
             lines += table("[bench]", bench) + [""]
     return "\n".join(lines)
 
 
-def run(bench, corner):
-    """Figures that the bench's logs give at CORNER, whether the run failed, and its last lines."""
-    result = subprocess.run(["signoff", "sim", str(CONFIG.relative_to(ROOT)), bench, "--corner", corner,
+def config_path(corner):
+    return CONFIGS / ("crossed_%s.toml" % corner)
+
+
+def run(job):
+    """Figures that a bench's logs give at one crossing, whether the run failed, and its last lines."""
+    bench, corner = job
+    config = config_path(corner)
+    result = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner,
                              "--samples", "0"], cwd=ROOT, capture_output=True, text=True)
     figures = {}
-    folder = ROOT / "build/signoff" / ("%s.sim.%s" % (CONFIG.stem, bench)) / "spec" / bench / corner
+    folder = ROOT / "build/signoff" / ("%s.sim.%s" % (config.stem, bench)) / "spec" / bench / corner
     for log in sorted(folder.rglob("*.log")):
         for name, number in spicerun.figures(log.read_text(errors="replace")).items():
             figures[name] = "%.4g" % number
     failed = result.returncode != 0 or not figures
+    print(bench, corner, "failed" if failed else "completed", flush=True)
     return figures, failed, (result.stdout + result.stderr).strip().splitlines()[-3:]
 
 
-def crossings_of(bench):
-    """Every crossing of one bench, one after another, since signoff empties a bench's folder at each run."""
-    rows = []
-    for corner, _ in CROSSINGS:
-        figures, failed, tail = run(bench, corner)
-        rows.append((corner, figures, failed, tail))
-        print(bench, corner, "failed" if failed else "completed", flush=True)
-    return rows
-
-
 def main():
-    CONFIG.parent.mkdir(parents=True, exist_ok=True)
-    CONFIG.write_text(configuration())
+    CONFIGS.mkdir(parents=True, exist_ok=True)
+    for crossing in CROSSINGS:
+        config_path(crossing[0]).write_text(configuration(crossing))
     lines = ["# Crossed corners", "",
              "Written by benches/crossed.py (`make crossed`); do not edit. Every figure is from one run",
              "of each bench at each crossing, nominal mismatch, with the drawn MDAC cells extracted and",
              "the other blocks from their schematics, as in signoff/nowtel.toml.", ""]
     failures = 0
-    # The benches run side by side, one worker each.
-    with ThreadPoolExecutor(len(BENCHES)) as pool:
-        results = list(pool.map(crossings_of, BENCHES))
-    for bench, rows in zip(BENCHES, results):
+    # One configuration a crossing gives every bench and crossing a run folder of its own, so they
+    # run side by side, one worker each, the longest first.
+    jobs = [(bench, corner) for bench in LONGEST_FIRST for corner, _ in CROSSINGS]
+    with ThreadPoolExecutor(WORKERS) as pool:
+        results = dict(zip(jobs, pool.map(run, jobs)))
+    for bench in BENCHES:
         lines += ["## %s" % bench, "", "| Crossing | Figures | Run |", "|---|---|---|"]
-        for corner, figures, failed, tail in rows:
+        for corner, _ in CROSSINGS:
+            figures, failed, tail = results[(bench, corner)]
             failures += failed
             shown = ", ".join("%s %s" % item for item in sorted(figures.items())
                               if not item[0].startswith(("cpu_", "window_")))
