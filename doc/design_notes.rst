@@ -200,6 +200,15 @@ Output moving before the strobe
    opening of the top plates (see Model), so the gap moves only the decisions, which the redundancy
    absorbs.
 
+Tolerances of the characterisation
+   The characterisation deck of the convert run at fast_hot (commit ef7a938, extracted) was run
+   again with reltol=1e-4 and xmu=0.5, the undamped trapezoidal rule, in 2049 s of CPU against
+   823 s. Pair A's gains and levels moved by less than 0.3 mV, pair B's levels by about 2.3 mV
+   together with its poorly fixed memory term, and the worst held error of the fit from 0.174 to
+   0.168 mV. Through the model with the same trip points, the raw codes of the eight DC inputs
+   moved by at most one count, 0.06 LSB, where a tenth of model_agreement's margin is 0.18 LSB, so
+   the CI settings stand for that row.
+
 Settling at the crossed corners
    ``make crossed`` on commit 50a60cd with this revision's benches (extracted MDAC, nominal
    mismatch) ran loop, startup, comparator and settling at the six crossings, and every run

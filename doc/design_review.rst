@@ -193,8 +193,10 @@ the model its own block characterisation.
        settling band, and no run compared the figures under tighter settings.
      - medium
      - Accuracy-critical figures are compared once at reltol=1e-4, undamped.
-     - Settling at fast_hot only: 30.15 to 29.94 ns, but the final-value error moved from 0.51 to
-       0.62%, more than a tenth of its margin. The characterisation is not compared
+     - Settling at fast_hot: 30.15 to 29.94 ns, but the final-value error moved from 0.51 to
+       0.62%, more than a tenth of its margin. The characterisation at fast_hot: the model codes of
+       the eight inputs moved by at most one raw count (0.06 LSB), within a tenth of
+       model_agreement's margin. The held values of convert are not compared
        (solver_comparison in signoff/pending).
    * - L8
      - The four gain-boost loops of the OTA had no stability check in CI.
