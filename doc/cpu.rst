@@ -131,6 +131,39 @@ Tried and dropped
   the CMFB capacitors and the comparator latches have no DC path in the switched circuit, so the
   operating point would not hold the state of a running macro.
 
+Tighter tolerances
+------------------
+
+The accuracy-critical figures were run once at fast_hot with reltol=1e-4 and the undamped
+trapezoidal rule (xmu=0.5), against the CI's reltol=1e-3 and xmu=0.49 (design notes, Tolerances).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - CI settings
+     - Tight settings
+     - A tenth of the margin
+     - CPU, CI and tight
+   * - settling.settle_ns
+     - 30.15 ns
+     - 29.94 ns
+     - 0.49 ns
+     - not recorded
+   * - settling.final_error_pct
+     - 0.51%
+     - 0.62%
+     - 0.05%
+     - not recorded
+   * - Model codes of the eight DC inputs (characterisation)
+     - as printed
+     - at most one raw count apart (0.06 LSB)
+     - 0.18 LSB
+     - 823 s, 2049 s
+
+The final-value figure moves by more than a tenth of its margin, so that setting does not stand
+for it yet (solver_comparison in signoff/pending); the held values of convert were not compared.
+
 The clean-clone CI run of commit 7b8b835
 ----------------------------------------
 
