@@ -395,9 +395,9 @@ def ota():
 
         # nmos booster pairs, each in a well on its tail
         tap("ntap1", "tbp"),
-        pair("pmos", 4, 2, "AB", ("dbp", "vbnc"), ("bnp", "foldp"), "tbp", "tbp"), spacer(4),
+        pair("pmos", 4, 1, "AB", ("dbp", "vbnc"), ("bnp", "foldp"), "tbp", "tbp"), spacer(4),
         tap("ntap1", "tbn"),
-        pair("pmos", 4, 2, "AB", ("dbn", "vbnc"), ("bnn", "foldn"), "tbn", "tbn"), spacer(4),
+        pair("pmos", 4, 1, "AB", ("dbn", "vbnc"), ("bnn", "foldn"), "tbn", "tbn"), spacer(4),
 
         tap("ntap1", "vdd"),
         p(24, 0.13, 6, "tail", "pd", "tm"), tap("ntap1", "vdd"),
@@ -410,7 +410,7 @@ def ota():
         p(80, 0.4, 16, "outn", "gpn", "srcn"), tap("ntap1", "vdd"),
         p(110, 0.5, 22, "srcn", "cmfb", "vdd"), tap("ntap1", "vdd"),
         p(110, 0.5, 22, "srcn", "cmfb", "vdd"), tap("ntap1", "vdd"),
-        p(4, 1, 1, "vbl", "vbp", "vdd"), p(8, 1, 2, "tbp", "vbp", "vdd"), p(8, 1, 2, "tbn", "vbp", "vdd"),
+        p(4, 1, 1, "vbl", "vbp", "vdd"), p(16, 1, 4, "tbp", "vbp", "vdd"), p(16, 1, 4, "tbn", "vbp", "vdd"),
         tap("ntap1", "vdd"),
         p(16, 1, 1, "dpp", "dpp", "vdd"), p(16, 1, 1, "hpp", "dpp", "vdd"),
         p(16, 1, 1, "dpn", "dpn", "vdd"), p(16, 1, 1, "hpn", "dpn", "vdd"),
@@ -429,8 +429,8 @@ def ota():
         n(100, 0.5, 20, "outn", "gnn", "foldn"), tap("ptap1", "vss"),
         n(9, 0.5, 2, "vbl", "gnp", "yr"), n(9, 0.5, 2, "vbl", "gnn", "yr"), n(10, 0.75, 2, "yr", "vbl", "vss"),
         tap("ptap1", "vss"),
-        n(2, 3, 1, "dbp", "dbp", "vss"), n(2, 3, 1, "bnp", "dbp", "vss"),
-        n(2, 3, 1, "dbn", "dbn", "vss"), n(2, 3, 1, "bnn", "dbn", "vss"),
+        n(4, 3, 1, "dbp", "dbp", "vss"), n(4, 3, 1, "bnp", "dbp", "vss"),
+        n(4, 3, 1, "dbn", "dbn", "vss"), n(4, 3, 1, "bnn", "dbn", "vss"),
         tap("ptap1", "vss"), bar(1, 2, "bnp", "gnp"), bar(1, 2, "bnn", "gnn"), tap("ptap1", "vss"),
         n(1, 1, 1, "tpp", "vbn", "csp"), n(1, 0.5, 1, "dpp", "vbpc", "tpp"), n(1, 0.5, 1, "hpp", "srcp", "tpp"),
         n(4, 0.5, 1, "vdd", "hpp", "bpp"), n(2, 1, 1, "bpp", "vbn", "csp"), n(4, 0.13, 1, "csp", "pdb", "vss"),

@@ -28,16 +28,16 @@ xmr4 yr vbl vss vss sg13_lv_nmos w=10u l=0.75u ng=2         ; replica sink, same
 
 * NMOS CASCODE BOOSTERS
 * Each compares its fold node with vbnc and drives its cascode gate.
-xbnp_t tbp vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2          ; 20 uA, booster loop crosses at 21 to 30 MHz
-xbnp_a dbp vbnc tbp tbp sg13_lv_pmos w=4u l=2u              ; pmos pair senses the 0.15 V fold node, long for gain
-xbnp_b bnp foldp tbp tbp sg13_lv_pmos w=4u l=2u             ; matches xbnp_a, small gate on the fold node
-xbnp_c dbp dbp vss vss sg13_lv_nmos w=2u l=3u               ; long load for booster gain
-xbnp_d bnp dbp vss vss sg13_lv_nmos w=2u l=3u               ; matches xbnp_c
-xbnn_t tbn vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2          ; as xbnp_t
-xbnn_a dbn vbnc tbn tbn sg13_lv_pmos w=4u l=2u              ; as xbnp_a
-xbnn_b bnn foldn tbn tbn sg13_lv_pmos w=4u l=2u             ; as xbnp_b
-xbnn_c dbn dbn vss vss sg13_lv_nmos w=2u l=3u               ; as xbnp_c
-xbnn_d bnn dbn vss vss sg13_lv_nmos w=2u l=3u               ; as xbnp_c
+xbnp_t tbp vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4         ; 40 uA, so the booster loop crosses above the main loop's closed-loop bandwidth
+xbnp_a dbp vbnc tbp tbp sg13_lv_pmos w=4u l=1u              ; pmos pair senses the 0.15 V fold node, short to halve its gate on that node
+xbnp_b bnp foldp tbp tbp sg13_lv_pmos w=4u l=1u             ; matches xbnp_a
+xbnp_c dbp dbp vss vss sg13_lv_nmos w=4u l=3u               ; long load for booster gain, twice as wide for twice the current
+xbnp_d bnp dbp vss vss sg13_lv_nmos w=4u l=3u               ; matches xbnp_c
+xbnn_t tbn vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4         ; as xbnp_t
+xbnn_a dbn vbnc tbn tbn sg13_lv_pmos w=4u l=1u              ; as xbnp_a
+xbnn_b bnn foldn tbn tbn sg13_lv_pmos w=4u l=1u             ; as xbnp_b
+xbnn_c dbn dbn vss vss sg13_lv_nmos w=4u l=3u               ; as xbnp_c
+xbnn_d bnn dbn vss vss sg13_lv_nmos w=4u l=3u               ; as xbnp_c
 
 * PMOS CASCODE BOOSTERS
 * An nmos pair cannot reach the 0.4 to 0.8 V pmos cascode gate, so a follower shifts its output down.
