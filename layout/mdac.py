@@ -401,9 +401,9 @@ def ota():
 
         tap("ntap1", "vdd"),
         p(24, 0.13, 6, "tail", "pd", "tm"), tap("ntap1", "vdd"),
-        p(36, 1, 9, "tm", "vbp", "vdd"), tap("ntap1", "vdd"),
-        p(36, 1, 9, "tm", "vbp", "vdd"), tap("ntap1", "vdd"),
-        p(36, 1, 9, "tm", "vbp", "vdd"), tap("ntap1", "vdd"),
+        p(44, 1, 11, "tm", "vbp", "vdd"), tap("ntap1", "vdd"),
+        p(44, 1, 11, "tm", "vbp", "vdd"), tap("ntap1", "vdd"),
+        p(44, 1, 11, "tm", "vbp", "vdd"), tap("ntap1", "vdd"),
         p(110, 0.5, 22, "srcp", "cmfb", "vdd"), tap("ntap1", "vdd"),
         p(110, 0.5, 22, "srcp", "cmfb", "vdd"), tap("ntap1", "vdd"),
         p(80, 0.4, 16, "outp", "gpp", "srcp"), tap("ntap1", "vdd"),
@@ -421,7 +421,7 @@ def ota():
     ]
     sinks = []
     for _ in range(6):
-        sinks += [pair("nmos", 5, 0.75, "A" + "BBAA" * 4 + "B", ("foldp", "vbl"), ("foldn", "vbl"), "vss"),
+        sinks += [pair("nmos", 5, 0.75, "A" + "BBAA" * 4 + "BBA", ("foldp", "vbl"), ("foldn", "vbl"), "vss"),
                   tap("ptap1", "vss")]
     lower = [
         tap("ptap1", "vss"), *sinks,

@@ -1,14 +1,14 @@
 .subckt nowtel_ota inp inn outp outn cmfb vbn vbnc vbp vbpc pd vdd vss
 
 * INPUT PAIR
-xmt tm vbp vdd vdd sg13_lv_pmos w=108u l=1u ng=27           ; 27 x the vbp diode, 270 uA at typical for slewing at slow_cold
+xmt tm vbp vdd vdd sg13_lv_pmos w=132u l=1u ng=33           ; 33 x the vbp diode, 330 uA for the pair's gm at slow_hot
 xst tail pd tm vdd sg13_lv_pmos w=24u l=0.13u ng=6          ; power-down cut on the drain side, so the mirror keeps its vgs
 xm1 foldn inp tail tail sg13_lv_pmos w=120u l=0.3u ng=24    ; n-well on the source, wide for gm at the hot corners
 xm2 foldp inn tail tail sg13_lv_pmos w=120u l=0.3u ng=24    ; matches xm1
 
 * FOLDING SINKS
-xm3 foldp vbl vss vss sg13_lv_nmos w=270u l=0.75u ng=54     ; 27 x the sink replica, 270 uA, Vdsat near 0.13 V
-xm4 foldn vbl vss vss sg13_lv_nmos w=270u l=0.75u ng=54     ; matches xm3
+xm3 foldp vbl vss vss sg13_lv_nmos w=300u l=0.75u ng=60     ; 30 x the sink replica, 300 uA, Vdsat near 0.13 V
+xm4 foldn vbl vss vss sg13_lv_nmos w=300u l=0.75u ng=60     ; matches xm3
 
 * OUTPUT BRANCH
 xm5 outp gnp foldp vss sg13_lv_nmos w=100u l=0.5u ng=20     ; weak inversion so outp reaches 0.30 V over a 0.15 V fold
@@ -20,7 +20,7 @@ xm10 srcn cmfb vdd vdd sg13_lv_pmos w=220u l=0.5u ng=44     ; matches xm9
 
 * SINK REFERENCE
 * The replica cascodes take the booster outputs of both sides, so the replica sink sees the fold
-* voltage and the 27:1 mirror holds within 3% at every corner.
+* voltage and the 30:1 mirror holds within 3% at every corner.
 xmr1 vbl vbp vdd vdd sg13_lv_pmos w=4u l=1u                 ; copy of the vbp diode, 10 uA
 xmr2 vbl gnp yr vss sg13_lv_nmos w=9u l=0.5u ng=2           ; with xmr3, a replica of xm5 at half its current density
 xmr3 vbl gnn yr vss sg13_lv_nmos w=9u l=0.5u ng=2           ; other half, differential booster swing cancels
