@@ -138,6 +138,55 @@ Settling over 35 ns with the real load
    sense, 126 fF refresh, the 0.83 ratio kept) fix it, and put the OTA at 617 uA at typical, over its
    550 uA share of the current budget.
 
+Booster doublet at slow_hot on the extracted MDAC
+   The clean-clone CI run of commit 7b8b835 gave 39.6 ns of settling at slow_hot against 35 ns, with
+   the extracted OTA, CMFB and caparray. A copy of the settling bench that also saves the fold
+   nodes, the booster outputs, cmfb and the summing nodes was run through ``signoff sim`` at slow_hot
+   and typical on commit 50a60cd (extracted). At both corners the residue starts to move 1.5 to 2 ns
+   after the amplifying phase rises, and from 6 ns on cmfb stays within 2 mV and the output common
+   mode within 8 mV of their final values, so neither the drivers' edges nor the CMFB set the time.
+   At slow_hot the residue crosses its final value 26 to 31 ns after the phase in three of the four
+   cases, overshoots by up to 0.1% and returns with a time constant of about 5.5 ns, while gnp and
+   gnn still move by 5 mV. The last exit from the 0.05% band falls on that tail, and typical shows
+   the same tail at up to 0.06%. It is the doublet of the NMOS-cascode boosters. The schematic loop
+   bench had put their crossovers at 24 to 30 MHz over the corners, at or below the 30 MHz at which
+   the main loop crosses at slow_hot after attempt 2, so they were the slowest part of the amplifier.
+
+   Three attempts, each with schematic and layout together. The figures of attempts 2 and 3 are from
+   ``signoff sim signoff/nowtel.toml BENCH --corner slow_hot`` on extracted cells.
+
+   - Attempt 1 (the design of commit 7b8b835): 39.6 ns, in the CI run and in the copy above.
+   - Attempt 2 (commit bc2c42d): the NMOS-side boosters run at 40 uA with 4u/1u pairs and 4u/3u
+     loads, the same current densities at twice the current and half the pair's gate on the fold
+     node. The overshoot is gone and the residue follows the main loop alone, with a time constant
+     of about 4.4 ns, which gives 35.03 ns (dzero 33.5, mid-rail 35.0, opposite start 31.6 ns). The
+     loop bench gives a differential crossover of 30.2 MHz with 84.2 deg and the p-side booster
+     85.1 deg at 30.6 MHz. This misses the row by 0.03 ns.
+   - Attempt 3 (commit 60894d7): those boosters, and a tail of 330 uA (33 x the vbp diode) with
+     fold sinks of 300 uA (30 x the replica). The output branches keep their 135 uA, so only the
+     input pair gains current, at its old width and so without more load on the summing nodes.
+     Settling takes 28.0 ns (full-scale case, the others 25.5 to 26.0 ns), with a differential
+     crossover of 33.5 MHz and 83.2 deg. A tail below 0.02% remains, likely from the boosters,
+     whose crossover (29.7 MHz) now lies a little below the main loop's.
+
+   On attempt 3 the other corners give 25.9 ns at typical, 32.9 ns at slow_cold and 20.3 ns at
+   fast_hot (figures of every corner in the layout notes). At typical and slow_cold the error still
+   falls more slowly after about 18 ns (a time constant of 4 to 4.5 ns, against 2.7 to 3.5 ns in the
+   first 15 ns), so a slow component remains there. The worst final value is 0.80% (opposite-start
+   case at fast_hot), against 0.73% at worst in the CI run of commit 7b8b835.
+
+   With attempt 3 the OTA draws about 720 uA at typical from its bias ratios, against 617 uA. The
+   30:1 sink ratio has not been checked against the 3% tracking of the replica over corners.
+
+Active deck stop at typical after the 330 uA tail
+   On commit 60894d7, ``signoff sim`` of the active bench at typical stopped with 'Timestep too
+   small' at 585 ns on node refp, 2 ns after the seventh rising clock edge and before its
+   measurement window. The CI run of commit 7b8b835 had passed the same bench at typical (0.753 mA,
+   0.2 LSB), and the stop at slow_cold in that run fell on the same node. A copy of the deck with gear
+   integration, run the same way, completed with 0.851 mA and a code error of 0.2 LSB, in 1463 s of
+   CPU. Whether the change of the OTA or only the new sequence of time steps causes the stop is not
+   known, and the bench's own deck is unchanged.
+
 Loop bench fixtures
    Bootstrapped switches hold no charge in a DC operating point, so at slow_cold they sat at
    147 kohm; the loop bench sets each bootstrap capacitor 0.88 vdd above its input with a DC fixture.

@@ -40,7 +40,7 @@ Results
 Each cell has a configuration of kind analog (``signoff/CELL.toml``) with the macro's four
 corners, DRC, LVS, extraction and one row of its own. The figures below are from extracted layouts,
 from ``signoff run -j 1 signoff/CELL.toml`` on the layouts of commit 4024c08, except the OTA's,
-which come from ``signoff run -j 2 signoff/nowtel_ota.toml`` on the layout of commit 06713e0.
+which come from the same command on the layout of commit 60894d7.
 
 .. list-table::
    :header-rows: 1
@@ -52,11 +52,11 @@ which come from ``signoff run -j 2 signoff/nowtel_ota.toml`` on the layout of co
      - Worst figure
      - Run
    * - nowtel_ota
-     - 35,779 um2
-     - 1,051 fF
+     - 37,002 um2
+     - 1,086 fF
      - phase margin in unity-gain feedback with 1.6 pF a side, >= 60 deg
-     - 74.9 deg at slow_cold
-     - 45 s
+     - 71.8 deg at slow_cold
+     - 70 s
    * - nowtel_cmfb
      - 6,507 um2
      - 220 fF
@@ -144,6 +144,63 @@ one another in whole steps of 0.5 ns (32.43, 32.93 and 34.93 ns in these runs), 
 in the loop can move them by a step or more. What in the bars gains the 2 ns is not traced yet.
 At slow_hot, with the first OTA layout, the extracted OTA and CMFB alone added 4.7 ns and the
 caparray another 0.5 ns. The OTA's fold nodes carry most of its wiring (see the design notes).
+
+The NMOS-side boosters now run at 40 uA with 4u/1u pairs and 4u/3u loads, and the tail and the fold
+sinks at 330 and 300 uA (see the design notes). The tail mirror's three parts grow from 9 to 11
+fingers and each sink group from 9 to 10 fingers a device, which widens the OTA to 37,002 um2. On
+the layout of commit 60894d7, ``signoff sim signoff/nowtel.toml BENCH --corner CORNER`` gives the
+figures below, with the OTA, CMFB and caparray extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - settling
+     - 25.9 ns
+     - 32.9 ns
+     - 28.0 ns
+     - 20.3 ns
+   * - settling_final
+     - 0.30%
+     - 0.21%
+     - 0.47%
+     - 0.80%
+   * - ota_phase_margin
+     - 82.6 deg
+     - 85.4 deg
+     - 83.2 deg
+     - 81.9 deg
+   * - differential crossover
+     - 42.2 MHz
+     - 37.0 MHz
+     - 33.5 MHz
+     - 46.7 MHz
+   * - cm_phase_margin
+     - 84.2 deg
+     - 71.0 deg
+     - 83.2 deg
+     - 90.3 deg
+   * - booster_np_margin, booster_nn_margin
+     - 82.6 and 82.3 deg
+     - 84.0 and 83.5 deg
+     - 85.4 and 85.2 deg
+     - 90.3 and 90.2 deg
+   * - booster_pp_margin, booster_pn_margin
+     - 65.8 and 65.7 deg
+     - 66.6 and 66.6 deg
+     - 68.5 and 68.5 deg
+     - 65.7 and 65.6 deg
+   * - startup
+     - 0.241 us
+     - 0.282 us
+     - 0.290 us
+     - 0.216 us
+
+Slow_cold is now the slowest corner, with 2.1 ns to spare.
 
 Not drawn as planned
 --------------------
