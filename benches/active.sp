@@ -35,6 +35,10 @@ xhub clk_in sample_in rst_in pd_in cal_in cpos0_in cpos1_in cpos2_in cpos3_in vf
 xdut inp inn refp refn vcm clk sample rst pd cal cpos0 cpos1 cpos2 cpos3 vfix forceh forcel
 + hi lo valid busy vddl wen por vdd 0 nowtel
 
+* The trapezoidal rule stopped with 'Timestep too small' on refp at a clock edge at slow_cold, and at
+* typical with the 330 uA tail, so this deck integrates with gear.
+.options method=gear
+
 .control
 save i(vdd) v(hi) v(lo) v(valid)
 tran 1n 1.7u
