@@ -185,7 +185,9 @@ Active deck stop at typical after the 330 uA tail
    0.2 LSB), and the stop at slow_cold in that run fell on the same node. A copy of the deck with gear
    integration, run the same way, completed with 0.851 mA and a code error of 0.2 LSB, in 1463 s of
    CPU. Whether the change of the OTA or only the new sequence of time steps causes the stop is not
-   known, and the bench's own deck is unchanged.
+   known. The active deck now integrates with gear, and ``signoff sim`` of it at slow_cold gives
+   0.568 mA and 0.2 LSB, the first code read there. The same deck at fast_hot gives 1.33 mA and
+   0.2 LSB. Each run took about 27 minutes of CPU.
 
 Loop bench fixtures
    Bootstrapped switches hold no charge in a DC operating point, so at slow_cold they sat at
