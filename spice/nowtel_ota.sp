@@ -1,14 +1,14 @@
 .subckt nowtel_ota inp inn outp outn cmfb vbn vbnc vbp vbpc pd vdd vss
 
 * INPUT PAIR
-xmt tm vbp vdd vdd sg13_lv_pmos w=108u l=1u ng=27           ; 27 x the vbp diode, 270 uA at typical for slewing at slow_cold
+xmt tm vbp vdd vdd sg13_lv_pmos w=132u l=1u ng=33           ; 33 x the vbp diode, 330 uA for the pair's gm at slow_hot
 xst tail pd tm vdd sg13_lv_pmos w=24u l=0.13u ng=6          ; power-down cut on the drain side, so the mirror keeps its vgs
 xm1 foldn inp tail tail sg13_lv_pmos w=120u l=0.3u ng=24    ; n-well on the source, wide for gm at the hot corners
 xm2 foldp inn tail tail sg13_lv_pmos w=120u l=0.3u ng=24    ; matches xm1
 
 * FOLDING SINKS
-xm3 foldp vbl vss vss sg13_lv_nmos w=270u l=0.75u ng=54     ; 27 x the sink replica, 270 uA, Vdsat near 0.13 V
-xm4 foldn vbl vss vss sg13_lv_nmos w=270u l=0.75u ng=54     ; matches xm3
+xm3 foldp vbl vss vss sg13_lv_nmos w=300u l=0.75u ng=60     ; 30 x the sink replica, 300 uA, Vdsat near 0.13 V
+xm4 foldn vbl vss vss sg13_lv_nmos w=300u l=0.75u ng=60     ; matches xm3
 
 * OUTPUT BRANCH
 xm5 outp gnp foldp vss sg13_lv_nmos w=100u l=0.5u ng=20     ; weak inversion so outp reaches 0.30 V over a 0.15 V fold
@@ -20,7 +20,7 @@ xm10 srcn cmfb vdd vdd sg13_lv_pmos w=220u l=0.5u ng=44     ; matches xm9
 
 * SINK REFERENCE
 * The replica cascodes take the booster outputs of both sides, so the replica sink sees the fold
-* voltage and the 27:1 mirror holds within 3% at every corner.
+* voltage and the 30:1 mirror holds within 3% at every corner.
 xmr1 vbl vbp vdd vdd sg13_lv_pmos w=4u l=1u                 ; copy of the vbp diode, 10 uA
 xmr2 vbl gnp yr vss sg13_lv_nmos w=9u l=0.5u ng=2           ; with xmr3, a replica of xm5 at half its current density
 xmr3 vbl gnn yr vss sg13_lv_nmos w=9u l=0.5u ng=2           ; other half, differential booster swing cancels
@@ -28,16 +28,16 @@ xmr4 yr vbl vss vss sg13_lv_nmos w=10u l=0.75u ng=2         ; replica sink, same
 
 * NMOS CASCODE BOOSTERS
 * Each compares its fold node with vbnc and drives its cascode gate.
-xbnp_t tbp vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2          ; 20 uA, booster loop crosses at 21 to 30 MHz
-xbnp_a dbp vbnc tbp tbp sg13_lv_pmos w=4u l=2u              ; pmos pair senses the 0.15 V fold node, long for gain
-xbnp_b bnp foldp tbp tbp sg13_lv_pmos w=4u l=2u             ; matches xbnp_a, small gate on the fold node
-xbnp_c dbp dbp vss vss sg13_lv_nmos w=2u l=3u               ; long load for booster gain
-xbnp_d bnp dbp vss vss sg13_lv_nmos w=2u l=3u               ; matches xbnp_c
-xbnn_t tbn vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2          ; as xbnp_t
-xbnn_a dbn vbnc tbn tbn sg13_lv_pmos w=4u l=2u              ; as xbnp_a
-xbnn_b bnn foldn tbn tbn sg13_lv_pmos w=4u l=2u             ; as xbnp_b
-xbnn_c dbn dbn vss vss sg13_lv_nmos w=2u l=3u               ; as xbnp_c
-xbnn_d bnn dbn vss vss sg13_lv_nmos w=2u l=3u               ; as xbnp_c
+xbnp_t tbp vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4         ; 40 uA, so the booster loop crosses above the main loop's closed-loop bandwidth
+xbnp_a dbp vbnc tbp tbp sg13_lv_pmos w=4u l=1u              ; pmos pair senses the 0.15 V fold node, short to halve its gate on that node
+xbnp_b bnp foldp tbp tbp sg13_lv_pmos w=4u l=1u             ; matches xbnp_a
+xbnp_c dbp dbp vss vss sg13_lv_nmos w=4u l=3u               ; long load for booster gain, twice as wide for twice the current
+xbnp_d bnp dbp vss vss sg13_lv_nmos w=4u l=3u               ; matches xbnp_c
+xbnn_t tbn vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4         ; as xbnp_t
+xbnn_a dbn vbnc tbn tbn sg13_lv_pmos w=4u l=1u              ; as xbnp_a
+xbnn_b bnn foldn tbn tbn sg13_lv_pmos w=4u l=1u             ; as xbnp_b
+xbnn_c dbn dbn vss vss sg13_lv_nmos w=4u l=3u               ; as xbnp_c
+xbnn_d bnn dbn vss vss sg13_lv_nmos w=4u l=3u               ; as xbnp_c
 
 * PMOS CASCODE BOOSTERS
 * An nmos pair cannot reach the 0.4 to 0.8 V pmos cascode gate, so a follower shifts its output down.
