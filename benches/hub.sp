@@ -18,16 +18,17 @@ xwclk clk vss cparasitic c=20f
 .ends nowtel_hub
 
 * REFERENCES AND INPUT: outside sources through their real impedance. The hub's references and
-* common mode come up with its supply, over the benches' 20 ns supply ramp; held at full value
-* while vdd is still near 0, they forward-bias the PMOS switches' drain junctions.
-.subckt nowtel_sources inp inn refp refn vcm vinp vinn vss
-vrefp refp_src vss pwl(0 0 20n 0.8)
+* common mode come up with its supply, over the bench's supply ramp (ramp, 20 ns unless the bench
+* sets it); held at full value while vdd is still near 0, they forward-bias the PMOS switches'
+* drain junctions.
+.subckt nowtel_sources inp inn refp refn vcm vinp vinn vss ramp=20n
+vrefp refp_src vss pwl(0 0 {ramp} 0.8)
 rrefp refp_src refp 10
 crefp refp vss 1n
-vrefn refn_src vss pwl(0 0 20n 0.3)
+vrefn refn_src vss pwl(0 0 {ramp} 0.3)
 rrefn refn_src refn 10
 crefn refn vss 1n
-vvcm vcm_src vss pwl(0 0 20n 0.55)
+vvcm vcm_src vss pwl(0 0 {ramp} 0.55)
 rvcm vcm_src vcm 10
 cvcm vcm vss 1n
 rinp vinp inp 1k

@@ -7,15 +7,17 @@ NOWTEL power-down supply current, clock running, synthesised sequencer behind th
 .param period={1u/12}
 
 * SUPPLIES: the macro alone on vdd, the hub's buffers on vddh
-* The run starts from rest (uic, no operating point) and ramps the supplies over 20 ns with pd high;
-* the first two clock edges register pd and the header opens after them. An operating point of this
-* circuit with vddl down, every switch open and the table's latches did not converge within an hour
-* (design notes), and a ramp needs none. The weight table stays up through a real power-down, so it
+* The run starts from rest (uic, no operating point) and ramps the supplies with pd high; the first
+* two clock edges register pd and the header opens after them. An operating point of this circuit
+* with vddl down, every switch open and the table's latches did not converge within an hour
+* (design notes), and a ramp needs none. Over the other benches' 20 ns ramp the run stopped near
+* 14 ns with a too small time step under every integration that was tried, so the supplies and
+* references ramp over 100 ns here. The weight table stays up through a real power-down, so it
 * sits on its own source, vddt, at full supply from the start with its pattern set by .ic, and its
 * current adds to the macro's.
-vdd vdd 0 pwl(0 0 20n {vdd})
+vdd vdd 0 pwl(0 0 100n {vdd})
 vddt vddt 0 {vdd}
-vddh vddh 0 pwl(0 0 20n {vdd})
+vddh vddh 0 pwl(0 0 100n {vdd})
 
 * HUB: pd held high, clock and strobes running
 vclk clk_in 0 pulse(0 {vdd} {period-50p} 100p 100p {period/2-100p} {period})
@@ -33,7 +35,7 @@ vforcel forcel_in 0 0
 vinp vinp 0 0.7
 vinn vinn 0 0.4
 
-xsources inp inn refp refn vcm vinp vinn 0 nowtel_sources
+xsources inp inn refp refn vcm vinp vinn 0 nowtel_sources ramp=100n
 xhub clk_in sample_in rst_in pd_in cal_in cpos0_in cpos1_in cpos2_in cpos3_in vfix_in forceh_in forcel_in
 + clk sample rst pd cal cpos0 cpos1 cpos2 cpos3 vfix forceh forcel vddh 0 nowtel_hub
 xdut inp inn refp refn vcm clk sample rst pd cal cpos0 cpos1 cpos2 cpos3 vfix forceh forcel
@@ -142,19 +144,19 @@ xtable vddl vddt 0 clk 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + v(q0m_1)=1 v(xtable.xb0m_1.qb)=0 v(q0m_2)=0 v(xtable.xb0m_2.qb)=1
 + v(table_valid)=1 v(xtable.xvalid.qb)=0
 
-* Under the trapezoidal rule the supply ramp stopped at 14 ns with a too small time step on refp at
-* fast_hot (design notes). The figure is an average current, not a settled value, so the damped
-* second-order rule serves.
+* The figure is an average current, not a settled value, so gear integration serves; the
+* trapezoidal rule stopped in the ramp.
 .option method=gear
 
 .control
 save i(vdd) i(vddt) v(vddl) v(xdut.iso)
-tran 1n 0.5u uic
-* two whole clock periods, once the header is open and vddl has fallen
-meas tran idd avg i(vdd) from=333.333n to=500n
-meas tran iddt avg i(vddt) from=333.333n to=500n
-meas tran vddl avg v(vddl) from=333.333n to=500n
-meas tran iso min v(xdut.iso) from=333.333n to=500n
+tran 1n 1u uic
+* two whole clock periods from the tenth on. The current is still falling there, 7% below its
+* value four periods in, so the figure errs high.
+meas tran idd avg i(vdd) from=833.333n to=1000n
+meas tran iddt avg i(vddt) from=833.333n to=1000n
+meas tran vddl avg v(vddl) from=833.333n to=1000n
+meas tran iso min v(xdut.iso) from=833.333n to=1000n
 let idd_ua = -(idd + iddt) * 1e6
 let table_ua = -iddt * 1e6
 echo "table_ua = $&table_ua"

@@ -82,8 +82,9 @@ printed the rows of nowtel.toml, while the planted fault's settling runs went on
   to 4727 s in the clean-clone run of commit 7b8b835. The start of 0.25 us, which no row needs, is
   not run, so 0.5 us is the least figure that the bench can print.
 - powerdown starts from rest and ramps its supply with pd high, instead of from an operating point
-  that never converged (design notes), and averages two clock periods once vddl is down. At
-  fast_hot it took 260 s of analysis time against a stop at the 60-minute limit.
+  that never converged (design notes), and averages periods ten and eleven of a 1 us run. Copies
+  of the deck at fast_hot took about 385 s of analysis time, against a stop at the 60-minute
+  limit.
 - active runs with gear integration, since the trapezoidal rule stopped at slow_cold (design
   notes). ``signoff sim`` took 1385, 1499 and 1366 s of analysis time at typical, slow_cold and
   fast_hot, with about eight runs on the eight cores.
@@ -217,29 +218,29 @@ prints it, ngspice's analysis time for decks, loaded machine), a corner and a ru
      - typical, this revision
    * - active
      - one at typical, slow_cold and fast_hot
-     - 1385, 1499, 1366
-     - this revision, gear integration
+     - 1463, 1617, 1663
+     - this revision, gear integration, after the OTA's 330 uA tail
    * - powerdown
      - one at fast_hot
-     - 260
+     - 385
      - this revision
    * - settling, loop, startup
      - one each at four corners
-     - about 450, 200, 16
-     - commit 7b8b835 alone
+     - about 500, 160, 16
+     - this revision (settling and loop), commit 7b8b835 (startup)
    * - comparator
      - 64
      - 26
      - commit 7b8b835
    * - planted fault
      - settling at four corners, after the rows
-     - about 450
+     - about 500
      -
 
-That is about 600 minutes of CPU for the rows. Shared by time on eight cores the rows take about
-76 minutes (the model of the Scheduling section, all runs started at once), the fault about 8 more
-and the build and tests about 3, so about 87 minutes for the whole run against its budget of 60.
-The budget is not met. The whole-macro benches alone need about 530 of the 600 minutes, against
+That is about 610 minutes of CPU for the rows. Shared by time on eight cores the rows take about
+78 minutes (the model of the Scheduling section, all runs started at once), the fault about 8 more
+and the build and tests about 3, so about 89 minutes for the whole run against its budget of 60.
+The budget is not met. The whole-macro benches alone need about 540 of the 610 minutes, against
 their share of 35 minutes of the machine (280 minutes of CPU). At about 380 s of CPU a simulated
 microsecond of the whole macro, that share holds some 44 us over all corners, while the rows ask
 for about 85 (eight conversions and a characterisation for convert, a wake-up search and the S15

@@ -264,9 +264,11 @@ Settling at the crossed corners
    ``make crossed`` on commit 50a60cd with this revision's benches (extracted MDAC, nominal
    mismatch) ran loop, startup, comparator and settling at the six crossings, and every run
    completed. Settling took 36.7 ns at ss, 110 C and 1.08 V with bcs passives, against 35 ns, the
-   same miss as at slow_hot; 34.8 ns at ff, 110 C and 1.08 V and 34.3 ns at ff with wcs passives
-   were within it. Every other figure met its row (doc/crossed.md). The crossing stays listed
-   under the settling row in signoff/pending.
+   same miss as at slow_hot. After the OTA's faster NMOS-side boosters and 330 uA tail, ``make
+   crossed`` again gave every run completed and every figure within its row: settling at most
+   30.4 ns (ss, -20 C, 1.08 V) with final values within 0.89%, phase margins of at least 82.1 deg
+   (differential), 70.4 deg (common mode) and 65.6 deg (boosters), start-up within 0.27 us and
+   decisions within 0.95 ns (doc/crossed.md).
 
 Tolerances of the settling figures
    ``signoff sim`` of the settling bench at fast_hot with reltol=1e-4 and the trapezoidal rule
@@ -391,11 +393,17 @@ Operating point in power-down
    open and the table's latches bistable. The bench now starts from rest (uic) and ramps vdd with
    pd high, so the first two clock edges register pd as in use. The weight table, which stays up
    through a real power-down, sits on a source of its own at full supply from the start with its
-   pattern set by .ic, and its current is added. Under the trapezoidal rule this ramp stopped at
-   14.2 ns with a too small time step on refp at fast_hot; with gear integration it completes.
-   ``signoff sim`` at fast_hot (extracted MDAC) gives 2.92 uA (2.24 uA for the macro and 0.68 uA for
-   the table) and vddl at 95 uV, in 260 s of ngspice's analysis time (wall time, eight runs on the
-   eight cores), against 2035 s of CPU for 0.85 us after the operating point on the schematic.
+   pattern set by .ic, and its current is added. Over a 20 ns ramp the run stopped near 14 ns with
+   a too small time step on refp at fast_hot: on the trapezoidal rule with the earlier OTA, and with
+   gear and with xmu=0.45 after the OTA's 330 uA tail, also with the references delayed behind the
+   supply. Over a 100 ns ramp of supplies and references it completes with gear.
+
+   The current falls slowly after the header opens, from 3.08 uA over periods four to six to
+   2.87 uA over periods ten and eleven (copies of the deck at fast_hot, extracted MDAC), and the
+   earlier OTA gives 3.10 and 2.86 uA in the same windows; an operating point of the OTA and bias
+   alone in power-down moves from 0.223 to 0.237 uA with the new tail. So the measured window now
+   lies from the tenth period on, in a 1 us run, and the figure still errs high. ``signoff sim``
+   of the bench at fast_hot gives 2.87 uA, of which the table draws 0.70 uA, with vddl at 65 uV.
 
 Unpowered array from a port named like a parameter
    In the powerdown deck the array sat on a node named ``{vdd}``, charged only through the initial

@@ -28,10 +28,10 @@ The OTA, CMFB and capacitor array are drawn and extracted (capacitance only); ev
 simulated from its schematic with estimated wire loads. The column of this revision holds the
 extracted cells wherever a bench holds them (convert, wakeup, active, powerdown, settling, loop),
 and the schematic column gives the first landing (CI run of commit b5b7f0e, doc/results.md) for
-comparison. Unless the run column says otherwise, a figure
-comes from the clean-clone CI run of commit 7b8b835, which was stopped before it ended (doc/cpu.rst),
-and the worst corner is named. Rows that are not met, and parts not built yet, are listed in
-signoff/pending.
+comparison. Unless the run column says otherwise, a figure comes from the clean-clone CI run of
+commit 7b8b835, which was stopped before it ended (doc/cpu.rst), and the worst corner is named.
+convert and wakeup were not run again after the OTA's settling work (faster NMOS-side boosters, a
+330 uA tail). Rows that are not met, and parts not built yet, are listed in signoff/pending.
 
 | Row | Limit | Schematic (b5b7f0e) | This revision | Worst corner | Run | Status |
 |---|---|---|---|---|---|---|
@@ -39,14 +39,14 @@ signoff/pending.
 | model_agreement | <= 2 LSB | 9.1 LSB (fast_hot) | 0.44 LSB | slow_cold | the same runs, stage from the block characterisation: 0.125 LSB at typical, 0.312 at slow_hot, 0.188 at fast_hot | met where run |
 | wakeup | <= 1.0 us | 0.5 us | 0.5 us | every corner | wakeup of the CI run (earlier downward search); the search of this revision (first start 0.5 us, reference 2.5 us) gave 0.5 us at typical in `signoff sim` | met, stretch met |
 | pd_abandons_conversion, pd_next_conversion_valid (own rows) | 0 stale, 1 valid | 0, 1 | 0, 1 | every corner | wakeup, the second strobe 1 us after release; typical again in `signoff sim` of this revision | met |
-| pd_current | <= 3 uA | 4.61 uA | 2.92 uA | fast_hot | `signoff sim signoff/nowtel.toml powerdown --corner fast_hot` of this revision, from rest, with the weight table's 0.68 uA counted (the CI run stopped the earlier deck at its 60-minute limit) | met |
-| active_current | <= 1.1 mA | 0.74 mA | 0.753 mA | typical | active, one conversion; the same with gear integration in `signoff sim` of this revision | met |
-| settling | <= 35 ns | 29.7 ns (fast_hot) | 39.6 ns | slow_hot | settling with decisions from the strobe and the opposite-start case; 36.7 ns at the crossing ss, 110 C, 1.08 V, bcs passives (doc/crossed.md) | missed |
-| settling_final (own row) | <= 1% | | 0.73% | fast_hot | settling | met |
-| ota_phase_margin | >= 55 deg | 82.7 deg | 84.7 deg | typical | loop | met |
-| cm_phase_margin | >= 45 deg | 71.9 deg | 74.9 deg | slow_cold | loop | met |
-| booster_*_margin (own rows) | >= 60 deg | | 65.7 deg | fast_hot (PMOS-side booster) | loop | met |
-| startup | <= 1.0 us | 0.243 us | 0.246 us | slow_hot | startup | met |
+| pd_current | <= 3 uA | 4.61 uA | 2.87 uA | fast_hot | `signoff sim signoff/nowtel.toml powerdown --corner fast_hot` after the OTA's settling work, from rest, periods ten and eleven, with the weight table's 0.70 uA counted (the CI run stopped the earlier deck at its 60-minute limit) | met |
+| active_current | <= 1.1 mA | 0.74 mA | 0.851 mA | typical | active with gear integration, `signoff sim` at typical after the OTA's 330 uA tail (0.753 mA before it) | met |
+| settling | <= 35 ns | 29.7 ns (fast_hot) | 32.9 ns | slow_cold | settling, `signoff sim signoff/nowtel.toml BENCH --corner C` at every corner after the OTA's faster boosters and 330 uA tail (28.0 ns at slow_hot, 39.6 ns before); crossed corners in doc/crossed.md | met |
+| settling_final (own row) | <= 1% | | 0.80% | fast_hot | settling, the same runs | met |
+| ota_phase_margin | >= 55 deg | 82.7 deg | 81.9 deg | fast_hot | loop, the same runs | met |
+| cm_phase_margin | >= 45 deg | 71.9 deg | 71.0 deg | slow_cold | loop, the same runs | met |
+| booster_*_margin (own rows) | >= 60 deg | | 65.6 deg | fast_hot (PMOS-side booster) | loop, the same runs | met |
+| startup | <= 1.0 us | 0.243 us | 0.290 us | slow_hot | startup, the same runs | met |
 | comparator_offset, 16 samples | <= 60 mV | 21.6 mV | 21.6 mV | fast_hot | comparator | met |
 | convert_gates (own row), synthesised sequencer | <= 4 LSB | 3.8 LSB | 0.2 LSB | every corner of the row | active with gear integration, `signoff sim` of this revision at typical, slow_cold and fast_hot (the CI run's trapezoidal run at slow_cold stopped with a too small time step) | met |
 | held_value, held_before_strobe (own rows) | <= 0.25 mV | | 0.56 mV, 1.53 mV | slow_hot, slow_cold | convert of commit ef7a938 at slow_hot (0.56, 0.42 mV) and fast_hot (0.48, 0.64 mV); slow_cold on the branch of the strobe work | missed |
