@@ -165,6 +165,37 @@ trapezoidal rule (xmu=0.5), against the CI's reltol=1e-3 and xmu=0.49 (design no
 The final-value figure moves by more than a tenth of its margin, so that setting does not stand
 for it yet (solver_comparison in signoff/pending); the held values of convert were not compared.
 
+The clean-clone CI run of commit dfe8122
+----------------------------------------
+
+The whole ``.ci/run`` (clone and HOME from mktemp, nothing else on the machine) took 106 minutes
+of wall time and 41481 s of user CPU (654% of one core), and ended SIGNOFF FAIL because convert
+stopped at slow_cold (design notes, Characterisation operating point at slow_cold). The rows of
+nowtel.toml took 5768 s (96 minutes), the planted fault 560 s (caught on settling_final), and the
+drawn cells' configurations, beside the rows, ended SIGNOFF PASS. Every other row measured was met.
+
+The rows took 18 minutes longer than the estimate above, for the second runs that the supply ramp
+and the new OTA forced. convert at slow_hot lost 403 s in a trapezoidal run0 that stopped late and
+then ran it again with gear (2036 s), the last run of the rows to end. The wake-up runs at typical
+and slow_cold stopped in the ramp under the trapezoidal rule and completed with xmu=0.45 and gear.
+The characterisation at slow_cold failed at its operating point three times.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU of each corner (s)
+     - Note
+   * - convert
+     - 4412 (typical), 4936 (slow_hot), 4333 (fast_hot)
+     - slow_cold stopped in the characterisation
+   * - wakeup
+     - 2635 (typical), 3327 (slow_cold), 2327 (slow_hot), 2426 (fast_hot)
+     - second runs at typical and slow_cold
+   * - active, powerdown, settling, loop
+     - 4511 to 4709, 1745, 2366 to 2547, 899 to 1350
+     - ngspice's analysis time, which is wall time under the run's load
+
 The clean-clone CI run of commit 7b8b835
 ----------------------------------------
 

@@ -551,6 +551,15 @@ Model agreement
    typical, slow_hot or fast_hot with the new model; a fast_hot run on commit d807590 was stopped in
    its first conversion group, which needed the gear fallback.
 
+Characterisation operating point at slow_cold
+   In the clean-clone CI run of commit dfe8122, the first with the OTA's faster boosters and 330 uA
+   tail in convert, the characterisation deck stopped at slow_cold before its first time point:
+   'Transient op failed, timestep too small', trouble at refp, under the trapezoidal rule, gear and
+   xmu=0.45 alike, so convert, model_agreement and the held-value rows gave no value there. The
+   deck starts awake from an operating point with every switch in its reset state. The same run
+   completed it at the other three corners. Not yet mended; the supply ramp from rest that the
+   conversion runs use, or node sets for the plates, are the next attempts.
+
 Open points
 -----------
 

@@ -29,14 +29,14 @@ simulated from its schematic with estimated wire loads. The column of this revis
 extracted cells wherever a bench holds them (convert, wakeup, active, powerdown, settling, loop),
 and the schematic column gives the first landing (CI run of commit b5b7f0e, doc/results.md) for
 comparison. Unless the run column says otherwise, a figure comes from the clean-clone CI run of
-commit 7b8b835, which was stopped before it ended (doc/cpu.rst), and the worst corner is named.
-convert and wakeup were not run again after the OTA's settling work (faster NMOS-side boosters, a
-330 uA tail). Rows that are not met, and parts not built yet, are listed in signoff/pending.
+commit dfe8122 (doc/cpu.rst), whose figures agree with the `signoff sim` runs that the run column
+names, and the worst corner is named. Rows that are not met, and parts not built yet, are listed
+in signoff/pending.
 
 | Row | Limit | Schematic (b5b7f0e) | This revision | Worst corner | Run | Status |
 |---|---|---|---|---|---|---|
-| convert_typical, convert: code error, 8 DC inputs | <= 4 LSB | 2.04, 2.24 LSB (fast_hot) | 0.8 LSB | slow_hot, fast_hot | `signoff sim signoff/nowtel.toml convert --corner C` of commit ef7a938 in clean clones at typical (0.52 LSB), slow_hot and fast_hot; slow_cold 0.56 LSB on the branch of the strobe work; the CI run lost convert to the characterisation's netlist | met where run |
-| model_agreement | <= 2 LSB | 9.1 LSB (fast_hot) | 0.44 LSB | slow_cold | the same runs, stage from the block characterisation: 0.125 LSB at typical, 0.312 at slow_hot, 0.188 at fast_hot | met where run |
+| convert_typical, convert: code error, 8 DC inputs | <= 4 LSB | 2.04, 2.24 LSB (fast_hot) | 0.8 LSB | typical, slow_hot, fast_hot | clean-clone CI run of commit dfe8122; at slow_cold the characterisation deck's operating point failed, so convert gave no value there | met at three corners, open at slow_cold |
+| model_agreement | <= 2 LSB | 9.1 LSB (fast_hot) | 0.188 LSB | slow_hot | the same run (0.125 LSB at typical and fast_hot); no value at slow_cold | open at slow_cold |
 | wakeup | <= 1.0 us | 0.5 us | 0.5 us | every corner | wakeup of the CI run (earlier downward search); the search of this revision (first start 0.5 us, reference 2.5 us) gave 0.5 us at typical in `signoff sim` | met, stretch met |
 | pd_abandons_conversion, pd_next_conversion_valid (own rows) | 0 stale, 1 valid | 0, 1 | 0, 1 | every corner | wakeup, the second strobe 1 us after release; typical again in `signoff sim` of this revision | met |
 | pd_current | <= 3 uA | 4.61 uA | 2.87 uA | fast_hot | `signoff sim signoff/nowtel.toml powerdown --corner fast_hot` after the OTA's settling work, from rest, periods ten and eleven, with the weight table's 0.70 uA counted (the CI run stopped the earlier deck at its 60-minute limit) | met |
@@ -49,7 +49,7 @@ convert and wakeup were not run again after the OTA's settling work (faster NMOS
 | startup | <= 1.0 us | 0.243 us | 0.290 us | slow_hot | startup, the same runs | met |
 | comparator_offset, 16 samples | <= 60 mV | 21.6 mV | 21.6 mV | fast_hot | comparator | met |
 | convert_gates (own row), synthesised sequencer | <= 4 LSB | 3.8 LSB | 0.2 LSB | every corner of the row | active with gear integration, `signoff sim` of this revision at typical, slow_cold and fast_hot (the CI run's trapezoidal run at slow_cold stopped with a too small time step) | met |
-| held_value, held_before_strobe (own rows) | <= 0.25 mV | | 0.56 mV, 1.53 mV | slow_hot, slow_cold | convert of commit ef7a938 at slow_hot (0.56, 0.42 mV) and fast_hot (0.48, 0.64 mV); slow_cold on the branch of the strobe work | missed |
+| held_value, held_before_strobe (own rows) | <= 0.25 mV | | 0.54 mV, 0.63 mV | slow_hot and typical, fast_hot | the same run; no value at slow_cold | missed |
 | retention | 0 bit errors | | 0 in parts, typical only | typical | parts of benches/retention.py, outside CI | not in the CI run |
 | sndr, inl, logic rows | | | | | | not built yet |
 
