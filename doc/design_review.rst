@@ -178,9 +178,9 @@ the model its own block characterisation.
        from rest with the weight table on a source of its own, the planted circuit fault reruns
        the settling bench instead of convert, and the drawn cells' configurations run beside
        nowtel.toml; every bench prints the CPU of its runs.
-     - doc/cpu.rst, from single runs and the clean-clone CI run of commit 7b8b835. The whole run
-       still needs about 80 minutes of eight cores by that page's estimate, over its 60-minute
-       budget. The retention bench is kept out of the CI run for its CPU (pending).
+     - doc/cpu.rst, from single runs and the clean-clone CI runs of commits 7b8b835 and dfe8122.
+       The run of dfe8122 took 106 minutes, over its 60-minute budget. The retention bench is kept
+       out of the CI run for its CPU (pending).
    * - L6
      - The settling bench applied its decisions 1 ns after the clock edge, ahead of the phases at
        the slow corners, so it timed a corrupted step.
