@@ -27,7 +27,7 @@ REFERENCE_US = 2.5                    # two conversions later, five times the st
 LATER_US = [0.75, 1.0]                # run only when the first start fails
 NONE_PASSED_US = 1.25
 WAKEUP_LIMIT_US = 1.0
-WORKERS = 2
+WORKERS = 1 + len(LATER_US)          # the S15 run beside the later starts, all at once
 
 
 def release_time():

@@ -178,17 +178,6 @@ Booster doublet at slow_hot on the extracted MDAC
    With attempt 3 the OTA draws about 720 uA at typical from its bias ratios, against 617 uA. The
    30:1 sink ratio has not been checked against the 3% tracking of the replica over corners.
 
-Active deck stop at typical after the 330 uA tail
-   On commit 60894d7, ``signoff sim`` of the active bench at typical stopped with 'Timestep too
-   small' at 585 ns on node refp, 2 ns after the seventh rising clock edge and before its
-   measurement window. The CI run of commit 7b8b835 had passed the same bench at typical (0.753 mA,
-   0.2 LSB), and the stop at slow_cold in that run fell on the same node. A copy of the deck with gear
-   integration, run the same way, completed with 0.851 mA and a code error of 0.2 LSB, in 1463 s of
-   CPU. Whether the change of the OTA or only the new sequence of time steps causes the stop is not
-   known. The active deck now integrates with gear, and ``signoff sim`` of it at slow_cold gives
-   0.568 mA and 0.2 LSB, the first code read there. The same deck at fast_hot gives 1.33 mA and
-   0.2 LSB. Each run took about 27 minutes of CPU.
-
 Loop bench fixtures
    Bootstrapped switches hold no charge in a DC operating point, so at slow_cold they sat at
    147 kohm; the loop bench sets each bootstrap capacitor 0.88 vdd above its input with a DC fixture.
@@ -342,13 +331,16 @@ Stops at edges of the co-simulated sequencer
    nothing to stderr. This works round the symptom: the cause at the co-simulation bridges is not
    found, and the input bridges' thresholds, both at vdd/2, are the first suspect.
 
-Active run stopped at slow_cold
+Active deck stops on refp
    In the clean-clone CI run of commit 7b8b835 the active deck stopped at slow_cold with 'Timestep
-   too small' at 1.503 us on node refp, inside its conversion, so no code was read there. Deck
+   too small' at 1.503 us on node refp, inside its conversion, so no code was read there. After the
+   OTA's 330 uA tail (commit 60894d7) the same deck stopped at typical too, at 585 ns on refp. Deck
    benches have no second run with another integration, so the active deck now uses gear
    integration at every corner; its figures are an average current and a code, not a settled
-   value. ``signoff sim`` at slow_cold then completed with the code 0.2 LSB from ideal and
-   0.504 mA.
+   value. ``signoff sim`` (extracted MDAC) then gave 0.504 mA and 0.2 LSB at slow_cold on the
+   earlier OTA, and 0.851 mA (typical), 0.568 mA (slow_cold) and 0.2 LSB at typical, slow_cold and
+   fast_hot after the OTA change, each run about 25 minutes of CPU. The cause of the stops on refp
+   is not found; the clean-clone CI run of commit dfe8122 read the same codes.
 
 Mid-rail transmission gates
    Gates of 1u/2u gave 72 kohm at slow_cold. 2u/4u gives 28 kohm, a 15 ns time constant on Cf,
