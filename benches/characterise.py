@@ -16,7 +16,8 @@ from spicerun import SimulationError  # noqa: E402
 
 PERIOD = 1e-9 * 1000 / 12             # 12 MHz, as in the macro
 SLOT = PERIOD / 2
-START = 3                             # clock periods after the operating point, awake, before the first slot
+START = 6                             # clock periods after the supply ramp, awake, before the first slot
+RAMP = 20e-9
 LEAD = 5e-9                           # enables change this long into the slot before theirs
 TRACK_SLOTS = 2
 AMPLIFICATIONS = 6                    # A, B, A, B, A, B after each input sample
@@ -139,12 +140,13 @@ def deck(episodes, options=""):
     lines.append(".param vdd=%g" % spicerun.corner()["vdd"])
 
     # SUPPLIES AND SOURCES
-    # The run starts awake from an operating point in the reset state with the clock low, which gives
-    # every plate a DC path; wake-up is not the subject here.
-    lines += ["vdd vdd 0 {vdd}", "vddh vddh 0 {vdd}", "vpd pd 0 0"]
+    # The run starts from rest and ramps the supplies with pd low. Its operating point failed at
+    # slow_cold, since the plates have no DC path of their own; the block is awake and settled
+    # half a microsecond after the ramp, before the first slot.
+    lines += ["vdd vdd 0 pwl(0 0 %g {vdd})" % RAMP, "vddh vddh 0 pwl(0 0 %g {vdd})" % RAMP, "vpd pd 0 0"]
     for name, level in (("refp", 0.8), ("refn", 0.3), ("vcm", 0.55)):
-        lines += ["v%s %s_src 0 %g" % (name, name, level), "r%s %s_src %s 10" % (name, name, name),
-                  "c%s %s 0 1n" % (name, name)]
+        lines += ["v%s %s_src 0 pwl(0 0 %g %g)" % (name, name, RAMP, level),
+                  "r%s %s_src %s 10" % (name, name, name), "c%s %s 0 1n" % (name, name)]
     lines += ["rinp vinp inp 1k", "rinn vinn inn 1k"]
     for sign, node in ((1, "vinp"), (-1, "vinn")):
         level = 0.55 + sign * slots[0]["vin"] / 2
@@ -183,7 +185,7 @@ def deck(episodes, options=""):
     # RUN
     nodes = ["v(outp)", "v(outn)", "v(cmpclk)", "v(ph1)", "v(ph2)", "v(a_top)", "v(b_top)", "v(outh)",
              "v(outl)"] + held_nodes()
-    lines += [".control", "save " + " ".join(nodes), "tran %g %.6g" % (STEP, slot_start(len(slots))),
+    lines += [".control", "save " + " ".join(nodes), "tran %g %.6g uic" % (STEP, slot_start(len(slots))),
               "let residue = v(outp) - v(outn)", held_vector("a"), held_vector("b"),
               "wrdata characterise.txt residue v(cmpclk) v(ph1) v(ph2) v(a_top) v(b_top) held_a held_b"
               " v(outh) v(outl)",

@@ -4,6 +4,7 @@ read back, and committed with pd stepped across the commit edge."""
 import bisect
 import random
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import spicerun
@@ -321,22 +322,26 @@ def main():
     here = spicerun.corner()
     vdd = here["vdd"]
     folder = Path(here["dir"])
-    valid_errors = ramp_run(vdd, folder / "ramp")
+    with ThreadPoolExecutor(3 + len(START_STATES)) as pool:
+        ramp = pool.submit(ramp_run, vdd, folder / "ramp")
+        cycle = pool.submit(cycle_run, vdd, folder / "cycle")
+        steps = pool.submit(step_run, vdd, folder / "steps")
+        starts = {state: pool.submit(start_run, vdd, state, folder / ("start_" + state))
+                  for state in START_STATES}
+        valid_errors = ramp.result()
+        cycle_errors, vddl = cycle.result()
+        torn = steps.result()
+        start_errors = {state: run.result() for state, run in starts.items()}
+
     print("ramp_valid_errors = %d" % valid_errors)
-    errors = valid_errors
-    found, vddl = cycle_run(vdd, folder / "cycle")
-    print("cycle_bit_errors = %d" % found)
+    print("cycle_bit_errors = %d" % cycle_errors)
     print("vddl_power_down_v = %.4f" % vddl)
-    errors += found
-    torn = step_run(vdd, folder / "steps")
     print("torn_bits = %d" % torn)
-    errors += torn
     for state in START_STATES:
-        found = start_run(vdd, state, folder / ("start_" + state))
-        print("start_%s_bit_errors = %d" % (state, found))
-        errors += found
+        print("start_%s_bit_errors = %d" % (state, start_errors[state]))
     print("fallback_runs = %d" % len(spicerun.FALLBACK_RUNS))
-    print("bit_errors = %d" % errors)
+    print(spicerun.cpu_figures())
+    print("bit_errors = %d" % (valid_errors + cycle_errors + torn + sum(start_errors.values())))
 
 
 if __name__ == "__main__":

@@ -8,6 +8,7 @@ and within 1 LSB; a start before 0.5 us is not tried, so 0.5 is the least figure
 can print.
 """
 
+import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -66,9 +67,9 @@ def pd_in_s15():
     first = conversion_after(0.5)
     assert_at = first.slot(15) + macro.SLOT / 2
     release_at = assert_at + 0.2e-6
-    # The hub strobes again once the wake-up limit has passed; an earlier strobe meets a sequencer
-    # still held in reset by the power-good detector, and is ignored.
-    second = macro.Conversion(round((release_at + WAKEUP_LIMIT_US * 1e-6) / macro.PERIOD) - 1, vin=VIN)
+    # The next S0 is the first clock edge at least the first start after this release. A strobe
+    # that meets a sequencer still held in reset by the power-good detector is ignored.
+    second = macro.Conversion(math.ceil((release_at + FIRST_US * 1e-6) / macro.PERIOD) - 1, vin=VIN)
     stimulus = macro.Stimulus(conversions=[first, second], pd_release=release_time(),
                               pd_again=[(assert_at, release_at)])
     stop = second.slot(24) + macro.SLOT

@@ -47,6 +47,57 @@ of the same deck, each run once at typical:
      - 46
      - too small a time step during the supply ramp, as with 3 ns before
 
+Solver settings and the start were tried on the same 0.5 us cut, with the netlist of commit
+dfe8122 at typical, seven runs at once on the eight cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - CPU (s)
+     - Time points
+     - Newton iterations
+   * - As in CI
+     - 125
+     - 857
+     - 4249
+   * - abstol=1e-10, vntol=1e-5
+     - 131
+     - 864
+     - 4218
+   * - chgtol=1e-13, alone or with the line above
+     - stopped
+     - 145
+     - at 102.9 ns, just after pd falls
+   * - Largest step 2 or 4 ns, trapezoidal or gear
+     - stopped
+     - 23
+     - at 7 to 8.5 ns of the supply ramp
+   * - Largest step 4 ns with xmu=0.45
+     - 123
+     - 588
+     - 4108
+   * - Largest step 3 or 4 ns, a breakpoint every ns over the ramp and the release
+     - stopped
+     - 234
+     - at 86.4 ns, 3 ns after the first clock edge in power-down
+   * - Awake from an operating point, largest step 1 ns
+     - 205
+     - 840
+     - 3140 for the operating point, 4030 after it
+   * - The same, largest step 4 ns
+     - 172
+     - 511
+     - 3140 and 3158
+
+The operating point needed source stepping after gmin stepping failed, and at slow_cold it
+converged only through ngspice's transient operating point. Over 1.65 us that hold a whole
+conversion, the run from the operating point took 20,257 Newton iterations with a 1 ns step and
+17,454 with 4 ns, with the same 26 decisions. A conversion therefore costs about 12,000 Newton
+iterations a simulated microsecond, five a time point. A longer step saves 14% of that, but
+only from the operating point, since every run with the ramp stopped, and the operating point
+itself costs about a quarter of a microsecond. None of these settings is used.
+
 Eight and then 24 copies of a 0.1 us cut started at once took 25.8 to 28.0 s of CPU each, against
 25.5 s alone, so sharing the eight cores among many runs costs almost no CPU.
 
@@ -67,6 +118,19 @@ Splitting a bench into fewer, longer runs saves CPU but can cost wall time. Fold
 bench's run with pd in S15 into its first run saves about 370 s of CPU a corner, but leaves four
 runs of about 2500 s that finish alone at the end; a model of eight cores shared by time gives
 81.8 minutes for the folded bench and 80.8 for the split one, so the bench keeps two runs.
+
+Changes since commit dfe8122
+----------------------------
+
+- The characterisation deck starts from rest with a supply ramp instead of an operating point,
+  which failed at slow_cold (design notes). Its first slot comes six clock periods after the ramp
+  instead of three, 0.25 us more of the MDAC block. Run alone at slow_cold it took 1110 s of CPU.
+- The wake-up run with pd in S15 starts its next conversion on the first clock edge at least
+  0.5 us after the second release, the first start of the bench, instead of 1.0 us after it, so
+  it stops at 3.1 us instead of 3.5 us. ``signoff sim`` at slow_cold took 1324 s of CPU for it
+  (gear, after the trapezoidal run stopped in the ramp at 90 s) against 1488 s in the CI run of
+  dfe8122, and met every wake-up row.
+- The retention bench starts its six runs at once.
 
 Changes since commit 50a60cd
 ----------------------------

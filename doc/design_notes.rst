@@ -548,9 +548,12 @@ Characterisation operating point at slow_cold
    tail in convert, the characterisation deck stopped at slow_cold before its first time point:
    'Transient op failed, timestep too small', trouble at refp, under the trapezoidal rule, gear and
    xmu=0.45 alike, so convert, model_agreement and the held-value rows gave no value there. The
-   deck starts awake from an operating point with every switch in its reset state. The same run
-   completed it at the other three corners. Not yet mended; the supply ramp from rest that the
-   conversion runs use, or node sets for the plates, are the next attempts.
+   deck started awake from an operating point with every switch in its reset state, which the
+   plates' missing DC paths make hard to find. A copy without KLU found it only through ngspice's
+   transient operating point, after gmin and source stepping had failed, and then completed in
+   1323 s of CPU. The deck now starts from rest with a 20 ns ramp of the supplies and references
+   and pd low, as the settling deck does, and its first slot comes six clock periods after the
+   ramp. Run alone at slow_cold it completed in 1110 s of CPU.
 
 Open points
 -----------
