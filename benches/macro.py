@@ -96,7 +96,7 @@ def control_pwls(stimulus, vdd):
 
 
 def input_pwl(stimulus, sign):
-    """Each conversion's input from one period before its strobe edge, in S22 of the one before."""
+    """Each conversion's input from one period before its strobe edge, at the start of S20 of the one before."""
     points = []
     for conversion in sorted(stimulus.conversions, key=lambda c: c.start_period):
         level = VCM + sign * conversion.vin / 2

@@ -229,6 +229,34 @@ trapezoidal rule (xmu=0.5), against the CI's reltol=1e-3 and xmu=0.49 (design no
 The final-value figure moves by more than a tenth of its margin, so that setting does not stand
 for it yet (solver_comparison in signoff/pending); the held values of convert were not compared.
 
+The clean-clone CI runs of commit e7272db
+-----------------------------------------
+
+The first run of this commit shared the machine with the retention bench at four corners and with
+runs of the characterisation deck, all started from other login sessions under nice 19. The
+kernel grouped processes by session and gave each group an equal share, so nice held none of them
+back. The rows of nowtel.toml took 6663 s (111 minutes) and convert at slow_hot was stopped by its
+110-minute limit, while its run0 ran again with gear after the trapezoidal rule stopped at
+1.127 us, as it did in the run of dfe8122. The run was stopped in its planted fault. Its figures,
+each met where the row was measured, are in the README, and its CPU is below. The second run was
+made with nothing else on the machine and session grouping off. It took 101 minutes of wall
+time and 40730 s of user CPU and ended SIGNOFF OPEN (exit 0): the rows 5484 s (91 minutes), the
+planted fault 564 s (caught), and the drawn cells' configurations SIGNOFF PASS beside them. convert
+at slow_hot ended last, again after run0's second run with gear.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU of each corner (s)
+     - Note
+   * - convert
+     - 4371 (typical), 4447 (slow_cold), 4451 (fast_hot), 4980 (slow_hot, second run)
+     - characterisation 963 to 1024 s from the supply ramp; at slow_hot run0 ran again with gear
+   * - wakeup
+     - 2618 (typical), 3191 (slow_cold), 2308 (slow_hot), 2408 (fast_hot)
+     - second runs at typical and slow_cold, after stops in the ramp under the trapezoidal rule
+
 The clean-clone CI run of commit dfe8122
 ----------------------------------------
 
@@ -293,7 +321,7 @@ What the run measured, each figure read from its run folders:
 Estimate for a whole run
 ------------------------
 
-From single runs of this revision and of commit ef7a938 (``signoff sim``, CPU where the bench
+From the first CI run of commit e7272db and single runs (``signoff sim``, CPU where the bench
 prints it, ngspice's analysis time for decks, loaded machine), a corner and a run at a time:
 
 .. list-table::
@@ -305,12 +333,12 @@ prints it, ngspice's analysis time for decks, loaded machine), a corner and a ru
      - Source
    * - convert
      - two conversion runs, characterisation, trip search, at four corners
-     - 1523, 1602, 823, 30
-     - typical, commit ef7a938
+     - 1703, 1704, 963, 30
+     - typical, first CI run of commit e7272db
    * - wakeup
      - first start and pd in S15, at four corners
-     - 1512, 1358
-     - typical, this revision
+     - 1294, 1014
+     - slow_hot, the same run; typical and slow_cold ran second runs after stops in the ramp
    * - active
      - one at typical, slow_cold and fast_hot
      - 1463, 1617, 1663
@@ -332,7 +360,8 @@ prints it, ngspice's analysis time for decks, loaded machine), a corner and a ru
      - about 500
      -
 
-That is about 610 minutes of CPU for the rows. Shared by time on eight cores the rows take about
+That is about 620 minutes of CPU for the rows, with about 30 more for the second runs that the
+stops in the ramp force. Shared by time on eight cores the rows take about
 78 minutes (the model of the Scheduling section, all runs started at once), the fault about 8 more
 and the build and tests about 3, so about 89 minutes for the whole run against its budget of 60.
 The budget is not met. The whole-macro benches alone need about 540 of the 610 minutes, against
@@ -340,6 +369,7 @@ their share of 35 minutes of the machine (280 minutes of CPU). At about 380 s of
 microsecond of the whole macro, that share holds some 44 us over all corners, while the rows ask
 for about 85 (eight conversions and a characterisation for convert, a wake-up search and the S15
 run for wakeup, at four corners, and the gate-level conversion of active at three, counted
-twice). The levers left are the device count (the OTA's fingers, at most 11% of a whole-macro
-run, see above) and fewer conversions a corner, which the rows and the plan's benches do not allow
-now.
+twice). A conversion costs about 12,000 Newton iterations a simulated microsecond whatever the
+solver settings tried (Where the CPU goes), so the levers left are the device count (the OTA's
+fingers, at most 11% of a whole-macro run) and fewer conversions a corner, which the rows and the
+plan's benches do not allow now.

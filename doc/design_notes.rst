@@ -240,6 +240,31 @@ Output moving before the strobe
    opening of the top plates (see Model), so the gap moves only the decisions, which the redundancy
    absorbs.
 
+CMFB release before the strobe
+   A copy of the characterisation deck with a zero-volt source in every branch of outp and outn
+   (OTA, CMFB, capacitor array, each comparator), extracted MDAC of commit dfe8122, first three
+   episodes at typical and fast_hot, showed where the output's movement between the opening of the
+   top plates and the strobe comes from. In that window the CMFB gives up a differential charge that
+   follows the residue (0.63 fC at 0.36 V, typical), while the comparators take less than 0.1 fC.
+   The CMFB's refresh sets let go one gate after the late phase falls, about 200 ps ahead of the
+   strobe. A delay of both CMFB phases by a dlygate4sd3 after an inv_4, so that the sets let go
+   after the strobe, was tried on the whole characterisation deck: the movement went from 0.456 to
+   0.114 mV at typical, 0.226 to 0.199 mV at fast_hot and 0.391 to 0.216 mV at slow_cold. The
+   change is not in the design yet, since the convert bench has not been run with it, and the strobe
+   delay, read from crossings across 100 to 290 ps time steps, moved by -115 to +32 ps at slow_cold,
+   which a finer run must settle first. This is the second attempt at held_before_strobe.
+
+Input step through the drawn input tracks
+   In the convert runs the next conversion's input changes at the start of S20 of the conversion
+   before, as pair A's top plates open at the end of S19 with its bottom plates still on the
+   residue. The extracted caparray couples inp into outp by 9.9 fF but inn into outn by only
+   0.08 fF, since the inp track runs beside the outp track. Read again from the waveforms of the CI
+   run of commit dfe8122 through the bench's own code, without those slots the movement is 0.218,
+   0.249 and 0.246 mV at fast_hot, typical and slow_hot against 0.632, 0.304 and 0.446 mV, and the
+   held error 0.315, 0.312 and 0.278 mV against 0.432, 0.537 and 0.543 mV. The inputs need tracks
+   of their own between quiet tracks in the drawn array, and a_top and b_top couple unequally too
+   (b_top 0.98 fF into cf_an against 0.09 fF into cf_ap). Not redrawn yet.
+
 Tolerances of the characterisation
    The characterisation deck of the convert run at fast_hot (commit ef7a938, extracted) was run
    again with reltol=1e-4 and xmu=0.5, the undamped trapezoidal rule, in 2049 s of CPU against

@@ -161,8 +161,9 @@ the model its own block characterisation.
        pair's top-plate control.
      - high
      - The strobe rises on the late phase, 389 ps (fast_hot) to 634 ps (slow_cold) after the
-       top-plate control has fallen. The OTA output still moves 0.7 to 1.5 mV before the strobe, so
-       the 0.25 mV bound is not met yet.
+       top-plate control has fallen. The OTA output still moves 0.30 to 0.63 mV before the strobe
+       (CI run of commit e7272db), mostly from the next input's step through the drawn input tracks
+       and from the CMFB's release ahead of the strobe, so the 0.25 mV bound is not met yet.
      - ``convert`` at every corner, own rows held_value and held_before_strobe (both pending).
    * - L4
      - A co-simulated run could hang in Icarus's bridge, and a hung run fails the whole CI run.
@@ -178,9 +179,10 @@ the model its own block characterisation.
        from rest with the weight table on a source of its own, the planted circuit fault reruns
        the settling bench instead of convert, and the drawn cells' configurations run beside
        nowtel.toml; every bench prints the CPU of its runs.
-     - doc/cpu.rst, from single runs and the clean-clone CI runs of commits 7b8b835 and dfe8122.
-       The run of dfe8122 took 106 minutes, over its 60-minute budget. The retention bench is kept
-       out of the CI run for its CPU (pending).
+     - doc/cpu.rst, from single runs and the clean-clone CI runs of commits 7b8b835, dfe8122 and
+       e7272db. The run of dfe8122 took 106 minutes, over its 60-minute budget, and no setting of
+       the solver or start tried since cuts the cost of a simulated microsecond by more than 14%.
+       The retention bench is kept out of the CI run for its CPU (pending).
    * - L6
      - The settling bench applied its decisions 1 ns after the clock edge, ahead of the phases at
        the slow corners, so it timed a corrupted step.

@@ -28,29 +28,28 @@ The OTA, CMFB and capacitor array are drawn and extracted (capacitance only); ev
 simulated from its schematic with estimated wire loads. The column of this revision holds the
 extracted cells wherever a bench holds them (convert, wakeup, active, powerdown, settling, loop),
 and the schematic column gives the first landing (CI run of commit b5b7f0e, doc/results.md) for
-comparison. Unless the run column says otherwise, a figure comes from the clean-clone CI run of
-commit dfe8122 (doc/cpu.rst), whose figures agree with the `signoff sim` runs that the run column
-names, and the worst corner is named. Rows that are not met, and parts not built yet, are listed
-in signoff/pending.
+comparison. Unless the run column says otherwise, a figure comes from the first clean-clone CI
+run of commit e7272db (doc/cpu.rst), and the worst corner is named. Rows that are not met, and
+parts not built yet, are listed in signoff/pending.
 
 | Row | Limit | Schematic (b5b7f0e) | This revision | Worst corner | Run | Status |
 |---|---|---|---|---|---|---|
-| convert_typical, convert: code error, 8 DC inputs | <= 4 LSB | 2.04, 2.24 LSB (fast_hot) | 0.8 LSB | typical, slow_hot, fast_hot | clean-clone CI run of commit dfe8122; at slow_cold the characterisation deck's operating point failed, so convert gave no value there | met at three corners, open at slow_cold |
-| model_agreement | <= 2 LSB | 9.1 LSB (fast_hot) | 0.188 LSB | slow_hot | the same run (0.125 LSB at typical and fast_hot); no value at slow_cold | open at slow_cold |
-| wakeup | <= 1.0 us | 0.5 us | 0.5 us | every corner | wakeup of the CI run (earlier downward search); the search of this revision (first start 0.5 us, reference 2.5 us) gave 0.5 us at typical in `signoff sim` | met, stretch met |
-| pd_abandons_conversion, pd_next_conversion_valid (own rows) | 0 stale, 1 valid | 0, 1 | 0, 1 | every corner | wakeup, the second strobe 1 us after release; typical again in `signoff sim` of this revision | met |
-| pd_current | <= 3 uA | 4.61 uA | 2.87 uA | fast_hot | `signoff sim signoff/nowtel.toml powerdown --corner fast_hot` after the OTA's settling work, from rest, periods ten and eleven, with the weight table's 0.70 uA counted (the CI run stopped the earlier deck at its 60-minute limit) | met |
-| active_current | <= 1.1 mA | 0.74 mA | 0.851 mA | typical | active with gear integration, `signoff sim` at typical after the OTA's 330 uA tail (0.753 mA before it) | met |
-| settling | <= 35 ns | 29.7 ns (fast_hot) | 32.9 ns | slow_cold | settling, `signoff sim signoff/nowtel.toml BENCH --corner C` at every corner after the OTA's faster boosters and 330 uA tail (28.0 ns at slow_hot, 39.6 ns before); crossed corners in doc/crossed.md | met |
-| settling_final (own row) | <= 1% | | 0.80% | fast_hot | settling, the same runs | met |
-| ota_phase_margin | >= 55 deg | 82.7 deg | 81.9 deg | fast_hot | loop, the same runs | met |
-| cm_phase_margin | >= 45 deg | 71.9 deg | 71.0 deg | slow_cold | loop, the same runs | met |
-| booster_*_margin (own rows) | >= 60 deg | | 65.6 deg | fast_hot (PMOS-side booster) | loop, the same runs | met |
-| startup | <= 1.0 us | 0.243 us | 0.290 us | slow_hot | startup, the same runs | met |
+| convert_typical, convert: code error, 8 DC inputs | <= 4 LSB | 2.04, 2.24 LSB (fast_hot) | 0.8 LSB | typical, fast_hot (0.52 LSB at slow_cold) | convert; slow_hot from the second CI run of the same commit, whose convert at slow_hot the first run's time limit stopped | met |
+| model_agreement | <= 2 LSB | 9.1 LSB (fast_hot) | 0.312 LSB | slow_cold, slow_hot | the same runs (0.062 LSB at typical, 0.188 at fast_hot) | met |
+| wakeup | <= 1.0 us | 0.5 us | 0.5 us | every corner | wakeup (first start 0.5 us, reference 2.5 us) | met, stretch met |
+| pd_abandons_conversion, pd_next_conversion_valid (own rows) | 0 stale, 1 valid | 0, 1 | 0, 1 | every corner | wakeup, the second strobe at least 0.5 us after the second release | met |
+| pd_current | <= 3 uA | 4.61 uA | 2.87 uA | fast_hot | powerdown, from rest, periods ten and eleven, with the weight table's 0.70 uA counted | met |
+| active_current | <= 1.1 mA | 0.74 mA | 0.851 mA | typical | active with gear integration | met |
+| settling | <= 35 ns | 29.7 ns (fast_hot) | 32.9 ns | slow_cold | settling (20.3 ns at fast_hot); crossed corners in doc/crossed.md | met |
+| settling_final (own row) | <= 1% | | 0.80% | fast_hot | settling | met |
+| ota_phase_margin | >= 55 deg | 82.7 deg | 81.9 deg | fast_hot | loop | met |
+| cm_phase_margin | >= 45 deg | 71.9 deg | 71.0 deg | slow_cold | loop | met |
+| booster_*_margin (own rows) | >= 60 deg | | 65.6 deg | fast_hot (PMOS-side booster) | loop | met |
+| startup | <= 1.0 us | 0.243 us | 0.290 us | slow_hot | startup | met |
 | comparator_offset, 16 samples | <= 60 mV | 21.6 mV | 21.6 mV | fast_hot | comparator | met |
-| convert_gates (own row), synthesised sequencer | <= 4 LSB | 3.8 LSB | 0.2 LSB | every corner of the row | active with gear integration, `signoff sim` of this revision at typical, slow_cold and fast_hot (the CI run's trapezoidal run at slow_cold stopped with a too small time step) | met |
-| held_value, held_before_strobe (own rows) | <= 0.25 mV | | 0.54 mV, 0.63 mV | slow_hot and typical, fast_hot | the same run; no value at slow_cold | missed |
-| retention | 0 bit errors | | 0 in parts, typical only | typical | parts of benches/retention.py, outside CI | not in the CI run |
+| convert_gates (own row), synthesised sequencer | <= 4 LSB | 3.8 LSB | 0.2 LSB | every corner of the row | active with gear integration at typical, slow_cold and fast_hot | met |
+| held_value, held_before_strobe (own rows) | <= 0.25 mV | | 0.59 mV, 0.63 mV | slow_hot, fast_hot | convert, both CI runs of commit e7272db, slow_hot from the second | missed |
+| retention | 0 bit errors | | 0 in parts, typical only | typical | parts of benches/retention.py, outside CI; the whole bench at four corners was stopped by its time limit | not in the CI run |
 | sndr, inl, logic rows | | | | | | not built yet |
 
 The three drawn cells pass DRC, LVS and their own rows in their configurations (doc/layout.rst).
