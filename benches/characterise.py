@@ -143,11 +143,9 @@ def deck(episodes, options=""):
     # The run starts from rest and ramps the supplies with pd low. Its operating point failed at
     # slow_cold, since the plates have no DC path of their own; the block is awake and settled
     # half a microsecond after the ramp, before the first slot.
-    lines += ["vdd vdd 0 pwl(0 0 %g {vdd})" % RAMP, "vddh vddh 0 pwl(0 0 %g {vdd})" % RAMP, "vpd pd 0 0"]
-    for name, level in (("refp", 0.8), ("refn", 0.3), ("vcm", 0.55)):
-        lines += ["v%s %s_src 0 pwl(0 0 %g %g)" % (name, name, RAMP, level),
-                  "r%s %s_src %s 10" % (name, name, name), "c%s %s 0 1n" % (name, name)]
-    lines += ["rinp vinp inp 1k", "rinn vinn inn 1k"]
+    lines += ["vdd vdd 0 pwl(0 0 %g {vdd})" % RAMP, "vddh vddh 0 pwl(0 0 %g {vdd})" % RAMP, "vpd pd 0 0",
+              ".include %s" % (spicerun.ROOT / "benches/hub.sp"),
+              "xsources inp inn refp refn vcm vinp vinn 0 nowtel_sources ramp=%g" % RAMP]
     for sign, node in ((1, "vinp"), (-1, "vinn")):
         level = 0.55 + sign * slots[0]["vin"] / 2
         points = [(0.0, level)]
