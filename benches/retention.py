@@ -1,5 +1,9 @@
 """Retention bench: the committed weight table written through its vdd strobe, held through power-down,
-read back, and committed with pd stepped across the commit edge."""
+read back, and committed with pd stepped across the commit edge.
+
+The sequencer's gate netlist and the phase generator sit behind the header in the three start runs
+only. The supply-ramp, write and power-down run and the pd-step run hold the header, the table and
+the hub's buffers, since nothing behind the header acts on the table there."""
 
 import bisect
 import random
@@ -17,6 +21,8 @@ LAYOUT_SEED = 11
 START_STATES = ["random", "zero", "one"]
 # pd offsets from the commit edge: every 50 ps within 250 ps of it, every 250 ps out to 1 ns
 PD_OFFSETS = [k * 50e-12 for k in range(-5, 6)] + [k * 250e-12 for k in (-4, -3, -2, 2, 3, 4)]
+RAMP_MAX_STEP = 5e-9                 # runs without the sequencer, from a supply ramp
+RUNS_AT_ONCE = 3
 
 
 # TABLE LAYOUT
@@ -94,9 +100,10 @@ def torn_bits(table, old, new):
 
 
 # DECK
-def pwl(events, vdd, start=False, ramp=True, rise=100e-12):
+def pwl(events, vdd, start=False, ramp=True, rise=100e-12, corners=()):
     """A PWL of logic levels from (time, level) events, from level START at time 0. With RAMP the
-    level ramps with the supply over its first 20 ns."""
+    level ramps with the supply over its first 20 ns. CORNERS are times after the last event at
+    which the level is repeated."""
     points = [(0.0, 0.0), (20e-9, vdd if start else 0.0)] if ramp else [(0.0, vdd if start else 0.0)]
     level = start
     for time, new in sorted(events):
@@ -105,7 +112,16 @@ def pwl(events, vdd, start=False, ramp=True, rise=100e-12):
         points.append((time, vdd if level else 0.0))
         points.append((time + rise, vdd if new else 0.0))
         level = new
+    points += [(time, vdd if level else 0.0) for time in corners if time > points[-1][0]]
     return "pwl(" + " ".join("%.6g %.6g" % point for point in points) + ")"
+
+
+def supply_ramp(vdd, rise=20e-9, corners=40):
+    """A straight supply ramp from 0 to VDD with a corner every RISE / CORNERS. Each corner is a
+    breakpoint, which holds the time step short through the ramp while the run's largest step
+    stays long after it."""
+    points = " ".join("%.6g %.6g" % (rise * k / corners, vdd * k / corners) for k in range(corners + 1))
+    return "pwl(%s)" % points
 
 
 def flip_flops():
@@ -131,14 +147,16 @@ def steering(state):
 
 def holding(table, vdd):
     """Initial conditions that put TABLE into the array, set the valid bit, and start the header's
-    registers in power-down (pd seen at two edges, iso asserted)."""
-    items = []
+    registers in power-down (pd seen at two edges, iso asserted) with vddl empty."""
+    # One node a latch and vddl at 0. Each .ic node costs a scan of the whole matrix at every
+    # iteration of the operating point, and a vddl left free sent it into gmin stepping.
+    items = ["v(vddl)=0"]
     for name, high in (("xpdr", True), ("xpdr2", True), ("xg1", False), ("xg2", False)):
-        items.append("v(xheader.%s.net5)=%g v(xheader.%s.net2)=%g" % (name, vdd * high, name, vdd * (not high)))
-    items.append("v(xretention.xstart.net5)=0 v(xretention.xstart.net2)=%g" % vdd)
+        items.append("v(xheader.%s.net5)=%g" % (name, vdd * high))
+    items.append("v(xretention.xstart.net5)=0")
     for bit, level in table.items():
-        items.append("v(q%s)=%d v(xretention.xb%s.qb)=%d" % (bit, level, bit, not level))
-    items.append("v(valid)=1 v(xretention.xvalid.qb)=0")
+        items.append("v(q%s)=%g" % (bit, vdd * level))
+    items.append("v(valid)=%g" % vdd)
     lines, line = [], ".ic"
     for item in items:
         if len(line) + len(item) > 100:
@@ -149,19 +167,21 @@ def holding(table, vdd):
 
 
 def deck(vdd, events, stop, title, start=(False, False, False, False), ramp=False, table=None,
-         sequencer_state=None, max_step=0.0):
+         sequencer_state=None, max_step=0.0, first_edge=PERIOD, gear=False, pd_corners=()):
     """The header, the table and the hub's buffers, with the sequencer behind the header if a state
     is given. EVENTS maps pd_in, commit_in, data_a_in and data_b_in to (time, level) lists, and
     START holds their levels at time 0. With RAMP the supplies ramp from 0, otherwise the run starts
-    from an operating point with TABLE held in the array."""
+    from an operating point with TABLE held in the array. The clock first rises at FIRST_EDGE. PD_CORNERS
+    are breakpoints in the pd source after its last event."""
     table_mask = mask()
     lines = ["* " + title, spicerun.header()]
     lines.append(".include %s" % spicerun.STDCELLS)
     if sequencer_state:
         lines.append(".include %s" % (spicerun.ROOT / "spice/nowtel_sequencer.sp"))
-    supply = "pwl(0 0 20n %g)" % vdd if ramp else "%g" % vdd
+    supply = supply_ramp(vdd) if ramp else "%g" % vdd
     names = ["pd_in", "commit_in", "data_a_in", "data_b_in"]
     level = {name: pwl(events.get(name, []), vdd, start[k], ramp) for k, name in enumerate(names)}
+    level["pd_in"] = pwl(events.get("pd_in", []), vdd, start[0], ramp, corners=pd_corners)
     lines += [
         ".param vdd=%g" % vdd,
         "",
@@ -170,7 +190,7 @@ def deck(vdd, events, stop, title, start=(False, False, False, False), ramp=Fals
         "vddh vddh 0 %s" % supply,
         "",
         "* HUB",
-        "vclk clk_in 0 pulse(0 %g %g 100p 100p %g %g)" % (vdd, PERIOD - 50e-12, PERIOD / 2 - 100e-12, PERIOD),
+        "vclk clk_in 0 pulse(0 %g %g 100p 100p %g %g)" % (vdd, first_edge - 50e-12, PERIOD / 2 - 100e-12, PERIOD),
         "xclk clk clk_in vddh 0 sg13g2_buf_2",
         "xwclk clk 0 cparasitic c=20f",
         "vpd pd_in 0 %s" % level["pd_in"],
@@ -204,6 +224,8 @@ def deck(vdd, events, stop, title, start=(False, False, False, False), ramp=Fals
         lines += steering(sequencer_state)
     if table is not None:
         lines += holding(table, vdd)
+    if gear:
+        lines.append(".option method=gear")
     saved = ["v(q%s)" % bit for bit in bits()] + ["v(valid)", "v(vddl)", "v(iso)"]
     lines += [
         "",
@@ -221,79 +243,79 @@ def deck(vdd, events, stop, title, start=(False, False, False, False), ramp=Fals
 
 
 # RUNS
-def ramp_run(vdd, folder):
+def cycle_run(vdd, folder):
     """A supply ramp with the commit request and every data line high, which must leave the valid
-    bit clear. Returns its bit errors."""
+    bit clear, then the pattern and its inverse written through the strobe, a whole power-down with
+    the request and the data high while vddl returns, and the read-back. Returns the errors of the
+    valid bit after the ramp, the bit errors after it, and the level of vddl in power-down."""
     p = PERIOD
-    events = {"commit_in": [(1.5 * p, False)]}
-    text = deck(vdd, events, 5 * p, "NOWTEL retention, supply ramp", start=(False, True, True, True), ramp=True)
-    spicerun.run(text, folder, "ramp")
+    pattern = mask()
+    inverse = {bit: not level for bit, level in pattern.items()}
+    events = {
+        "pd_in": [(6.5 * p, True), (10.5 * p, False)],
+        "commit_in": [(1.5 * p, False), (3.5 * p, True), (5.5 * p, False), (8.5 * p, True), (12.5 * p, False)],
+        "data_a_in": [(1.5 * p, False), (3.5 * p, True), (4.5 * p, False), (8.5 * p, True), (12.5 * p, False)],
+        "data_b_in": [(1.5 * p, False), (4.5 * p, True)],
+    }
+    text = deck(vdd, events, 13.9 * p, "NOWTEL retention, supply ramp, writes and power-down",
+                start=(False, True, True, True), ramp=True, max_step=RAMP_MAX_STEP)
+    spicerun.run(text, folder, "cycle")
     columns = read_wrdata(Path(folder) / "table.txt")
-    if sample(columns, "v(iso)", 4.8 * p) > vdd / 2:
-        raise spicerun.SimulationError("iso still asserted after the supply ramp")
-    return int(sample(columns, "v(valid)", 4.8 * p) > vdd / 2)
+    for time in (3.4 * p, 13.8 * p):
+        if sample(columns, "v(iso)", time) > vdd / 2:
+            raise spicerun.SimulationError("iso asserted at %.1f periods" % (time / p))
+    valid_errors = int(sample(columns, "v(valid)", 3.4 * p) > vdd / 2)
+    errors = bit_errors(read_table(columns, 4.8 * p, vdd), pattern)
+    errors += bit_errors(read_table(columns, 5.8 * p, vdd), inverse)
+    errors += bit_errors(read_table(columns, 13.8 * p, vdd), inverse)
+    errors += int(not sample(columns, "v(valid)", 13.8 * p) > vdd / 2)
+    return valid_errors, errors, sample(columns, "v(vddl)", 10.4 * p)
 
 
 def start_run(vdd, state, folder):
     """Power-down with the pattern held, then the release, with the sequencer and the working table
     side coming up in STATE. Returns its bit errors."""
     p = PERIOD
+    release = 5e-9
     high = {"zero": (False, False, False), "one": (True, True, True), "random": (True, True, False)}[state]
+    # The release keeps its place half a period before a rising clock edge, and iso falls two and
+    # a half periods after it. The request and the data fall half a period before that.
+    ends = release + 2.0 * p
     events = {
-        "pd_in": [(0.5 * p, False)],
-        "commit_in": [(2.5 * p, False)],
-        "data_a_in": [(2.5 * p, False)],
-        "data_b_in": [(2.5 * p, False)],
+        "pd_in": [(release, False)],
+        "commit_in": [(ends, False)],
+        "data_a_in": [(ends, False)],
+        "data_b_in": [(ends, False)],
     }
+    read = release + 2.7 * p
     pattern = mask()
-    # The header's turn-on with the sequencer behind it stopped the default step at 44 ns.
-    text = deck(vdd, events, 4 * p, "NOWTEL retention, %s start" % state, start=(True,) + high,
-                table=pattern, sequencer_state=state, max_step=0.25e-9)
+    # The header's turn-on with the sequencer behind it stopped the trapezoidal rule at a 1 ns
+    # step and gear integration once at the same step. Corners of the pd source every 0.25 ns hold
+    # the step short for 20 ns after the release, and each restarts the integration at first order.
+    corners = [release + 0.25e-9 * k for k in range(1, 81)]
+    text = deck(vdd, events, read + 2e-9, "NOWTEL retention, %s start" % state, start=(True,) + high,
+                table=pattern, sequencer_state=state, max_step=2e-9, first_edge=release + 0.5 * p, gear=True,
+                pd_corners=corners)
     spicerun.run(text, folder, "start_" + state)
     columns = read_wrdata(Path(folder) / "table.txt")
-    if sample(columns, "v(iso)", 3.8 * p) > vdd / 2:
+    if sample(columns, "v(iso)", read) > vdd / 2:
         raise spicerun.SimulationError("iso still asserted at the read of the %s start" % state)
-    errors = bit_errors(read_table(columns, 3.8 * p, vdd), pattern)
-    return errors + int(not sample(columns, "v(valid)", 3.8 * p) > vdd / 2)
+    errors = bit_errors(read_table(columns, read, vdd), pattern)
+    return errors + int(not sample(columns, "v(valid)", read) > vdd / 2)
 
 
-def cycle_run(vdd, folder):
-    """The pattern and its inverse written through the strobe, a whole power-down with the request
-    and the data high while vddl returns, and the read-back. Returns its bit errors and the level of
-    vddl in power-down."""
+def step_schedule():
+    """Events, reads and stop time of the run that steps pd across the commit edge. Each read is
+    (time, old table, new table)."""
     p = PERIOD
     pattern = mask()
     inverse = {bit: not level for bit, level in pattern.items()}
-    events = {
-        "pd_in": [(0.5 * p, False), (6.5 * p, True), (10.5 * p, False)],
-        "commit_in": [(3.5 * p, True), (5.5 * p, False), (8.5 * p, True), (12.5 * p, False)],
-        "data_a_in": [(3.5 * p, True), (4.5 * p, False), (8.5 * p, True), (12.5 * p, False)],
-        "data_b_in": [(4.5 * p, True)],
-    }
-    text = deck(vdd, events, 14 * p, "NOWTEL retention, write and power-down", start=(True, False, False, False),
-                table=inverse)
-    spicerun.run(text, folder, "cycle")
-    columns = read_wrdata(Path(folder) / "table.txt")
-    if sample(columns, "v(iso)", 13.8 * p) > vdd / 2:
-        raise spicerun.SimulationError("iso still asserted at the last read")
-    errors = bit_errors(read_table(columns, 4.8 * p, vdd), pattern)
-    errors += bit_errors(read_table(columns, 5.8 * p, vdd), inverse)
-    errors += bit_errors(read_table(columns, 13.8 * p, vdd), inverse)
-    errors += int(not sample(columns, "v(valid)", 13.8 * p) > vdd / 2)
-    return errors, sample(columns, "v(vddl)", 10.4 * p)
-
-
-def step_run(vdd, folder):
-    """One commit a step, with pd rising at each offset from the commit edge and falling half a
-    period after it. A step with pd up before its edge blocks the next edge, so the next step waits
-    two periods after it and one otherwise. Returns the torn bits."""
-    p = PERIOD
-    pattern = mask()
-    inverse = {bit: not level for bit, level in pattern.items()}
-    pd = [(0.5 * p, False)]
-    commit = [(3.5 * p, True)]
-    data_a, data_b = [], []
-    reads = []
+    pd = []
+    # After the supply ramp the edge at three periods writes the inverse, the table that the first
+    # step reads as old.
+    commit = [(2.5 * p, True)]
+    data_a, data_b = [], [(2.5 * p, True)]
+    reads = [(3.8 * p, inverse, inverse)]
     # The request stays high. A step with pd up before its edge blocks the commit at the next edge,
     # and one with pd up after it lets that edge commit the same data again.
     edge = 4 * p
@@ -307,9 +329,16 @@ def step_run(vdd, folder):
         new, old = (pattern, inverse) if writes_pattern else (inverse, pattern)
         reads.append((edge + 0.8 * p, old, new))
     events = {"pd_in": pd, "commit_in": commit, "data_a_in": data_a, "data_b_in": data_b}
-    stop = edge + p
-    text = deck(vdd, events, stop, "NOWTEL retention, pd across the commit edge", start=(True, False, False, False),
-                table=inverse)
+    return events, reads, edge + 0.9 * p
+
+
+def step_run(vdd, folder):
+    """One commit a step, with pd rising at each offset from the commit edge and falling half a
+    period after it. A step with pd up before its edge blocks the next edge, so the next step waits
+    two periods after it and one otherwise. Returns the torn bits."""
+    events, reads, stop = step_schedule()
+    text = deck(vdd, events, stop, "NOWTEL retention, pd across the commit edge", ramp=True,
+                max_step=RAMP_MAX_STEP)
     spicerun.run(text, folder, "steps")
     columns = read_wrdata(Path(folder) / "table.txt")
     torn = 0
@@ -322,20 +351,19 @@ def main():
     here = spicerun.corner()
     vdd = here["vdd"]
     folder = Path(here["dir"])
-    with ThreadPoolExecutor(3 + len(START_STATES)) as pool:
-        ramp = pool.submit(ramp_run, vdd, folder / "ramp")
-        cycle = pool.submit(cycle_run, vdd, folder / "cycle")
+    # Three runs at a time, the longest first, so that the five end close together.
+    with ThreadPoolExecutor(RUNS_AT_ONCE) as pool:
         steps = pool.submit(step_run, vdd, folder / "steps")
         starts = {state: pool.submit(start_run, vdd, state, folder / ("start_" + state))
                   for state in START_STATES}
-        valid_errors = ramp.result()
-        cycle_errors, vddl = cycle.result()
+        cycle = pool.submit(cycle_run, vdd, folder / "cycle")
         torn = steps.result()
         start_errors = {state: run.result() for state, run in starts.items()}
+        valid_errors, cycle_errors, vddl = cycle.result()
 
     print("ramp_valid_errors = %d" % valid_errors)
     print("cycle_bit_errors = %d" % cycle_errors)
-    print("vddl_power_down_v = %.4f" % vddl)
+    print("vddl_power_down_mv = %.3f" % (vddl * 1e3))
     print("torn_bits = %d" % torn)
     for state in START_STATES:
         print("start_%s_bit_errors = %d" % (state, start_errors[state]))
