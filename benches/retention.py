@@ -21,7 +21,7 @@ LAYOUT_SEED = 11
 START_STATES = ["random", "zero", "one"]
 # pd offsets from the commit edge: every 50 ps within 250 ps of it, every 250 ps out to 1 ns
 PD_OFFSETS = [k * 50e-12 for k in range(-5, 6)] + [k * 250e-12 for k in (-4, -3, -2, 2, 3, 4)]
-RAMP_MAX_STEP = 5e-9                 # runs without the sequencer, from a supply ramp
+RAMP_MAX_STEP = 1e-9                 # runs without the sequencer, from a supply ramp
 RUNS_AT_ONCE = 3
 
 
@@ -311,14 +311,14 @@ def step_schedule():
     pattern = mask()
     inverse = {bit: not level for bit, level in pattern.items()}
     pd = []
-    # After the supply ramp the edge at three periods writes the inverse, the table that the first
-    # step reads as old.
-    commit = [(2.5 * p, True)]
-    data_a, data_b = [], [(2.5 * p, True)]
-    reads = [(3.8 * p, inverse, inverse)]
+    # After the supply ramp the edge at four periods writes the inverse, the table that the first
+    # step reads as old. At slow_cold the power-on reset holds iso up to the edge at three periods.
+    commit = [(3.5 * p, True)]
+    data_a, data_b = [], [(3.5 * p, True)]
+    reads = [(4.8 * p, inverse, inverse)]
     # The request stays high. A step with pd up before its edge blocks the commit at the next edge,
     # and one with pd up after it lets that edge commit the same data again.
-    edge = 4 * p
+    edge = 5 * p
     for k, offset in enumerate(PD_OFFSETS):
         if k:
             edge += (1 if PD_OFFSETS[k - 1] > 0 else 2) * p

@@ -432,15 +432,61 @@ Unpowered array from a port named like a parameter
    with its clock still and vddl at 0, draws 0.47 uA from vdd, control logic included.
 
 Retention bench
-   ``signoff sim`` of the retention bench at typical gave no errors in its ramp, write and
-   power-down, and pd-step runs (vddl at 0.0000 V in power-down, no torn word over 17 pd offsets
-   from -1 to +1 ns, 50 ps apart within 250 ps of the edge and 250 ps apart beyond). These runs
-   took about 18 minutes of CPU, six times the share planned for the bench, and the bench's time
-   limit ended it in its first start run with the sequencer, which had stopped with 'Timestep too
-   small' 2 ns after pd fell and was running again with gear integration. The start runs now use a
-   0.25 ns maximum step. Run alone at typical through the bench's own code, the random, all-1 and
-   all-0 starts then read the pattern back whole with the valid bit set, at 476, 426 and 472 s of
-   CPU. The whole bench has not yet run through signoff after that change.
+   The bench makes five runs, three at a time. One ramps the supply with the commit request and
+   the data high (the valid bit must stay clear), writes the pattern and its inverse, and takes
+   the array through a whole power-down with the request and the data high while vddl returns.
+   One steps pd across the commit edge at 17 offsets from -1 to +1 ns, 50 ps apart within 250 ps of
+   the edge and 250 ps apart beyond, after its own supply ramp. Three start from an operating point
+   in power-down with the pattern held and release pd with the sequencer's gate netlist behind the
+   header in the random, all-0 and all-1 states, and read the table after iso falls. Each figure is
+   in the table of results below, from ``signoff sim`` of the bench on the schematic.
+
+   The first version took 2108 s of CPU at typical, in runs of its own code outside signoff: 384 to
+   414 s for each start run, 587 s for the pd steps, 267 s for the write and power-down run and 65 s
+   for the supply ramp. Half of each start run went into its operating point, 4593 time points of
+   the pd steps came from a 1 ns largest step over 2.5 us, and each start run held a 0.25 ns step
+   over 333 ns. Now the runs without the sequencer start from a supply ramp instead of an operating
+   point, the supply-ramp run and the write run are one, and the start runs open 5 ns before the
+   release and end 2.7 periods after it, where iso has fallen, with gear integration.
+
+Operating point with initial conditions
+   A start run needed 451 iterations in its operating point, which took about as long as its
+   transient. A plain operating point of the same deck without the .ic lines took 586 iterations in
+   30 s. For every node under .ic ngspice clears its matrix row at each iteration by a scan over all
+   12,900 equations, so the cost grows with the count of .ic nodes. The array had two a bit. Now
+   each latch gets one node and vddl is held at 0, which also cut the iterations to 307. Starting
+   from rest instead (uic) left the power-on reset's capacitor and the valid cell near 0 V in the
+   first picosecond, because the kit's capacitors do not take the node values, and the reset then
+   cleared the valid bit, so that was dropped.
+
+Long steps in the runs without the sequencer
+   With a 5 ns largest step, the supply-ramp runs stopped with a too small time step at 5.1 ns, on
+   node clk, under the trapezoidal rule and gear integration alike. The supply is now drawn with a
+   corner every 0.5 ns over its 20 ns ramp, and every corner is a breakpoint that keeps the step
+   short through the ramp. With that ramp the runs completed at typical with a 5 ns step (1060 s
+   of CPU for the whole bench, no bit error). At slow_cold the same runs read the valid bit set at
+   1.27 periods, as the power-on reset fell with iso asserted, and a 2 ns step then let iso fall
+   0.29 periods after the release from power-down, before any clock edge, so the request wrote the
+   table while vddl returned (92 bit errors). Copies of the first 11.3 periods at slow_cold that
+   saved the detector's nodes showed g1 and g2 set without an edge on clkc under gear integration
+   at a 2 ns step, and no such change under the trapezoidal rule at 1 ns or 2 ns. We take both
+   events as artefacts of the long steps, since the nodes that moved have no path to do so
+   between clock edges, but that is not proven. pd falls on the clock's falling edge in that run,
+   so a race of run against clk at the gate of clkc is not ruled out either. These runs are back
+   at the 1 ns step that the bench had before.
+
+Header turn-on at a long step
+   With gear integration and a 1 ns largest step, the all-0 start run stopped 2.7 ns after the
+   release on a too small time step, under each fallback too, while the random start passed. The pd
+   source now has a corner every 0.25 ns for 20 ns after the release. Each restarts the integration
+   at first order with a short step while vddl ramps, and the largest step is 2 ns elsewhere.
+
+Power-on reset at slow_cold
+   After the supply ramp the power-on reset ends about 110 ns into the run at slow_cold, against
+   about 70 ns at fast_hot, so iso falls at the third clock edge instead of the second. The pd-step
+   run wrote its first table at the third edge, which iso still blocked at slow_cold, and its first
+   read counted 70 bits against a table that was never written. That write now comes at the fourth
+   edge and the steps follow one period later.
 
 Supply ramps with the header
    The powerdown deck with the header stopped with 'Timestep too small' at 6.5 ns of its 20 ns
