@@ -438,8 +438,52 @@ Retention bench
    One steps pd across the commit edge at 17 offsets from -1 to +1 ns, 50 ps apart within 250 ps of
    the edge and 250 ps apart beyond, after its own supply ramp. Three start from an operating point
    in power-down with the pattern held and release pd with the sequencer's gate netlist behind the
-   header in the random, all-0 and all-1 states, and read the table after iso falls. Each figure is
-   in the table of results below, from ``signoff sim`` of the bench on the schematic.
+   header in the random, all-0 and all-1 states, and read the table after iso falls. The figures
+   below come from ``signoff sim`` of the bench on the schematic at commit 70990ca, one corner at a
+   time, with the machine shared with other work. CPU is ngspice's own, summed over the five runs.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Bit errors
+        - vddl in power-down (mV)
+        - CPU (s)
+        - Wall (s)
+      * - typical
+        - 0
+        - 0.043
+        - 1325 (pd steps 507, write and power-down 223, starts 176 to 234)
+        - 510
+      * - slow_cold
+        - 0
+        - 1.212
+        - 1823 (pd steps 550, write and power-down 218, starts 193 to 437)
+        - 679
+      * - fast_hot
+        - 1 (valid bit after the supply ramp)
+        - 0.094
+        - 1402 (pd steps 558, write and power-down 225, starts 199 to 212)
+        - 562
+      * - slow_hot
+        - not run
+        -
+        -
+        -
+
+   The bench needs 22 to 30 CPU-minutes a corner, against the 8 that its share in the CI budget
+   allows.
+
+Valid bit set after the supply ramp at fast_hot
+   In the supply-ramp run at fast_hot iso fell at 0.84 periods, as the power-on reset ended and
+   before any clock edge, and rose again just after the edge at one period. The commit request,
+   high through the ramp until 1.5 periods, committed at that edge and the valid bit was set at
+   1.04 periods. The table was written again afterwards, so only the valid bit counts as an error.
+   With the clock low, g2 should hold its reset state when run rises, so this looks like the
+   artefact that set g1 and g2 without a clock edge at slow_cold (next note), but the run saved
+   neither g2 nor clkc and the cause is not traced. If it is real, the table can be marked valid
+   with whatever the working table side drives at power-up, which is the case that iso exists to
+   block.
 
    The first version took 2108 s of CPU at typical, in runs of its own code outside signoff: 384 to
    414 s for each start run, 587 s for the pd steps, 267 s for the write and power-down run and 65 s
@@ -476,8 +520,9 @@ Long steps in the runs without the sequencer
    at the 1 ns step that the bench had before.
 
 Header turn-on at a long step
-   With gear integration and a 1 ns largest step, the all-0 start run stopped 2.7 ns after the
-   release on a too small time step, under each fallback too, while the random start passed. The pd
+   With gear integration and a 1 ns largest step, the all-0 and all-1 start runs stopped on a too
+   small time step 2.7 and 3.3 ns after the release, under each fallback too, while the random
+   start passed. The pd
    source now has a corner every 0.25 ns for 20 ns after the release. Each restarts the integration
    at first order with a short step while vddl ramps, and the largest step is 2 ns elsewhere.
 
