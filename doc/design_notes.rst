@@ -480,7 +480,7 @@ Valid bit set after the supply ramp at fast_hot
    high through the ramp until 1.5 periods, committed at that edge and the valid bit was set at
    1.04 periods. The table was written again afterwards, so only the valid bit counts as an error.
    With the clock low, g2 should hold its reset state when run rises, so this looks like the
-   artefact that set g1 and g2 without a clock edge at slow_cold (next note), but the run saved
+   artefact that set g1 and g2 without a clock edge at slow_cold (Long steps in the runs without the sequencer), but the run saved
    neither g2 nor clkc and the cause is not traced. If it is real, the table can be marked valid
    with whatever the working table side drives at power-up, which is the case that iso exists to
    block.
