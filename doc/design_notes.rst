@@ -386,6 +386,51 @@ Active deck stops on refp
    fast_hot after the OTA change, each run about 25 minutes of CPU. The cause of the stops on refp
    is not found; the clean-clone CI run of commit dfe8122 read the same codes.
 
+Charge tolerance and latch decisions
+   The three stops below come from one cause. ngspice's truncation-error test takes its charge
+   floor from chgtol, 1e-14 C by default, which is more than the whole charge swing of a logic or
+   latch node (a few fC). The test therefore never limits the step on those nodes, and the
+   trapezoidal rule crosses a latch decision in one or a few steps of 0.1 to 1 ns. The step after
+   it failed to converge at every size down to 1.25e-21 s. The node that ngspice then names says
+   little: refp is the first node in its order that no voltage source holds, so a solution that
+   fails everywhere is reported on refp, and the other stops named no node at all. The whole-macro
+   decks (convert and wakeup) now set chgtol=1e-16, which puts the floor below those charges, and
+   each copy below then passed its stop under the trapezoidal rule. The copies are the decks of
+   the clean-clone CI run of commit e7272db (extracted OTA, CMFB and capacitor array, the rest
+   schematic), each run alone.
+
+Wake-up stop at typical
+   Both wake-up runs stopped at 80.5 ns, before the first clock edge at 83.3 ns. The power-on
+   reset ends there, no source edge limits the step, and ngspice ran at its 1 ns maximum step. In
+   the single step ending at 80.5 ns run rose, the power-good detector's comparator decided and
+   Xg1's output went to 1.18 V with its clock clkc at 0, a state that the flip-flop cannot reach.
+   A copy with a 20 ps maximum step has g1 rising at 83.73 ns on the clock edge. With chgtol=1e-15
+   the copy passed but g1 still rose early (80.68 ns); with 1e-16 it rose at 83.74 ns and the copy
+   ran to 250 ns in 106 s of CPU. Up to 80 ns the unfixed run and the 20 ps copy agree within
+   35 mV on run and 0.2 mV on porc. The CI run's gear copy had stopped at 79.4 ns.
+
+Wake-up stop at slow_cold on refp
+   Both runs stopped at 209.2 ns, 0.7 ns after the clock fell and the detector's comparator was
+   strobed. Through its decision the steps grew from 50 to 150 ps while Xg1's master latch was
+   still switching (one of its nodes at 0.51 V). The last accepted state agrees with the fixed copy
+   within 75 mV, so the failure lies in the step that followed. With chgtol=1e-16 the steps stay
+   at 15 to 25 ps, good crosses mid-rail within 10 ps of the unfixed run, refp, refn and vcm differ
+   by less than 0.1 uV and vcmi by 0.3 mV up to the stop, and the copy ran to 260 ns in 102 s of
+   CPU.
+
+Convert stop at slow_hot
+   Run0 stopped at 1.12707 us, 2 ns after the clock edge that ends S10 of its first conversion,
+   while both comparators were half way through their evaluation (cmpclk at 0.76 V), ph1 had
+   fallen and pair A's summing and DAC switches were opening. Steps there were 70 to 170 ps, and
+   six phase-generator nodes (ph1e among them) alternated in sign by 6 to 15 mV from step to step,
+   the trapezoidal rule's undamped mode. The OSDI warnings of resistors exceeding vmax are printed
+   only during the failing iterations and come from the OTA, bias, ladder and header resistors
+   alike, so the whole Newton iterate diverged there rather than one extracted resistor. With
+   chgtol=1e-16 the median step in the last nanosecond is 18 ps, no node rings, and the copy
+   passed to 1.14 us in 750 s of CPU, against 332 s for the unfixed run to its stop. res0 at
+   1.1235 us is -0.398807 V unfixed, -0.398821 V fixed and -0.398810 V under gear, and every clock
+   and phase edge before the stop moves by less than 0.1 ns.
+
 Mid-rail transmission gates
    Gates of 1u/2u gave 72 kohm at slow_cold. 2u/4u gives 28 kohm, a 15 ns time constant on Cf,
    within the 417 ns of a Vfix sample.
