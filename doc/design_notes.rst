@@ -399,6 +399,15 @@ Charge tolerance and latch decisions
    the clean-clone CI run of commit e7272db (extracted OTA, CMFB and capacitor array, the rest
    schematic), each run alone.
 
+   The fix costs CPU, because every logic edge is now followed. The whole run0 deck of convert at
+   slow_hot (4.7 us) completed under the trapezoidal rule in 4128 s of CPU (44810 time points,
+   11794 of them rejected), against 342 s to the stop and 2085 s for the gear run in CI, and
+   1633 s for run1, which completes there without the fix. Its four conversions give the same raw
+   codes as the CI gear run, and their residues agree within 0.4 mV over the first five positions.
+   The wake-up run with pd in S15 at typical completed in 2499 s, against 1108 s for its three runs
+   in CI (trapezoidal and gear to their stops, then xmu=0.45), with the same 13 decisions and
+   residues within 0.06 mV over the first seven positions.
+
 Wake-up stop at typical
    Both wake-up runs stopped at 80.5 ns, before the first clock edge at 83.3 ns. The power-on
    reset ends there, no source edge limits the step, and ngspice ran at its 1 ns maximum step. In
