@@ -397,7 +397,8 @@ Charge tolerance and latch decisions
    decks (convert and wakeup) now set chgtol=1e-16, which puts the floor below those charges, and
    each copy below then passed its stop under the trapezoidal rule. The copies are the decks of
    the clean-clone CI run of commit e7272db (extracted OTA, CMFB and capacitor array, the rest
-   schematic), each run alone.
+   schematic), each run alone. The co-simulation bridges, suspected earlier, play no part: at the
+   typical stop no input of the sequencer's bridges changes.
 
    The fix costs CPU, because every logic edge is now followed. The whole run0 deck of convert at
    slow_hot (4.7 us) completed under the trapezoidal rule in 4128 s of CPU (44810 time points,
@@ -406,7 +407,9 @@ Charge tolerance and latch decisions
    codes as the CI gear run, and their residues agree within 0.4 mV over the first five positions.
    The wake-up run with pd in S15 at typical completed in 2499 s, against 1108 s for its three runs
    in CI (trapezoidal and gear to their stops, then xmu=0.45), with the same 13 decisions and
-   residues within 0.06 mV over the first seven positions.
+   residues within 0.06 mV over the first seven positions. chgtol=3e-16 also passed the typical
+   and slow_hot stops, with 7 to 20% less CPU in the short copies, and was not run at slow_cold,
+   so 1e-16 is kept as a margin below the 1e-15 that still left a false state at typical.
 
 Wake-up stop at typical
    Both wake-up runs stopped at 80.5 ns, before the first clock edge at 83.3 ns. The power-on
