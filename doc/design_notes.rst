@@ -407,7 +407,10 @@ Charge tolerance and latch decisions
    codes as the CI gear run, and their residues agree within 0.4 mV over the first five positions.
    The wake-up run with pd in S15 at typical completed in 2499 s, against 1108 s for its three runs
    in CI (trapezoidal and gear to their stops, then xmu=0.45), with the same 13 decisions and
-   residues within 0.06 mV over the first seven positions. chgtol=3e-16 also passed the typical
+   residues within 0.06 mV over the first seven positions. The same run at slow_cold completed in
+   2393 s, against 1387 s for its trapezoidal and gear runs in CI. There its residues leave the
+   gear run's by 0.04 mV after the second amplification and the gap doubles at every position, so
+   the decisions differ from the ninth on, but the raw code is the same. chgtol=3e-16 also passed the typical
    and slow_hot stops, with 7 to 20% less CPU in the short copies, and was not run at slow_cold,
    so 1e-16 is kept as a margin below the 1e-15 that still left a false state at typical.
 
