@@ -119,6 +119,29 @@ bench's run with pd in S15 into its first run saves about 370 s of CPU a corner,
 runs of about 2500 s that finish alone at the end; a model of eight cores shared by time gives
 81.8 minutes for the folded bench and 80.8 for the split one, so the bench keeps two runs.
 
+Changes since commit e7272db
+----------------------------
+
+- The characterisation deck takes its references, common mode and input resistors from
+  nowtel_sources instead of writing the same parts itself. Run at fast_hot with the CI options it
+  gave exactly the figures of the CI run of e7272db, in 1039 s of CPU beside other runs; with
+  reltol=1e-4 undamped it took 2178 s.
+- The retention bench makes five runs, three at a time, from supply ramps and from operating
+  points with one .ic node a latch (design notes, Retention bench). ``signoff sim`` on the
+  schematic took 1325, 1823 and 1402 s of CPU at typical, slow_cold and fast_hot, against 2108 s
+  at typical before. It stays out of the CI run.
+- The stops of the trapezoidal rule come from the default charge floor of the truncation test
+  (design notes, Charge tolerance and latch decisions). With chgtol=1e-16 the whole run0 of
+  convert at slow_hot completed under the trapezoidal rule in 4128 s, against 342 s to its stop
+  and 2085 s for the gear run in CI, and the wake-up run with pd in S15 in 2499 s at typical and
+  2393 s at slow_cold, against 1108 and 1387 s for the CI runs with their fallbacks. The setting
+  is not used.
+- ``signoff sim`` of settling at fast_hot took 589 s of CPU undamped at reltol=1e-3 and 998 s at
+  reltol=1e-4, beside other runs.
+- ``signoff sim`` of convert with the third attempt at the held figures (design notes), which is
+  not in the design, took 4435 s at fast_hot and 3848 s at slow_hot, where run0 completed without
+  a fallback, while at typical run1 stopped under all three integrations after 2700 s in all.
+
 Changes since commit dfe8122
 ----------------------------
 

@@ -265,6 +265,47 @@ Input step through the drawn input tracks
    of their own between quiet tracks in the drawn array, and a_top and b_top couple unequally too
    (b_top 0.98 fF into cf_an against 0.09 fF into cf_ap). Not redrawn yet.
 
+Third attempt at the held figures, not in the design
+   Both fixes above were built together on a branch: the CMFB phases delayed by a dlygate4sd3 after
+   an inv_4, and the array's channel redrawn with outp and outn each beside vss, inp and inn on
+   either side of vdd and b_top beside vcmi. The redrawn array passed DRC, LVS and pair_gain
+   (0.258%) with its planted fault caught, and its extraction couples inp into outp by 0.089 fF
+   instead of 9.9 fF and b_top into cf_an by 0.10 fF instead of 0.98 fF, while outp and outn each
+   gained about 55 fF to vss. Fine-step copies of the characterisation deck at slow_cold put the
+   strobe 763 ps after the top-plate opening with the delay and 758 ps without it. ``signoff sim``
+   of convert with both fixes (extracted MDAC) gave:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Held error (mV)
+        - Movement before the strobe (mV)
+        - Code error, model error (LSB)
+      * - fast_hot
+        - 0.532
+        - 0.135
+        - 0.80, 0.31
+      * - slow_hot
+        - 0.164
+        - 0.154
+        - 0.80, 0.19
+      * - typical
+        - run1 stopped
+        -
+        -
+
+   At typical run1 stopped with a too small time step near the pd release under the trapezoidal
+   rule, gear and the damped rule, 86 to 103 ns into the run, so the bench gave no figure, and
+   slow_cold was not run. At fast_hot every held error over 0.25 mV belongs to pair B and follows
+   the high comparator's output within 0.05 mV, which the characterisation deck leaves out because
+   its decisions come from sources set 36 ns ahead. A copy of the deck that passes each decision
+   through a latch opened on the phase generator's latch node, as the settling deck does, put the
+   same convert waveforms within 0.186 mV. With the redrawn array the characterisation deck at
+   slow_cold still moves 0.422 mV before the strobe, -0.86 mV per volt of residue, from the
+   top-plate control's 250 ps fall, which is not traced further. The changes stay out of the design
+   until convert completes at every corner with them.
+
 Tolerances of the characterisation
    The characterisation deck of the convert run at fast_hot (commit ef7a938, extracted) was run
    again with reltol=1e-4 and xmu=0.5, the undamped trapezoidal rule, in 2049 s of CPU against
@@ -372,8 +413,9 @@ Stops at edges of the co-simulated sequencer
    five wake-up runs at slow_hot completed with gear and the bench printed 0.5 us, but signoff took
    the note that the bench wrote to stderr for each second run as a failure of the bench. The
    benches now print the number of runs that needed a fallback as the figure fallback_runs and write
-   nothing to stderr. This works round the symptom: the cause at the co-simulation bridges is not
-   found, and the input bridges' thresholds, both at vdd/2, are the first suspect.
+   nothing to stderr. This works round the symptom. The bridges were the first suspect, but the
+   cause was later found in the charge floor of the truncation test (Charge tolerance and latch
+   decisions).
 
 Active deck stops on refp
    In the clean-clone CI run of commit 7b8b835 the active deck stopped at slow_cold with 'Timestep
@@ -393,9 +435,9 @@ Charge tolerance and latch decisions
    trapezoidal rule crosses a latch decision in one or a few steps of 0.1 to 1 ns. The step after
    it failed to converge at every size down to 1.25e-21 s. The node that ngspice then names says
    little: refp is the first node in its order that no voltage source holds, so a solution that
-   fails everywhere is reported on refp, and the other stops named no node at all. The whole-macro
-   decks (convert and wakeup) now set chgtol=1e-16, which puts the floor below those charges, and
-   each copy below then passed its stop under the trapezoidal rule. The copies are the decks of
+   fails everywhere is reported on refp, and the other stops named no node at all. With
+   chgtol=1e-16, which puts the floor below those charges, each copy below passed its stop under
+   the trapezoidal rule. The copies are the decks of
    the clean-clone CI run of commit e7272db (extracted OTA, CMFB and capacitor array, the rest
    schematic), each run alone. The co-simulation bridges, suspected earlier, play no part: at the
    typical stop no input of the sequencer's bridges changes.
@@ -410,9 +452,15 @@ Charge tolerance and latch decisions
    residues within 0.06 mV over the first seven positions. The same run at slow_cold completed in
    2393 s, against 1387 s for its trapezoidal and gear runs in CI. There its residues leave the
    gear run's by 0.04 mV after the second amplification and the gap doubles at every position, so
-   the decisions differ from the ninth on, but the raw code is the same. chgtol=3e-16 also passed the typical
-   and slow_hot stops, with 7 to 20% less CPU in the short copies, and was not run at slow_cold,
-   so 1e-16 is kept as a margin below the 1e-15 that still left a false state at typical.
+   the decisions differ from the ninth on, but the raw code is the same. chgtol=3e-16 also passed
+   the typical and slow_hot stops, with 7 to 20% less CPU in the short copies, and was not run at
+   slow_cold, so 1e-16 would be the setting, as a margin below the 1e-15 that still left a false state at
+   typical.
+
+   The decks keep the default chgtol with the gear and damped fallbacks. At 1.7 to 2.5 times the
+   CPU of every convert and wake-up run, the tighter floor would add 30 to 40 minutes to a CI run
+   of 101 minutes and pass its 120-minute landing limit, while the fallbacks cost one run at
+   slow_hot and the short stops in the ramps.
 
 Wake-up stop at typical
    Both wake-up runs stopped at 80.5 ns, before the first clock edge at 83.3 ns. The power-on

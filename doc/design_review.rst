@@ -163,8 +163,11 @@ the model its own block characterisation.
      - The strobe rises on the late phase, 389 ps (fast_hot) to 634 ps (slow_cold) after the
        top-plate control has fallen. The OTA output still moves 0.30 to 0.63 mV before the strobe
        (CI run of commit e7272db), mostly from the next input's step through the drawn input tracks
-       and from the CMFB's release ahead of the strobe, so the 0.25 mV bound is not met yet.
-     - ``convert`` at every corner, own rows held_value and held_before_strobe (both pending).
+       and from the CMFB's release ahead of the strobe, so the 0.25 mV bound is not met yet. A
+       delay of the CMFB phases with the array's tracks redrawn met both bounds at slow_hot and the
+       movement at fast_hot, but is not in the design (design notes).
+     - ``convert`` at every corner, own rows held_value and held_before_strobe (both pending after
+       three attempts).
    * - L4
      - A co-simulated run could hang in Icarus's bridge, and a hung run fails the whole CI run.
      - medium
@@ -195,11 +198,11 @@ the model its own block characterisation.
        settling band, and no run compared the figures under tighter settings.
      - medium
      - Accuracy-critical figures are compared once at reltol=1e-4, undamped.
-     - Settling at fast_hot: 30.15 to 29.94 ns, but the final-value error moved from 0.51 to
-       0.62%, more than a tenth of its margin. The characterisation at fast_hot: the model codes of
-       the eight inputs moved by at most one raw count (0.06 LSB), within a tenth of
-       model_agreement's margin. The held values of convert are not compared
-       (solver_comparison in signoff/pending).
+     - Settling at fast_hot on the OTA of commit e7272db: 20.26 to 20.11 ns and 0.800 to 0.790%,
+       within a tenth of both margins. The characterisation at fast_hot: the model codes of the
+       eight inputs moved by at most one raw count (0.06 LSB), within a tenth of
+       model_agreement's margin, but the movement before the strobe from 0.226 to 0.157 mV, so
+       the CI options do not stand for the held rows (solver_comparison in signoff/pending).
    * - L8
      - The four gain-boost loops of the OTA had no stability check in CI.
      - medium
@@ -219,8 +222,9 @@ the model its own block characterisation.
      - high
      - A power-good detector on vdd holds iso and lrst until vddl is above 90% and two clock edges
        have passed; the write strobe is formed on vdd and gated by iso.
-     - Parts of benches/retention.py at typical (random, all-0 and all-1 starts of the logic behind
-       the header); the whole bench is not in the CI run yet (retention in signoff/pending).
+     - benches/retention.py through ``signoff sim``: random, all-0 and all-1 starts of the logic
+       behind the header read the table back at typical, slow_cold and fast_hot; the bench is not
+       in the CI run for its CPU (retention in signoff/pending).
    * - S3
      - At the measured CPU rates the whole-macro benches alone needed 32 minutes of eight cores.
      - medium-high
@@ -230,11 +234,13 @@ the model its own block characterisation.
      - The committed table is random after the first power-up, and correction would use it.
      - medium
      - A table-valid bit, cleared by a power-on reset and written last in a commit.
-     - Parts of benches/retention.py at typical: a supply ramp left the valid bit clear, without
-       mismatch seeds (retention in signoff/pending).
+     - benches/retention.py through ``signoff sim``: a supply ramp left the valid bit clear at
+       typical and slow_cold, but set it at fast_hot, not traced; no mismatch seeds (retention in
+       signoff/pending).
    * - S5
      - pd at the commit edge could tear the committed table.
      - medium
      - A commit starts only if pd was low at the edge before and then completes on vdd.
-     - Parts of benches/retention.py at typical: pd at 17 offsets, every 50 ps within 250 ps of
-       the edge and every 250 ps out to 1 ns, left no torn word (retention in signoff/pending).
+     - benches/retention.py through ``signoff sim``: pd at 17 offsets, every 50 ps within 250 ps
+       of the edge and every 250 ps out to 1 ns, left no torn word at typical, slow_cold and
+       fast_hot (retention in signoff/pending).
