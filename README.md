@@ -48,8 +48,8 @@ parts not built yet, are listed in signoff/pending.
 | startup | <= 1.0 us | 0.243 us | 0.290 us | slow_hot | startup | met |
 | comparator_offset, 16 samples | <= 60 mV | 21.6 mV | 21.6 mV | fast_hot | comparator | met |
 | convert_gates (own row), synthesised sequencer | <= 4 LSB | 3.8 LSB | 0.2 LSB | every corner of the row | active with gear integration at typical, slow_cold and fast_hot | met |
-| held_value, held_before_strobe (own rows) | <= 0.25 mV | | 0.59 mV, 0.63 mV | slow_hot, fast_hot | convert, both CI runs of commit e7272db, slow_hot from the second | missed |
-| retention | 0 bit errors | | 0 in parts, typical only | typical | parts of benches/retention.py, outside CI; the whole bench at four corners was stopped by its time limit | not in the CI run |
+| held_value, held_before_strobe (own rows) | <= 0.25 mV | | 0.59 mV, 0.63 mV | slow_hot, fast_hot | convert, both CI runs of commit e7272db, slow_hot from the second; a third attempt outside the design in doc/design_notes.rst | missed after three attempts |
+| retention | 0 bit errors | | 1 (0 at typical and slow_cold) | fast_hot | benches/retention.py through signoff sim, outside CI; slow_hot not run | missed, not in the CI run |
 | sndr, inl, logic rows | | | | | | not built yet |
 
 The three drawn cells pass DRC, LVS and their own rows in their configurations (doc/layout.rst).
