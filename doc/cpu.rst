@@ -252,6 +252,30 @@ trapezoidal rule (xmu=0.5), against the CI's reltol=1e-3 and xmu=0.49 (design no
 The final-value figure moves by more than a tenth of its margin, so that setting does not stand
 for it yet (solver_comparison in signoff/pending); the held values of convert were not compared.
 
+The clean-clone CI run of commit ad12781
+----------------------------------------
+
+The whole ``.ci/run`` (clone and HOME from mktemp, nothing else on the machine, session grouping
+off) took 98.7 minutes of wall time and 38604 s of user CPU and ended SIGNOFF OPEN (exit 0): the
+rows of nowtel.toml 5352 s (89 minutes), the planted fault 532 s (caught), and the drawn cells'
+configurations SIGNOFF PASS beside them. Every row gave the figure of the runs of e7272db, since
+only the characterisation's sources, the retention bench (not in the run) and documents changed.
+run0 of convert at slow_hot stopped again under the trapezoidal rule and ran with gear. The
+60-minute budget is not met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU of each corner (s)
+     - Note
+   * - convert
+     - 4043 (typical), 4096 (slow_cold), 4621 (slow_hot), 4093 (fast_hot)
+     - at slow_hot run0 ran again with gear
+   * - wakeup
+     - 2397 (typical), 2918 (slow_cold), 2068 (slow_hot), 2180 (fast_hot)
+     - second runs at typical (gear, then damped) and slow_cold (gear)
+
 The clean-clone CI runs of commit e7272db
 -----------------------------------------
 

@@ -29,7 +29,8 @@ simulated from its schematic with estimated wire loads. The column of this revis
 extracted cells wherever a bench holds them (convert, wakeup, active, powerdown, settling, loop),
 and the schematic column gives the first landing (CI run of commit b5b7f0e, doc/results.md) for
 comparison. Unless the run column says otherwise, a figure comes from the first clean-clone CI
-run of commit e7272db (doc/cpu.rst), and the worst corner is named. Rows that are not met, and
+run of commit e7272db (doc/cpu.rst), which the CI run of commit ad12781 repeated figure for
+figure, and the worst corner is named. Rows that are not met, and
 parts not built yet, are listed in signoff/pending.
 
 | Row | Limit | Schematic (b5b7f0e) | This revision | Worst corner | Run | Status |
