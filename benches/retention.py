@@ -180,8 +180,8 @@ def deck(vdd, events, stop, title, start=(False, False, False, False), ramp=Fals
         lines.append(".include %s" % (spicerun.ROOT / "spice/nowtel_sequencer.sp"))
     supply = supply_ramp(vdd) if ramp else "%g" % vdd
     names = ["pd_in", "commit_in", "data_a_in", "data_b_in"]
-    level = {name: pwl(events.get(name, []), vdd, start[k], ramp) for k, name in enumerate(names)}
-    level["pd_in"] = pwl(events.get("pd_in", []), vdd, start[0], ramp, corners=pd_corners)
+    level = {name: pwl(events.get(name, []), vdd, start[k], ramp, corners=pd_corners if name == "pd_in" else ())
+             for k, name in enumerate(names)}
     lines += [
         ".param vdd=%g" % vdd,
         "",
