@@ -1,11 +1,14 @@
-"""The wake-up figure: the earliest start whose code is valid and within 1 LSB of the reference."""
+"""Wake-up figure and power-on reset check of the convert bench."""
 
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
-import wakeup  # noqa: E402
+import pytest  # noqa: E402
+
+import convert as wakeup  # noqa: E402
+from spicerun import SimulationError  # noqa: E402
 
 
 def test_first_start_within_one_lsb_is_the_figure():
@@ -38,6 +41,39 @@ def test_none_passing_gives_a_figure_over_the_limit():
 
 
 def test_a_missing_start_fails_loudly():
-    import pytest
     with pytest.raises(KeyError):
         wakeup.wakeup_figure({0.5: (460, True)}, [0.5, 0.75], 0)
+
+
+# POWER-ON RESET BEFORE THE RELEASE
+
+def test_por_that_fell_before_the_release_passes():
+    wakeup.check_por({"por_fall": 80e-9, "por_at_release": 0.001}, 1.2, 167.7e-9, "run")
+
+
+def test_por_that_falls_after_the_release_fails():
+    with pytest.raises(SimulationError):
+        wakeup.check_por({"por_fall": 190e-9, "por_at_release": 0.001}, 1.2, 167.7e-9, "run")
+
+
+def test_por_still_high_at_the_release_fails_whatever_its_last_fall():
+    with pytest.raises(SimulationError):
+        wakeup.check_por({"por_fall": 50e-9, "por_at_release": 1.1}, 1.2, 167.7e-9, "run")
+
+
+def test_a_missing_por_figure_fails():
+    with pytest.raises(KeyError):
+        wakeup.check_por({"por_at_release": 0.0}, 1.2, 167.7e-9, "run")
+
+
+# SCHEDULE
+
+def test_wake_start_is_the_edge_just_before_half_a_microsecond():
+    conversion = wakeup.conversion_after(0.5, 0.45)
+    assert 0.49e-6 < conversion.s0 - wakeup.release_time() <= 0.5e-6
+
+
+def test_run_two_starts_at_least_a_microsecond_after_its_release():
+    release = 1.4461e-6
+    conversion = wakeup.first_edge_after(release + 1e-6, 0.0)
+    assert 1e-6 <= conversion.s0 - release < 1e-6 + wakeup.macro.PERIOD
