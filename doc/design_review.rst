@@ -37,9 +37,11 @@ First review
      - One-pole settling budget without corner shift or the OTA's own output capacitance misses
        35 ns at slow_hot and slews too long at slow_cold.
      - high
-     - Phase margin target of 70 deg, tau <= 3.0 ns at slow_hot, tail of 220 to 240 uA, refresh
-       capacitor >= 0.8 of the sense capacitor.
-     - ``settling`` and ``loop`` at every corner (schematic; the extracted MDAC is not drawn yet).
+     - Phase margin target of 70 deg, tau <= 3.0 ns at slow_hot with the extracted load, refresh
+       capacitor >= 0.8 of the sense capacitor. The tail, first 220 to 240 uA, is 330 uA since
+       settling on the extracted MDAC missed 35 ns at slow_hot.
+     - ``settling`` and ``loop`` at every corner on the extracted OTA, CMFB and capacitor array,
+       the rest schematic.
    * - R4
      - Power-down left the sequencer clocked, or frozen mid-conversion.
      - high
@@ -50,8 +52,11 @@ First review
    * - R5
      - Weight tables had no home and no leakage budget.
      - medium-high
-     - nowtel_digital on the hub's always-on supply with 8-bit deviations.
-     - Not built yet (listed in signoff/pending as calibration_engine).
+     - The committed table is nowtel_retention, a bitcell array on vdd that keeps its words
+       through power-down, up to 12 bits a word (W_11). nowtel_digital, with the working table,
+       sits on vddl behind nowtel_header.
+     - ``powerdown`` at fast_hot counts the array's current; benches/retention.py outside CI
+       (retention in signoff/pending). nowtel_digital is not built yet (calibration_engine).
    * - R6
      - The loop bench had no operating point, since every feedback path is capacitive.
      - medium
@@ -61,9 +66,12 @@ First review
    * - R7
      - The wake-up search could not run as written and passed a half-biased macro at mid-scale.
      - medium
-     - Fresh runs at 1.0, 0.75, 0.5 and 0.25 us after release with +0.9 FS, each against a run
-       started 3 us after release.
-     - ``wakeup`` at every corner.
+     - The first run of the convert bench converts +0.9 FS from 0.5 us after the pd release and
+       compares the code with the same input converted at the end of that run. Fresh runs at 0.75
+       and 1.0 us follow only when it misses by more than 1 LSB, and the figure is the earliest
+       start within 1 LSB.
+     - ``convert`` at every corner (wakeup, wakeup_stretch). Until the wake-up runs move into
+       convert, ``wakeup`` runs the same search with its reference 2.5 us after the release.
    * - R8
      - Positive full scale wrapped the 10-bit code to -512.
      - low
@@ -88,39 +96,42 @@ Second review
      - Fix
      - Test or run
    * - C1
-     - pd closes the clock gate, so a sequencer that only samples pd through a synchroniser never
-       sees it. The slot counter stays in S15 through sleep and finishes a stale conversion flagged
-       valid after release.
+     - The clock gate stops gclk as soon as pd rises, so a sequencer that reads pd only through a
+       synchroniser clocked by gclk never sees it. A conversion broken in S15 would resume after
+       the release and be flagged valid on stale charge.
      - high
-     - pd resets the slot counter and clears valid asynchronously; the release passes a two-stage
-       synchroniser on gclk.
-     - tb/nowtel_sequencer_tb.sv (pd in S15, then no valid conversion until a new strobe);
-       ``wakeup`` run with pd in S15.
+     - pd resets the slot counter and clears valid at once, without a clock edge, and only its
+       release passes a two-stage synchroniser on gclk.
+     - Fixed. tb/nowtel_sequencer_tb.sv breaks a conversion in S15 and finds no valid conversion
+       until a new strobe. The run with pd in S15 (wakeup now, the convert bench's second run in
+       the plan) checks pd_abandons_conversion and pd_next_conversion_valid at every corner.
    * - C2
-     - Each recalibration starts from the stored weights, so gain errors accumulate and the second
-       cycle overflows an 8-bit deviation table.
+     - A recalibration that starts from the weights already stored adds its gain error to the last
+       one, and by the second cycle the deviations overflow an 8-bit table.
      - medium
-     - Every cycle starts from nominal weights in a working table, committed to nowtel_retention
-       after position 11; the committed words hold 12 bits for W_11. Two successive cycles and an
-       interrupted one are to be tested.
+     - Every cycle starts from nominal weights in nowtel_digital's working table, which is committed
+       to nowtel_retention in one step after position 11. One cycle at slow_cold leaves W_11 about
+       2.8% below nominal, so its committed word holds 12 bits. Two cycles in a row and one broken
+       by pd are to be tested.
      - Not built yet (calibration_engine in signoff/pending).
    * - C3
-     - Enables that change on the clock edge race the phases that they gate once the sequencer has
-       real gate delays.
+     - No run checked the codes with the sequencer's real gate delays, under which an enable that
+       changes on the clock edge races the phase that it gates.
      - high
-     - Enables for ph1 slots are registered on the falling gclk edge and those for ph2 slots on the
-       rising edge, so each changes half a period before use; every switching instant comes from a
-       phase.
-     - tb/nowtel_sequencer_tb.sv fails when an enable changes while its phase is high; the
-       synthesised netlist converts in ``active`` at typical, slow_cold and fast_hot (own row
-       convert_gates).
+     - Enables of ph1 slots change on the falling gclk edge and those of ph2 slots on the rising
+       edge, half a period before use, so every switching instant comes from a phase.
+     - Fixed. tb/nowtel_sequencer_tb.sv fails when an enable changes while its phase is high, and
+       the synthesised netlist converts at transistor level in ``active`` at typical, slow_cold and
+       fast_hot (own row convert_gates).
    * - C4
-     - The power-down row leaves out the calibration logic that stays powered.
+     - The power-down figure counted the analog macro alone, not the calibration logic and weight
+       storage that stay on the supply.
      - medium
-     - The weight storage is nowtel_retention on vdd and every other logic cell sits on vddl
-       behind nowtel_header; nowtel_digital's gate netlist is to join the powerdown deck.
-     - ``powerdown`` at fast_hot counts the array; nowtel_digital is not built yet
-       (digital_powerdown in signoff/pending).
+     - The weights are stored in nowtel_retention on vdd, and every other logic cell, nowtel_digital
+       included, sits on vddl behind nowtel_header. The powerdown deck holds the array and is to
+       hold nowtel_digital's gate netlist.
+     - ``powerdown`` at fast_hot counts the array (0.70 uA of 2.87 uA). Not built yet for the
+       logic (digital_powerdown in signoff/pending).
 
 Third review
 ------------
@@ -166,8 +177,9 @@ the model its own block characterisation.
        and from the CMFB's release ahead of the strobe, so the 0.25 mV bound is not met yet. A
        delay of the CMFB phases with the array's tracks redrawn met both bounds at slow_hot and the
        movement at fast_hot, but is not in the design (design notes).
-     - ``convert`` at every corner, own rows held_value and held_before_strobe (both pending after
-       three attempts).
+     - ``convert`` at every corner, own rows held_value and held_before_strobe (both pending; the
+       third attempt is unfinished, since convert stopped at typical and was not run at
+       slow_cold).
    * - L4
      - A co-simulated run could hang in Icarus's bridge, and a hung run fails the whole CI run.
      - medium
@@ -182,10 +194,10 @@ the model its own block characterisation.
        from rest with the weight table on a source of its own, the planted circuit fault reruns
        the settling bench instead of convert, and the drawn cells' configurations run beside
        nowtel.toml; every bench prints the CPU of its runs.
-     - doc/cpu.rst, from single runs and the clean-clone CI runs of commits 7b8b835, dfe8122 and
-       e7272db. The run of dfe8122 took 106 minutes, over its 60-minute budget, and no setting of
-       the solver or start tried since cuts the cost of a simulated microsecond by more than 14%.
-       The retention bench is kept out of the CI run for its CPU (pending).
+     - doc/cpu.rst, with the clean-clone CI run of commit ad12781 and the levers tried. That run
+       took 98.7 minutes, over the CI budget, and no setting of the solver or start tried cuts the
+       cost of a simulated microsecond by more than 14%. The retention bench is kept out of the CI
+       run for its CPU (pending).
    * - L6
      - The settling bench applied its decisions 1 ns after the clock edge, ahead of the phases at
        the slow corners, so it timed a corrupted step.
