@@ -179,9 +179,9 @@ the model its own block characterisation.
      - high
      - convert runs only the eight DC inputs that its rows need, active one conversion, the
        wake-up search starts at 0.5 us and goes on only if that start misses, powerdown starts
-       from rest with the weight table on a source of its own, the planted circuit fault reruns
-       the settling bench instead of convert, and the drawn cells' configurations run beside
-       nowtel.toml; every bench prints the CPU of its runs.
+       from rest with the weight table on a source of its own, the planted circuit fault is caught
+       by the capacitor array's DAC-level row instead of convert or the settling bench, and the
+       drawn cells' configurations run beside nowtel.toml; every bench prints the CPU of its runs.
      - doc/cpu.rst, from single runs and the clean-clone CI runs of commits 7b8b835, dfe8122 and
        e7272db. The run of dfe8122 took 106 minutes, over its 60-minute budget, and no setting of
        the solver or start tried since cuts the cost of a simulated microsecond by more than 14%.

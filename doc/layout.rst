@@ -71,6 +71,13 @@ which come from the same command on the layout of commit 60894d7.
      - 105 s
 
 Each configuration also plants one layout fault from ``tests/faults/``, and LVS catches all three.
+The caparray's configuration has a second row, dac_level, which holds each side's DAC level within
+1% of d Vref, measured in two AC runs of the array. It catches the circuit fault
+caparray_unmirrored_csb, which leaves the n side of pair A without its DAC step. In
+``signoff run -j 2 signoff/nowtel_caparray.toml`` on the layouts of commit 6914536 (extracted), the
+row gave 0.19 to 0.23% over the four corners and the fault 100.2% at each, in 44 s for the four
+runs of the patched copy, against about 500 s of CPU a corner for the settling bench that caught it
+before.
 
 The macro's benches
 -------------------
