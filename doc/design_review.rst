@@ -191,9 +191,9 @@ the model its own block characterisation.
      - high
      - convert runs only the eight DC inputs that its rows need, active one conversion, the
        wake-up search starts at 0.5 us and goes on only if that start misses, powerdown starts
-       from rest with the weight table on a source of its own, the planted circuit fault reruns
-       the settling bench instead of convert, and the drawn cells' configurations run beside
-       nowtel.toml; every bench prints the CPU of its runs.
+       from rest with the weight table on a source of its own, the planted circuit fault is caught
+       by the capacitor array's DAC-level row instead of convert or the settling bench, and the
+       drawn cells' configurations run beside nowtel.toml; every bench prints the CPU of its runs.
      - doc/cpu.rst, with the clean-clone CI run of commit ad12781 and the levers tried. That run
        took 98.7 minutes, over the CI budget, and no setting of the solver or start tried cuts the
        cost of a simulated microsecond by more than 14%. The retention bench is kept out of the CI
