@@ -124,6 +124,10 @@ def deck(stimulus, sequencer="cosim", title="NOWTEL whole macro"):
     vdd = here["vdd"]
     lines = ["* " + title]
     lines.append(spicerun.header())
+    # The undamped trapezoidal rule rings on latch and logic nodes after a decision crossed in one
+    # long step, and the step after it then fails at every size. Damping the rule a little more
+    # than the block decks do removes the ringing.
+    lines.append(".option xmu=0.45")
     lines.append(".include %s" % (spicerun.STDCELLS))
     lines.append(".include %s" % (spicerun.ROOT / "spice/nowtel_mdac.sp"))
     lines.append(".include %s" % (spicerun.ROOT / "spice/nowtel.sp"))

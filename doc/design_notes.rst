@@ -201,6 +201,14 @@ Input step through the drawn input tracks
    the waveforms of the first CI run with the 330 uA tail give 0.22 to 0.25 mV of movement and 0.28
    to 0.32 mV of held error, against up to 0.63 and 0.54 mV. What remains is not traced.
 
+Held figures under large input steps
+   ``signoff sim`` of convert with the wake-up folded in (extracted MDAC) gave held errors of 1.29
+   to 1.71 mV and movements before the strobe of 1.07 to 1.85 mV. Read per conversion from its saved
+   waveforms, the worst movement sits at S20 of dc2 (1.07 mV typical, 1.85 mV fast_hot), where the
+   input steps by 0.61 V to the reference's +0.9 FS, and of the wake-up conversion (0.9 V step).
+   Every other conversion moves at most 0.56 mV, so the input tracks of the note above are the
+   likely cause. The redrawn channel of the third attempt is the fix that was tried.
+
 Third attempt at the held figures, not in the design
    The CMFB delay and a redrawn array channel (outp and outn each beside vss, inp and inn either
    side of vdd, b_top beside vcmi, inp into outp 0.089 fF, DRC, LVS and pair_gain passed) were built
@@ -264,13 +272,21 @@ Time step too small at latch decisions
    is 10 fC by default, above a logic node's few fC, so one 0.1 to 1 ns step crosses a latch
    decision, once into a state its flip-flop cannot reach, and the next step fails at any size.
 
-Charge floor of the truncation test, present state
+Charge floor of the truncation test
    With chgtol=1e-16, copies of the e7272db decks passed each stop under the trapezoidal rule (g1
    then rises on its clock edge at 83.74 ns) and kept the raw codes of the CI runs, at 1.7 to 2.5
-   times the CPU, about 30 to 40 more minutes a CI run. The decks keep the default. Every bench sets
-   rshunt=1e12 and xmu=0.49, a command bench runs a stopped deck again with gear and then with
-   xmu=0.45 and prints fallback_runs, and the active and powerdown decks use gear throughout. In the
-   e7272db CI runs the fallbacks served convert at slow_hot and wakeup at typical and slow_cold.
+   times the CPU, about 30 to 40 more minutes a CI run, so the decks keep the default. A command
+   bench runs a stopped deck again with gear and then with xmu=0.45 and prints fallback_runs, and
+   the active and powerdown decks use gear throughout. In the e7272db CI runs the fallbacks served
+   convert at slow_hot and wakeup at typical and slow_cold.
+
+Damped trapezoidal rule in the whole-macro decks
+   Copies of the wake-up decks stopped at 80.5 ns (typical) and 209 ns (slow_cold) under the CI
+   options. chgtol=1e-16, or trtol=1 (ngspice's own value for decks with XSPICE devices, which the
+   options' xtrtol=7 overrides), passed both but took over 1.7 times the CPU on 1.72 us at fast_hot.
+   xmu=0.45 in the whole-macro decks passed both (g1 on its clock edge at 83.73 ns) in 364 s against
+   343 s, moving the first residue by 0.03 mV. ``signoff sim`` of convert (extracted MDAC) then
+   completed at every corner with fallback_runs = 0. The block decks keep xmu=0.49.
 
 Fallback notes on stderr
    In the clean-clone CI run that brought in the fallbacks, the wakeup runs at slow_hot completed

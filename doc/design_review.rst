@@ -47,8 +47,8 @@ First review
      - high
      - One clock gate (sg13g2_lgcp_1) stops phases and sequencer; pd resets the sequencer at once
        and its release is synchronised; the interrupted conversion is never flagged valid.
-     - ``powerdown`` at fast_hot on the synthesised netlist; ``wakeup`` run with pd in S15;
-       tb/nowtel_sequencer_tb.sv.
+     - ``powerdown`` at fast_hot on the synthesised netlist; the second run of ``convert``, with
+       pd in S15; tb/nowtel_sequencer_tb.sv.
    * - R5
      - Weight tables had no home and no leakage budget.
      - medium-high
@@ -70,8 +70,7 @@ First review
        compares the code with the same input converted at the end of that run. Fresh runs at 0.75
        and 1.0 us follow only when it misses by more than 1 LSB, and the figure is the earliest
        start within 1 LSB.
-     - ``convert`` at every corner (wakeup, wakeup_stretch). Until the wake-up runs move into
-       convert, ``wakeup`` runs the same search with its reference 2.5 us after the release.
+     - ``convert`` at every corner (wakeup, wakeup_stretch).
    * - R8
      - Positive full scale wrapped the 10-bit code to -512.
      - low
@@ -103,8 +102,8 @@ Second review
      - pd resets the slot counter and clears valid at once, without a clock edge, and only its
        release passes a two-stage synchroniser on gclk.
      - Fixed. tb/nowtel_sequencer_tb.sv breaks a conversion in S15 and finds no valid conversion
-       until a new strobe. The run with pd in S15 (wakeup now, the convert bench's second run in
-       the plan) checks pd_abandons_conversion and pd_next_conversion_valid at every corner.
+       until a new strobe. The convert bench's second run, with pd in S15, checks
+       pd_abandons_conversion and pd_next_conversion_valid at every corner.
    * - C2
      - A recalibration that starts from the weights already stored adds its gain error to the last
        one, and by the second cycle the deviations overflow an 8-bit table.
