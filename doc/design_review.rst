@@ -255,3 +255,56 @@ the model its own block characterisation.
      - benches/retention.py through ``signoff sim``: pd at 17 offsets, every 50 ps within 250 ps
        of the edge and every 250 ps out to 1 ns, left no torn word at typical, slow_cold and
        fast_hot (retention in signoff/pending).
+
+Fourth review
+-------------
+
+The plan was read again once the corners were closed, with the netlists, the decks and logs of a
+clean-clone CI run, the design and CPU notes and the pending list. The rows below are the findings
+that the convert bench, the CI time and the notes answer. The power-on reset, the retention array
+in the macro, the model's characterisation and the redrawn array are taken up with their own work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T5
+     - The CI run took 98.7 minutes and 643 CPU-minutes, 159 of them in a wake-up bench that
+       simulated the same supply ramp as convert.
+     - high
+     - One convert bench a corner converts the wake-up case, the eight DC inputs and the pd-in-S15
+       case in two runs; the planted array fault is caught by the array's own DAC-level row.
+     - doc/cpu.rst, with the CPU of every run of the last clean-clone CI run.
+   * - T7
+     - Whole-macro decks stopped with a too small time step in the supply ramp and ran again with
+       other integrations.
+     - medium
+     - The whole-macro decks damp the trapezoidal rule (xmu=0.45), which removes the ringing on
+       logic nodes after a latch decision; the fallbacks stay and their count is printed.
+     - ``convert`` at every corner with fallback_runs = 0 (design notes, Damped trapezoidal rule
+       in the whole-macro decks).
+   * - T9
+     - The design and CPU notes read as run diaries, and two pending rows claimed a finished third
+       attempt.
+     - low
+     - One short note a design failure, one CPU table of the last clean-clone run with the levers
+       tried, pending rows that claim only what a note shows.
+     - doc/design_notes.rst, doc/cpu.rst and signoff/pending.
+   * - T11
+     - The second wake-up run read a main-function code 0.5 us after its release, before the
+       macro had settled by the plan's own budget.
+     - medium-high
+     - The convert bench's second run converts its four DC inputs from the first clock edge at
+       least 1.0 us after the release, and the first of them must be valid.
+     - ``convert`` at every corner (pd_next_conversion_valid, convert, model_agreement).
+   * - T12
+     - A power-on reset without a maximum length could swallow the pd release of the wake-up case.
+     - medium
+     - Both convert runs release pd at 167.7 ns, print when por fell and fail if it has not.
+     - ``convert`` at every corner (por_fall_ns, 69 to 142 ns in ``signoff sim``). The level
+       detector with its 0.5 us maximum is not built yet.
