@@ -5,10 +5,21 @@ export PDK_ROOT ?= /opt/pdk
 export PDK = ihp-sg13g2
 export TMPDIR ?= /tmp
 
-.PHONY: all convert check tools tests rtl-test sequencer netlist-check signoff switches cosim-repeat crossed clean layout
+.PHONY: all one-conversion convert check tools tests rtl-test sequencer netlist-check signoff switches cosim-repeat crossed clean layout
 
-# MAIN JOB: the whole macro at the typical corner
-all: convert
+# MAIN JOB: one conversion on the whole macro at the typical corner
+# signoff prints the figures only at the end, so progress.py follows the ngspice log meanwhile and
+# stops when the done file appears.
+all: one-conversion
+
+one-conversion: sequencer
+	@rm -rf $(BUILD)/one-conversion $(BUILD)/one-conversion.done
+	@$(PYTHON) benches/progress.py $(BUILD)/one-conversion 'conversion*.log' $(BUILD)/one-conversion.done & \
+	echo "signoff sim signoff/nowtel.toml one_conversion --corner typical --out $(BUILD)/one-conversion"; \
+	signoff sim signoff/nowtel.toml one_conversion --corner typical --out $(BUILD)/one-conversion \
+	  > $(BUILD)/one-conversion.log 2>&1; \
+	status=$$?; touch $(BUILD)/one-conversion.done; wait $$!; shown=$$?; \
+	cat $(BUILD)/one-conversion.log; test $$status = 0 && test $$shown = 0
 
 convert: sequencer
 	signoff sim signoff/nowtel.toml convert --corner typical

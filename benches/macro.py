@@ -36,7 +36,7 @@ class Conversion:
 @dataclass
 class Stimulus:
     conversions: list
-    pd_release: float = 100e-9
+    pd_release: float = 100e-9       # None holds pd low from the supply ramp on
     pd_again: list = field(default_factory=list)   # (assert, release) pairs after the first release
     stop: float = 0.0
 
@@ -60,7 +60,8 @@ def strobe(time):
 
 
 def control_pwls(stimulus, vdd):
-    pd = [(stimulus.pd_release, False)]
+    awake = stimulus.pd_release is None
+    pd = [] if awake else [(stimulus.pd_release, False)]
     for assert_at, release_at in stimulus.pd_again:
         pd += [(assert_at, True), (release_at, False)]
     sample, cal, vfix, force_h, force_l = [], [], [], [], []
@@ -82,7 +83,7 @@ def control_pwls(stimulus, vdd):
                 if conversion.position >> bit & 1:
                     cpos[bit] += [(on, True), (off, False)]
     sources = {
-        "pd_in": edge_pwl(pd, vdd, start_high=True),
+        "pd_in": edge_pwl(pd, vdd, start_high=not awake),
         "rst_in": edge_pwl([], vdd),
         "sample_in": edge_pwl(sample, vdd),
         "cal_in": edge_pwl(cal, vdd),

@@ -41,21 +41,24 @@ def corner():
     return found
 
 
-def spiceinit(folder):
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+def spiceinit(folder, progress=False):
+    """PROGRESS leaves ngspice's reference values in the log, a few a second of CPU."""
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    if not progress:
+        lines.append("set norefvalue")
     lines += ["osdi %s" % (PDK / "libs.tech/ngspice/osdi" / name) for name in OSDI]
     lines.append("setcs sourcepath = ( $sourcepath '%s' )" % ROOT)
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run(deck_text, folder, name="run"):
+def run(deck_text, folder, name="run", progress=False):
     """Write NAME.sp in FOLDER, run ngspice on it and return the figures it printed.
 
     A transient that stops with a too small time step is run again with each of FALLBACKS.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    spiceinit(folder)
+    spiceinit(folder, progress)
     try:
         return run_once(deck_text, folder, name)
     except SimulationError as error:

@@ -106,3 +106,15 @@ def test_each_run_counts_its_own_cpu(tmp_path, monkeypatch):
 def test_cpu_lines_give_every_run_and_the_sum(monkeypatch):
     monkeypatch.setattr(spicerun, "RUN_CPU", {"b": 2.0, "a": 40.25})
     assert spicerun.figures(spicerun.cpu_figures()) == {"cpu_a_s": 40.2, "cpu_b_s": 2.0, "cpu_s": 42.2}
+
+
+def test_reference_values_are_left_in_the_log_only_for_a_run_with_progress(tmp_path):
+    spicerun.spiceinit(tmp_path)
+    assert "set norefvalue" in (tmp_path / ".spiceinit").read_text().splitlines()
+    spicerun.spiceinit(tmp_path, progress=True)
+    lines = (tmp_path / ".spiceinit").read_text().splitlines()
+    assert "set norefvalue" not in lines and "set num_threads=1" in lines
+
+
+def test_reference_values_are_no_figures():
+    assert spicerun.figures(" Reference value :  1.25000e-07\r Reference value :  1.30000e-07\r\nx = 2\n") == {"x": 2.0}

@@ -1,0 +1,73 @@
+"""Code and checks of the one-conversion bench, on made-up measure results."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import macro  # noqa: E402
+import one_conversion as bench  # noqa: E402
+from spicerun import SimulationError  # noqa: E402
+
+VDD = 1.2
+LATCH = {1: (VDD, VDD), 0: (0.0, VDD), -1: (0.0, 0.0)}   # (hi, lo) latch levels of each decision
+
+
+def figures(decisions, lrst_fall=167.2e-9, valid_before=0.0, valid=VDD):
+    found = {"lrst_fall": lrst_fall, "por_fall": 79.6e-9, "c_valid_before": valid_before, "c_valid": valid}
+    for j, d in enumerate(decisions):
+        found["c_hi%d" % j], found["c_lo%d" % j] = LATCH[d]
+    return found
+
+
+def test_schedule_starts_at_edge_five_and_stops_after_valid():
+    conversion, stop = bench.schedule()
+    assert conversion.s0 == pytest.approx(500e-9)
+    assert stop == pytest.approx(500e-9 + 1000e-9 + bench.VALID_READ)
+    assert bench.latest_release(conversion) == pytest.approx(250e-9)
+
+
+def test_valid_is_read_after_its_edge_and_low_at_s0():
+    conversion, stop = bench.schedule()
+    times = {name: time for name, _, time in bench.measures(conversion)}
+    assert times["c_valid"] == pytest.approx(conversion.slot(24) + bench.VALID_READ)
+    assert times["c_valid"] <= stop
+    assert times["c_valid_before"] == pytest.approx(conversion.s0 + macro.SLOT / 2)
+    assert max(times[name] for name in times if name.startswith(("c_hi", "c_lo"))) < times["c_valid"]
+
+
+def test_codes_of_known_decisions():
+    conversion, _ = bench.schedule()
+    # +1 then twelve zeros is 2^12; -1 in the second place takes 2^11 off
+    assert bench.result(figures([1] + [0] * 12), conversion, VDD) == (4096, 256)
+    assert bench.result(figures([1, -1] + [0] * 11), conversion, VDD) == (2048, 128)
+    assert bench.result(figures([-1, 1] + [0] * 10 + [1]), conversion, VDD) == (-2047, -128)
+
+
+def test_a_conversion_not_flagged_valid_fails():
+    conversion, _ = bench.schedule()
+    with pytest.raises(SimulationError, match="not flagged valid"):
+        bench.result(figures([1] + [0] * 12, valid=0.3), conversion, VDD)
+
+
+def test_valid_already_set_at_s0_fails():
+    conversion, _ = bench.schedule()
+    with pytest.raises(SimulationError, match="already set"):
+        bench.result(figures([1] + [0] * 12, valid_before=VDD), conversion, VDD)
+
+
+def test_a_late_logic_reset_fails():
+    conversion, _ = bench.schedule()
+    assert bench.result(figures([1] + [0] * 12, lrst_fall=249e-9), conversion, VDD) == (4096, 256)
+    with pytest.raises(SimulationError, match="lrst fell"):
+        bench.result(figures([1] + [0] * 12, lrst_fall=251e-9), conversion, VDD)
+
+
+def test_a_missing_decision_fails():
+    conversion, _ = bench.schedule()
+    found = figures([1] + [0] * 12)
+    del found["c_lo7"]
+    with pytest.raises(SimulationError, match="missing"):
+        bench.result(found, conversion, VDD)
