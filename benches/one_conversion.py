@@ -44,6 +44,11 @@ def latest_release(conversion):
 
 def result(figures, conversion, vdd):
     """Raw and output code of the conversion; a missed schedule or flag is an error."""
+    # The detector's two flip-flops hold lrst for more than a period after por falls. An earlier
+    # fall is the integration artefact that sets them between clock edges.
+    if figures["lrst_fall"] - figures["por_fall"] < macro.PERIOD:
+        raise SimulationError("lrst fell %.1f ns after por, sooner than the detector's two clock edges allow"
+                              % ((figures["lrst_fall"] - figures["por_fall"]) * 1e9))
     if figures["lrst_fall"] > latest_release(conversion):
         raise SimulationError("lrst fell at %.1f ns, after the %.1f ns that the strobe at edge %d allows"
                               % (figures["lrst_fall"] * 1e9, latest_release(conversion) * 1e9,

@@ -15,8 +15,8 @@ VDD = 1.2
 LATCH = {1: (VDD, VDD), 0: (0.0, VDD), -1: (0.0, 0.0)}   # (hi, lo) latch levels of each decision
 
 
-def figures(decisions, lrst_fall=167.2e-9, valid_before=0.0, valid=VDD):
-    found = {"lrst_fall": lrst_fall, "por_fall": 79.6e-9, "c_valid_before": valid_before, "c_valid": valid}
+def figures(decisions, lrst_fall=167.2e-9, valid_before=0.0, valid=VDD, por_fall=79.6e-9):
+    found = {"lrst_fall": lrst_fall, "por_fall": por_fall, "c_valid_before": valid_before, "c_valid": valid}
     for j, d in enumerate(decisions):
         found["c_hi%d" % j], found["c_lo%d" % j] = LATCH[d]
     return found
@@ -63,6 +63,18 @@ def test_a_late_logic_reset_fails():
     assert bench.result(figures([1] + [0] * 12, lrst_fall=249e-9), conversion, VDD) == (4096, 256)
     with pytest.raises(SimulationError, match="lrst fell"):
         bench.result(figures([1] + [0] * 12, lrst_fall=251e-9), conversion, VDD)
+
+
+def test_a_logic_reset_one_edge_after_por_fails():
+    conversion, _ = bench.schedule()
+    # por just ahead of edge 1: lrst must wait for edge 2, not fall on edge 1
+    assert bench.result(figures([1] + [0] * 12, por_fall=79.6e-9, lrst_fall=167.2e-9), conversion, VDD) == (4096, 256)
+    with pytest.raises(SimulationError, match="after por"):
+        bench.result(figures([1] + [0] * 12, por_fall=79.6e-9, lrst_fall=83.9e-9), conversion, VDD)
+    # por just after edge 1: two edges later is the earliest
+    assert bench.result(figures([1] + [0] * 12, por_fall=84e-9, lrst_fall=249.1e-9), conversion, VDD) == (4096, 256)
+    with pytest.raises(SimulationError, match="after por"):
+        bench.result(figures([1] + [0] * 12, por_fall=120e-9, lrst_fall=167.2e-9), conversion, VDD)
 
 
 def test_a_missing_decision_fails():
