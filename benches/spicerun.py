@@ -54,7 +54,8 @@ def spiceinit(folder, progress=False):
 def run(deck_text, folder, name="run", progress=False):
     """Write NAME.sp in FOLDER, run ngspice on it and return the figures it printed.
 
-    A transient that stops with a too small time step is run again with each of FALLBACKS.
+    A transient that stops with a too small time step is run again with each of FALLBACKS that the
+    deck does not already set.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -64,12 +65,15 @@ def run(deck_text, folder, name="run", progress=False):
     except SimulationError as error:
         if STEP_FAILURE not in str(error):
             raise
-    for k, (label, option) in enumerate(FALLBACKS):
+    fallbacks = [(label, option) for label, option in FALLBACKS if option not in deck_text.splitlines()]
+    if not fallbacks:
+        raise SimulationError("%s stopped with a too small time step, and no fallback is left" % name)
+    for k, (label, option) in enumerate(fallbacks):
         run_name = "%s_%s" % (name, label)
         try:
             found = run_once(with_option(deck_text, option), folder, run_name)
         except SimulationError as error:
-            if STEP_FAILURE in str(error) and k + 1 < len(FALLBACKS):
+            if STEP_FAILURE in str(error) and k + 1 < len(fallbacks):
                 continue
             raise
         FALLBACK_RUNS.append(run_name)

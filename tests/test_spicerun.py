@@ -74,6 +74,16 @@ def test_a_step_failure_in_every_run_fails(tmp_path, monkeypatch):
     assert calls(folder) == len(spicerun.FALLBACKS) + 1
 
 
+def test_a_fallback_that_the_deck_already_sets_is_not_run_again(tmp_path, monkeypatch):
+    label, option = spicerun.FALLBACKS[-1]
+    damped = DECK.replace(".control", option + "\n.control")
+    folder = fake_ngspice(tmp_path, monkeypatch, cure="no such option")
+    with pytest.raises(spicerun.SimulationError, match="Timestep too small"):
+        spicerun.run(damped, folder, "deck")
+    assert calls(folder) == len(spicerun.FALLBACKS)
+    assert not (folder / ("deck_%s.sp" % label)).exists()
+
+
 def test_a_run_that_completes_first_time_is_no_fallback(tmp_path, monkeypatch):
     folder = fake_ngspice(tmp_path, monkeypatch, cure="v1")
     assert spicerun.run(DECK, folder, "deck") == {"code": 7.0}
