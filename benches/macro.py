@@ -36,7 +36,7 @@ class Conversion:
 @dataclass
 class Stimulus:
     conversions: list
-    pd_release: float = 100e-9       # None holds pd low from the supply ramp on
+    pd_release: float = 100e-9
     pd_again: list = field(default_factory=list)   # (assert, release) pairs after the first release
     stop: float = 0.0
 
@@ -60,8 +60,7 @@ def strobe(time):
 
 
 def control_pwls(stimulus, vdd):
-    awake = stimulus.pd_release is None
-    pd = [] if awake else [(stimulus.pd_release, False)]
+    pd = [(stimulus.pd_release, False)]
     for assert_at, release_at in stimulus.pd_again:
         pd += [(assert_at, True), (release_at, False)]
     sample, cal, vfix, force_h, force_l = [], [], [], [], []
@@ -83,7 +82,7 @@ def control_pwls(stimulus, vdd):
                 if conversion.position >> bit & 1:
                     cpos[bit] += [(on, True), (off, False)]
     sources = {
-        "pd_in": edge_pwl(pd, vdd, start_high=not awake),
+        "pd_in": edge_pwl(pd, vdd, start_high=True),
         "rst_in": edge_pwl([], vdd),
         "sample_in": edge_pwl(sample, vdd),
         "cal_in": edge_pwl(cal, vdd),

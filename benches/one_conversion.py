@@ -1,4 +1,4 @@
-"""Whole macro on transistors: one DC input, converted as soon as the macro can take a strobe after power-up."""
+"""Whole macro on transistors: one DC input, converted 0.5 us after a wake-up from the supply ramp."""
 
 import sys
 from pathlib import Path
@@ -6,27 +6,24 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+import convert  # noqa: E402
 import macro  # noqa: E402
 import spicerun  # noqa: E402
 from model import assembly  # noqa: E402
 from spicerun import SimulationError  # noqa: E402
 
 # SCHEDULE
-# pd is low from the start, so the bias, references and logic rail come up with the 20 ns supply
-# ramp. The power-on reset ends about 80 ns in at typical, the power-good detector releases lrst on
-# the second clock edge after that and the sequencer's synchroniser takes two more, so edge 5 is
-# the first that can take the strobe and S0 starts at 0.5 us. The bias has settled about 0.2 us
-# after the ramp (startup bench), but the wake-up row covers starts from 0.5 us after pd release,
-# so the code is printed beside its ideal and not judged. The run stops as valid rises.
+# As in the first run of convert: the supply ramps with pd high, pd falls at 167.7 ns once the
+# power-on reset has ended, and the conversion starts 0.5 us later, where the wake-up row holds
+# its code within 1 LSB of the settled one. The run stops as valid rises.
 VIN = 0.26                            # differential input, V (+0.52 FS)
-STROBE_EDGE = 5
 SYNC_EDGES = 2                        # the sequencer's own edges after lrst falls
 VALID_READ = 3e-9                     # after the edge that sets valid
 RUN = "conversion"
 
 
 def schedule():
-    conversion = macro.Conversion(STROBE_EDGE, vin=VIN)
+    conversion = convert.conversion_after(convert.FIRST_US, VIN)
     return conversion, conversion.slot(24) + VALID_READ
 
 
@@ -44,11 +41,12 @@ def latest_release(conversion):
 
 def result(figures, conversion, vdd):
     """Raw and output code of the conversion; a missed schedule or flag is an error."""
-    # The detector's two flip-flops hold lrst for more than a period after por falls. An earlier
-    # fall is the integration artefact that sets them between clock edges.
-    if figures["lrst_fall"] - figures["por_fall"] < macro.PERIOD:
-        raise SimulationError("lrst fell %.1f ns after por, sooner than the detector's two clock edges allow"
-                              % ((figures["lrst_fall"] - figures["por_fall"]) * 1e9))
+    release = convert.release_time()
+    convert.check_por(figures, vdd, release, RUN)
+    # The power-good detector holds lrst for two clock edges after the header has charged vddl.
+    if figures["lrst_fall"] - release < macro.PERIOD:
+        raise SimulationError("lrst fell %.1f ns after the pd release, sooner than the detector's two clock edges allow"
+                              % ((figures["lrst_fall"] - release) * 1e9))
     if figures["lrst_fall"] > latest_release(conversion):
         raise SimulationError("lrst fell at %.1f ns, after the %.1f ns that the strobe at edge %d allows"
                               % (figures["lrst_fall"] * 1e9, latest_release(conversion) * 1e9,
@@ -64,11 +62,13 @@ def result(figures, conversion, vdd):
 def main():
     vdd = spicerun.corner()["vdd"]
     conversion, stop = schedule()
-    stimulus = macro.Stimulus(conversions=[conversion], pd_release=None)
-    text = macro.deck(stimulus, title="NOWTEL one conversion after power-up")
+    release = convert.release_time()
+    stimulus = macro.Stimulus(conversions=[conversion], pd_release=release)
+    text = macro.deck(stimulus, title="NOWTEL one conversion after a wake-up")
     text += macro.control(measures(conversion), stop, saves=["v(por)", "v(xdut.lrst)"], extra=[
-        "meas tran por_fall when v(por)=%g fall=1" % (vdd / 2),
-        "meas tran lrst_fall when v(xdut.lrst)=%g fall=1" % (vdd / 2),
+        "meas tran por_fall when v(por)=%g fall=last from=0 to=%g" % (vdd / 2, release),
+        "meas tran por_at_release find v(por) at=%g" % release,
+        "meas tran lrst_fall when v(xdut.lrst)=%g fall=last" % (vdd / 2),
     ])
     figures = spicerun.run(text, macro.run_folder(RUN), RUN, progress=True)
     raw, code = result(figures, conversion, vdd)

@@ -15,18 +15,22 @@ VDD = 1.2
 LATCH = {1: (VDD, VDD), 0: (0.0, VDD), -1: (0.0, 0.0)}   # (hi, lo) latch levels of each decision
 
 
-def figures(decisions, lrst_fall=167.2e-9, valid_before=0.0, valid=VDD, por_fall=79.6e-9):
-    found = {"lrst_fall": lrst_fall, "por_fall": por_fall, "c_valid_before": valid_before, "c_valid": valid}
+def figures(decisions, lrst_fall=334.2e-9, valid_before=0.0, valid=VDD, por_fall=79.6e-9, por_at_release=0.0):
+    found = {"lrst_fall": lrst_fall, "por_fall": por_fall, "por_at_release": por_at_release,
+             "c_valid_before": valid_before, "c_valid": valid}
     for j, d in enumerate(decisions):
         found["c_hi%d" % j], found["c_lo%d" % j] = LATCH[d]
     return found
 
 
-def test_schedule_starts_at_edge_five_and_stops_after_valid():
+def test_schedule_starts_half_a_microsecond_after_the_release_and_stops_after_valid():
     conversion, stop = bench.schedule()
-    assert conversion.s0 == pytest.approx(500e-9)
-    assert stop == pytest.approx(500e-9 + 1000e-9 + bench.VALID_READ)
-    assert bench.latest_release(conversion) == pytest.approx(250e-9)
+    release = bench.convert.release_time()
+    assert release == pytest.approx(167.67e-9, abs=0.01e-9)
+    assert conversion.s0 == pytest.approx(8 * macro.PERIOD)
+    assert 0.49e-6 < conversion.s0 - release <= 0.5e-6
+    assert stop == pytest.approx(conversion.s0 + 1000e-9 + bench.VALID_READ)
+    assert bench.latest_release(conversion) == pytest.approx(5 * macro.PERIOD)
 
 
 def test_valid_is_read_after_its_edge_and_low_at_s0():
@@ -60,21 +64,25 @@ def test_valid_already_set_at_s0_fails():
 
 def test_a_late_logic_reset_fails():
     conversion, _ = bench.schedule()
-    assert bench.result(figures([1] + [0] * 12, lrst_fall=249e-9), conversion, VDD) == (4096, 256)
+    assert bench.result(figures([1] + [0] * 12, lrst_fall=416e-9), conversion, VDD) == (4096, 256)
     with pytest.raises(SimulationError, match="lrst fell"):
-        bench.result(figures([1] + [0] * 12, lrst_fall=251e-9), conversion, VDD)
+        bench.result(figures([1] + [0] * 12, lrst_fall=418e-9), conversion, VDD)
 
 
-def test_a_logic_reset_one_edge_after_por_fails():
+def test_a_logic_reset_within_a_period_of_the_release_fails():
     conversion, _ = bench.schedule()
-    # por just ahead of edge 1: lrst must wait for edge 2, not fall on edge 1
-    assert bench.result(figures([1] + [0] * 12, por_fall=79.6e-9, lrst_fall=167.2e-9), conversion, VDD) == (4096, 256)
-    with pytest.raises(SimulationError, match="after por"):
-        bench.result(figures([1] + [0] * 12, por_fall=79.6e-9, lrst_fall=83.9e-9), conversion, VDD)
-    # por just after edge 1: two edges later is the earliest
-    assert bench.result(figures([1] + [0] * 12, por_fall=84e-9, lrst_fall=249.1e-9), conversion, VDD) == (4096, 256)
-    with pytest.raises(SimulationError, match="after por"):
-        bench.result(figures([1] + [0] * 12, por_fall=120e-9, lrst_fall=167.2e-9), conversion, VDD)
+    # the release is 1 ns after edge 2, so edge 4 is the earliest second edge
+    assert bench.result(figures([1] + [0] * 12, lrst_fall=334.2e-9), conversion, VDD) == (4096, 256)
+    with pytest.raises(SimulationError, match="after the pd release"):
+        bench.result(figures([1] + [0] * 12, lrst_fall=250.5e-9), conversion, VDD)
+
+
+def test_por_still_asserted_at_the_release_fails():
+    conversion, _ = bench.schedule()
+    with pytest.raises(SimulationError, match="por"):
+        bench.result(figures([1] + [0] * 12, por_at_release=VDD), conversion, VDD)
+    with pytest.raises(SimulationError, match="por"):
+        bench.result(figures([1] + [0] * 12, por_fall=170e-9), conversion, VDD)
 
 
 def test_a_missing_decision_fails():
