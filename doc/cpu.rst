@@ -21,16 +21,16 @@ nowtel.toml at once (``signoff run -j 96``), and the drawn cells' configurations
 Last clean-clone CI run
 -----------------------
 
-The whole ``.ci/run`` of commit ad12781 (clone and HOME from mktemp, nothing else on the machine,
-session grouping off) took 98.7 minutes of wall time and 38604 s of user CPU and ended SIGNOFF OPEN.
-The rows of nowtel.toml took 5352 s of wall time, the planted fault 532 s (caught), and the drawn
-cells' configurations ended SIGNOFF PASS beside them. Every row gave the figures of the two
-clean-clone CI runs of commit e7272db, since only the characterisation's sources, the retention
-bench (not in the run) and documents had changed. The first of those runs shared the machine with
-other work and its convert at slow_hot reached the 110-minute limit, so the second gives slow_hot.
-The run is over the CI budget. A command bench prints the CPU of its ngspice runs (cpu_s), while a
-deck bench gives only ngspice's analysis time. Neither the decks' times nor the wall time of any
-single bench was kept from this run.
+The whole ``.ci/run`` of commit 98abe0e (clone and HOME from mktemp, nothing else on the machine,
+8 cores) took 37.2 minutes of wall time and 17046 s of user CPU, and ended with exit status 0:
+nowtel SIGNOFF OPEN, its rows in 2211 s of wall time, and the three drawn cells' configurations
+SIGNOFF PASS beside them, their planted faults caught. The planted array fault now reruns the
+array's DAC-level row, which is part of nowtel_caparray.toml. A command bench prints the CPU of
+its ngspice runs (cpu_s, without convert's trip search), while a deck bench gives only ngspice's
+analysis time, which counts wall time under the run's load. The table below is printed by
+``python3 flow/cpu.py build/signoff/nowtel`` from that run's folders. convert spent 558 to 581 s
+a corner in the characterisation, 977 to 1012 s in run one and 1077 to 1113 s in run two, and
+every run completed without a fallback.
 
 .. list-table::
    :header-rows: 1
@@ -40,86 +40,126 @@ single bench was kept from this run.
      - Runs
      - CPU (s)
      - Wall time (s)
-   * - convert
-     - typical
-     - 3 and the trip search
-     - 4043
-     - not recorded
-   * - convert
-     - slow_cold
-     - 3 and the trip search
-     - 4096
-     - not recorded
-   * - convert
-     - slow_hot
-     - 3 and the trip search, run0 again with gear
-     - 4621
-     - not recorded
-   * - convert
-     - fast_hot
-     - 3 and the trip search
-     - 4093
-     - not recorded
-   * - wakeup
-     - typical
-     - 2, with fallback runs (gear, then damped)
-     - 2397
-     - not recorded
-   * - wakeup
-     - slow_cold
-     - 2, with fallback runs (gear)
-     - 2918
-     - not recorded
-   * - wakeup
-     - slow_hot
-     - 2
-     - 2068
-     - not recorded
-   * - wakeup
-     - fast_hot
-     - 2
-     - 2180
-     - not recorded
    * - active
-     - typical, slow_cold, fast_hot
-     - 1 a corner
+     - fast_hot
+     - 1
      - not recorded
+     - 1839
+   * - active
+     - slow_cold
+     - 1
      - not recorded
+     - 1780
+   * - active
+     - typical
+     - 1
+     - not recorded
+     - 1748
+   * - comparator
+     - fast_hot
+     - 16
+     - 218
+     - not recorded
+   * - comparator
+     - slow_cold
+     - 16
+     - 280
+     - not recorded
+   * - comparator
+     - slow_hot
+     - 16
+     - 226
+     - not recorded
+   * - comparator
+     - typical
+     - 16
+     - 223
+     - not recorded
+   * - convert
+     - fast_hot
+     - 3
+     - 2632
+     - not recorded
+   * - convert
+     - slow_cold
+     - 3
+     - 2706
+     - not recorded
+   * - convert
+     - slow_hot
+     - 3
+     - 2637
+     - not recorded
+   * - convert
+     - typical
+     - 3
+     - 2668
+     - not recorded
+   * - loop
+     - fast_hot
+     - 1
+     - not recorded
+     - 371
+   * - loop
+     - slow_cold
+     - 1
+     - not recorded
+     - 573
+   * - loop
+     - slow_hot
+     - 1
+     - not recorded
+     - 450
+   * - loop
+     - typical
+     - 1
+     - not recorded
+     - 444
    * - powerdown
      - fast_hot
      - 1
      - not recorded
+     - 817
+   * - settling
+     - fast_hot
+     - 1
      - not recorded
-   * - settling, loop, startup
-     - every corner
-     - 1 a corner
+     - 1049
+   * - settling
+     - slow_cold
+     - 1
      - not recorded
+     - 1072
+   * - settling
+     - slow_hot
+     - 1
      - not recorded
-   * - comparator
-     - every corner
-     - 16 samples a corner
+     - 1035
+   * - settling
+     - typical
+     - 1
      - not recorded
+     - 1029
+   * - startup
+     - fast_hot
+     - 1
      - not recorded
-   * - configurations of the three drawn cells
-     - their own four corners
-     - DRC, LVS, extraction and one bench each
+     - 311
+   * - startup
+     - slow_cold
+     - 1
      - not recorded
+     - 329
+   * - startup
+     - slow_hot
+     - 1
      - not recorded
-   * - rows of nowtel.toml
-     - all
-     - all of the above
+     - 311
+   * - startup
+     - typical
+     - 1
      - not recorded
-     - 5352
-   * - planted fault (settling)
-     - every corner
-     - 1 a corner
-     - not recorded
-     - 532
-   * - whole run
-     - all
-     - all, with build and tests
-     - 38604 (user)
-     - 5922
+     - 327
 
 Levers tried
 ------------
@@ -137,12 +177,13 @@ typical, against 125 to 136 s with the CI options, from a supply ramp with a lar
   phase generator's deck. Not used.
 - abstol=1e-10 and vntol=1e-5. 131 s against 125 s, with 4218 Newton iterations against 4249. Not
   used.
-- chgtol. 1e-13 stopped at 102.9 ns, just after pd fell. 1e-16 removes the trapezoidal stops (design
-  notes, Time step too small at latch decisions) at 1.7 to 2.5 times the CPU: run0 of convert at
-  slow_hot took 4128 s against 2085 s for the gear run in CI, and the wake-up run with pd in S15
-  2499 s at typical and 2393 s at slow_cold against 1108 and 1387 s with the fallbacks in CI. 3e-16
-  took 7 to 20% less CPU than 1e-16 on short copies and was not run at slow_cold. Not used, since it
-  would add 30 to 40 minutes to a CI run.
+- chgtol and trtol. chgtol=1e-13 stopped at 102.9 ns, just after pd fell. chgtol=1e-16 removes the
+  trapezoidal stops (design notes, Time step too small at latch decisions) at 1.7 to 2.5 times the
+  CPU: run0 of the earlier convert at slow_hot took 4128 s against 2085 s for its gear run in CI.
+  chgtol=1e-16, 3e-16 and trtol=1 each took over 1.7 times the CPU of the CI options on 1.72 us of
+  the wake-up deck at fast_hot (stopped at 577 s against 343 s). Not used.
+- Damping. xmu=0.45 in the whole-macro decks took 364 s against 343 s on the same 1.72 us, and
+  passed the stops of the wake-up decks at typical and slow_cold. Used in every whole-macro deck.
 - Start from an operating point. Awake from an operating point, 205 s with a 1 ns step (3140 Newton
   iterations in the operating point, 4030 after it) and 172 s with 4 ns. Over 1.65 us the 4 ns step
   saved 14% of the Newton iterations (17,454 against 20,257, the same 26 decisions), but the
@@ -153,14 +194,17 @@ typical, against 125 to 136 s with the CI options, from a supply ramp with a lar
   took 114 s.
 - Fewer and shorter runs. The convert bench converts only the eight DC inputs of its rows, in two
   runs (9.3 us a corner against 14.8 us), and the active deck one conversion (1.7 us against 3.7
-  us). The wake-up search starts at 0.5 us and tries 0.75 and 1.0 us only on a miss (7.1 us a corner
-  against 12 us, 2870 s at typical against 4042 to 4727 s). The planted fault reruns settling (about
-  500 s a corner) instead of convert. The powerdown deck starts from rest and takes about 385 s of
-  analysis time, where its operating point had run into the 60-minute limit. The retention bench's
-  five runs took 1325 s at typical against 2108 s.
-- Folding runs. Folding the wake-up run with pd in S15 into the first run saves about 370 s a
-  corner, but leaves four runs of about 2500 s that finish alone at the end. A model of eight cores
-  shared by time gave 81.8 minutes folded against 80.8 split, so the runs stay apart.
+  us). The wake-up case runs in convert's two runs (5.7 and 6.6 us), which replace the
+  four runs of the earlier convert and wakeup benches (about 16 us a corner), and tries 0.75 and
+  1.0 us only on a miss. The planted array fault is caught on the array's DAC-level row (44 s for
+  four corners) instead of settling (about 500 s a corner). The powerdown deck starts from rest
+  and takes about 385 s of analysis time, where its operating point had run into the 60-minute
+  limit. The retention bench's five runs took 1325 s at typical against 2108 s.
+- Folding runs. Folding the wake-up runs into convert's two runs saves the second simulation of the
+  supply ramp and the wake-up at every corner. ``signoff sim`` of convert took 3451 to 3627 s a
+  corner with its four corners and two other benches sharing the eight cores, and the CI run 2632
+  to 2706 s. The whole CI run took 17046 s of user CPU against 38604 s for the run of ad12781,
+  which was made on another machine, so only part of that difference is the change.
 - Co-simulation through Verilator instead of Icarus. 141 s against 131 s on 2.7 us of the phase
   generator and sequencer at typical, so the move was made for the hangs, not for time.
 

@@ -202,12 +202,12 @@ Input step through the drawn input tracks
    to 0.32 mV of held error, against up to 0.63 and 0.54 mV. What remains is not traced.
 
 Held figures under large input steps
-   ``signoff sim`` of convert with the wake-up folded in (extracted MDAC) gave held errors of 1.29
-   to 1.71 mV and movements before the strobe of 1.07 to 1.85 mV. Read per conversion from its saved
-   waveforms, the worst movement sits at S20 of dc2 (1.07 mV typical, 1.85 mV fast_hot), where the
-   input steps by 0.61 V to the reference's +0.9 FS, and of the wake-up conversion (0.9 V step).
-   Every other conversion moves at most 0.56 mV, so the input tracks of the note above are the
-   likely cause. The redrawn channel of the third attempt is the fix that was tried.
+   convert with the wake-up folded in (extracted MDAC, ``signoff sim`` and the CI run of 98abe0e)
+   gave held errors of 1.29 to 1.71 mV and movements of 1.07 to 1.85 mV. Read per conversion from
+   its saved waveforms, the worst movement sits at S20 of dc2 (1.07 mV typical, 1.85 mV fast_hot),
+   where the input steps by 0.61 V to the reference's +0.9 FS, and of the wake-up conversion (0.9 V
+   step). Every other conversion moves at most 0.56 mV, so the input tracks above are the likely
+   cause. The redrawn channel of the third attempt is the fix that was tried.
 
 Third attempt at the held figures, not in the design
    The CMFB delay and a redrawn array channel (outp and outn each beside vss, inp and inn either
@@ -285,8 +285,15 @@ Damped trapezoidal rule in the whole-macro decks
    options. chgtol=1e-16, or trtol=1 (ngspice's own value for decks with XSPICE devices, which the
    options' xtrtol=7 overrides), passed both but took over 1.7 times the CPU on 1.72 us at fast_hot.
    xmu=0.45 in the whole-macro decks passed both (g1 on its clock edge at 83.73 ns) in 364 s against
-   343 s, moving the first residue by 0.03 mV. ``signoff sim`` of convert (extracted MDAC) then
-   completed at every corner with fallback_runs = 0. The block decks keep xmu=0.49.
+   343 s, moving the first residue by 0.03 mV. convert (extracted MDAC) then completed at every
+   corner with fallback_runs = 0 in ``signoff sim`` and the CI run of 98abe0e. Block decks keep 0.49.
+
+Supply ramp with pd low
+   A first cut of the one-conversion bench behind ``make`` held pd low from the start, so the bias,
+   references and logic rail came up with the 20 ns supply ramp. At typical it stopped with a too
+   small time step at 17.3 ns, still in the ramp, under the damped rule, and gear completed it. The
+   cause was not traced. The bench now wakes from pd as convert's first run does, and ``make`` on a
+   fresh clone completed without a fallback (321 s of CPU, code 266 against 266.24).
 
 Fallback notes on stderr
    In the clean-clone CI run that brought in the fallbacks, the wakeup runs at slow_hot completed

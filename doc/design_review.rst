@@ -279,7 +279,8 @@ in the macro, the model's characterisation and the redrawn array are taken up wi
      - high
      - One convert bench a corner converts the wake-up case, the eight DC inputs and the pd-in-S15
        case in two runs; the planted array fault is caught by the array's own DAC-level row.
-     - doc/cpu.rst, with the CPU of every run of the last clean-clone CI run.
+     - doc/cpu.rst, with the CPU of every run of the last clean-clone CI run (commit 98abe0e,
+       37.2 minutes on 8 cores).
    * - T7
      - Whole-macro decks stopped with a too small time step in the supply ramp and ran again with
        other integrations.
@@ -306,5 +307,5 @@ in the macro, the model's characterisation and the redrawn array are taken up wi
      - A power-on reset without a maximum length could swallow the pd release of the wake-up case.
      - medium
      - Both convert runs release pd at 167.7 ns, print when por fell and fail if it has not.
-     - ``convert`` at every corner (por_fall_ns, 69 to 142 ns in ``signoff sim``). The level
-       detector with its 0.5 us maximum is not built yet.
+     - ``convert`` at every corner (por_fall_ns, 69 to 142 ns in the CI run of commit 98abe0e).
+       The level detector with its 0.5 us maximum is not built yet.

@@ -11,6 +11,7 @@ COMMAND = re.compile(r"^cpu_s\s*=\s*([0-9.]+)\s*$", re.M)
 COMMAND_RUN = re.compile(r"^cpu_\w+_s\s*=", re.M)
 DECK = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.M)
 MISSING = "not recorded"
+SAMPLE = re.compile(r"_sample_\d+$")
 
 
 def run_time(folder):
@@ -52,7 +53,7 @@ def by_corner(found):
     """
     merged = {}
     for bench, where, count, cpu, wall in found:
-        key = (bench, where.split("/")[0])
+        key = (bench, SAMPLE.sub("", where.split("/")[0]))
         if key not in merged:
             merged[key] = [count, cpu, wall]
             continue

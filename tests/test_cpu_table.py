@@ -34,10 +34,17 @@ def test_two_analyses_of_one_deck_add_up(tmp_path):
 
 
 def test_samples_of_a_corner_add_up():
-    found = [("comparator", "typical/1", 1, 21.0, None), ("comparator", "typical/2", 1, 19.0, None),
-             ("settling", "typical/1", 1, None, 30.0), ("settling", "typical/2", 1, None, 45.0)]
+    found = [("comparator", "typical_sample_1", 1, 21.0, None), ("comparator", "typical_sample_12", 1, 19.0, None),
+             ("settling", "typical_sample_1", 1, None, 30.0), ("settling", "typical_sample_2", 1, None, 45.0)]
     assert cpu.by_corner(found) == [("comparator", "typical", 2, 40.0, None),
                                     ("settling", "typical", 2, None, 45.0)]
+
+
+def test_a_corner_is_not_taken_for_a_sample_of_another():
+    found = [("comparator", "slow_hot_sample_1", 1, 10.0, None), ("comparator", "slow_cold_sample_1", 1, 12.0, None),
+             ("comparator", "slow_hot_sample_2", 1, 11.0, None)]
+    assert cpu.by_corner(found) == [("comparator", "slow_hot", 2, 21.0, None),
+                                    ("comparator", "slow_cold", 1, 12.0, None)]
 
 
 def test_a_run_without_its_cpu_fails(tmp_path):

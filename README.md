@@ -26,19 +26,19 @@ of Monolithic Pipelined ADC's", Section VI).
 
 The OTA, CMFB and capacitor array are drawn and extracted (capacitance only); every other block is
 simulated from its schematic with estimated wire loads. The column of this revision holds the
-extracted cells wherever a bench holds them (convert, wakeup, active, powerdown, settling, loop),
-and the schematic column gives the first landing (CI run of commit b5b7f0e, doc/results.md) for
-comparison. Unless the run column says otherwise, a figure comes from the first clean-clone CI
-run of commit e7272db (doc/cpu.rst), which the CI run of commit ad12781 repeated figure for
-figure, and the worst corner is named. Rows that are not met, and
-parts not built yet, are listed in signoff/pending.
+extracted cells wherever a bench holds them (convert, active, powerdown, settling, loop), and the
+schematic column gives the first landing (CI run of commit b5b7f0e, doc/results.md) for
+comparison. Unless the run column says otherwise, a figure comes from the clean-clone CI run of
+commit 98abe0e (doc/cpu.rst), and the worst corner is named. Every convert run of that CI run
+completed without a fallback integration (fallback_runs = 0 at every corner). Rows that are not
+met, and parts not built yet, are listed in signoff/pending.
 
 | Row | Limit | Schematic (b5b7f0e) | This revision | Worst corner | Run | Status |
 |---|---|---|---|---|---|---|
-| convert_typical, convert: code error, 8 DC inputs | <= 4 LSB | 2.04, 2.24 LSB (fast_hot) | 0.8 LSB | typical, fast_hot (0.52 LSB at slow_cold) | convert; slow_hot from the second CI run of the same commit, whose convert at slow_hot the first run's time limit stopped | met |
-| model_agreement | <= 2 LSB | 9.1 LSB (fast_hot) | 0.312 LSB | slow_cold, slow_hot | the same runs (0.062 LSB at typical, 0.188 at fast_hot) | met |
-| wakeup | <= 1.0 us | 0.5 us | 0.5 us | every corner | wakeup (first start 0.5 us, reference 2.5 us) | met, stretch met |
-| pd_abandons_conversion, pd_next_conversion_valid (own rows) | 0 stale, 1 valid | 0, 1 | 0, 1 | every corner | wakeup, the second strobe at least 0.5 us after the second release | met |
+| convert_typical, convert: code error, 8 DC inputs | <= 4 LSB | 2.04, 2.24 LSB (fast_hot) | 0.8 LSB | slow_hot, fast_hot (0.52 LSB at typical and slow_cold) | convert, three DC inputs and the reference in run one, four from 1.0 us after the second release in run two | met |
+| model_agreement | <= 2 LSB | 9.1 LSB (fast_hot) | 0.312 LSB | slow_cold | convert (0.062 LSB at typical, 0.25 at slow_hot, 0.125 at fast_hot) | met |
+| wakeup | <= 1.0 us | 0.5 us | 0.5 us | every corner | convert, run one: +0.9 FS from 0.5 us after the pd release against the same input at the end of the run | met, stretch met |
+| pd_abandons_conversion, pd_next_conversion_valid (own rows) | 0 stale, 1 valid | 0, 1 | 0, 1 | every corner | convert, run two: pd in S15, released 0.2 us later | met |
 | pd_current | <= 3 uA | 4.61 uA | 2.87 uA | fast_hot | powerdown, from rest, periods ten and eleven, with the weight table's 0.70 uA counted | met |
 | active_current | <= 1.1 mA | 0.74 mA | 0.851 mA | typical | active with gear integration | met |
 | settling | <= 35 ns | 29.7 ns (fast_hot) | 32.9 ns | slow_cold | settling (20.3 ns at fast_hot); crossed corners in doc/crossed.md | met |
@@ -49,7 +49,7 @@ parts not built yet, are listed in signoff/pending.
 | startup | <= 1.0 us | 0.243 us | 0.290 us | slow_hot | startup | met |
 | comparator_offset, 16 samples | <= 60 mV | 21.6 mV | 21.6 mV | fast_hot | comparator | met |
 | convert_gates (own row), synthesised sequencer | <= 4 LSB | 3.8 LSB | 0.2 LSB | every corner of the row | active with gear integration at typical, slow_cold and fast_hot | met |
-| held_value, held_before_strobe (own rows) | <= 0.25 mV | | 0.59 mV, 0.63 mV | slow_hot, fast_hot | convert, both CI runs of commit e7272db, slow_hot from the second; a third attempt outside the design in doc/design_notes.rst | missed after three attempts |
+| held_value, held_before_strobe (own rows) | <= 0.25 mV | | 1.71 mV, 1.85 mV | slow_hot, fast_hot | convert, worst at S20 before the largest input step; a third attempt outside the design in doc/design_notes.rst | missed, attempt 3 unfinished |
 | retention | 0 bit errors | | 1 (0 at typical and slow_cold) | fast_hot | benches/retention.py through signoff sim, outside CI; slow_hot not run | missed, not in the CI run |
 | sndr, inl, logic rows | | | | | | not built yet |
 
@@ -65,7 +65,7 @@ Two commands do all set-up:
 | Command | What it does |
 |---|---|
 | `make` | Builds the sequencer for co-simulation and converts one DC input (+0.26 V) on the whole macro at typical, 0.5 us after a wake-up from the supply ramp, as the first run of convert does. It shows the simulated time while ngspice runs, prints the raw and output codes beside the ideal code, and fails unless the conversion is flagged valid. On a fresh clone with an empty HOME it took 5.7 minutes on an idle 8-core machine (raw code 4259, code 266 against 266.24) |
-| `make check` | Installs the Python packages that the tests import, draws the MDAC cells, runs the tests (Python, the sequencer's Icarus bench, the gate-netlist check) and `signoff run` on each configuration in signoff/, then prints signoff/pending |
+| `make check` | Installs the Python packages that the tests import, draws the MDAC cells, runs the tests (Python, the sequencer's Icarus bench, the gate-netlist check) and `signoff run` on each configuration in signoff/, then prints signoff/pending. The whole CI run of commit 98abe0e took 37 minutes on an idle 8-core machine |
 
 The project needs these tools on the PATH: ngspice 45 with its Verilator script (vlnggen),
 Verilator and g++ for the sequencer's co-simulation, Icarus Verilog for the sequencer's bench,
