@@ -79,6 +79,7 @@ Longer records are make targets outside CI:
 
 | Command | What it records |
 |---|---|
+| `make convert` | The whole convert bench at typical: both runs, the characterisation and the model, about 45 CPU-minutes on three cores. `signoff sim` exits non-zero while the held rows are missed |
 | `make switches` | On-resistance of each switch type from 0.25 to 0.85 V at slow_cold (doc/switch_ron.csv, doc/switch_ron.png) |
 | `make cosim-repeat` | 50 runs of the co-simulated sequencer, to show that none hangs (doc/cosim_runs.csv) |
 | `make crossed` | Each block's shortest bench at the crossings of process, supply, temperature and passives (doc/crossed.md) |
