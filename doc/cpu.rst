@@ -21,16 +21,20 @@ nowtel.toml at once (``signoff run -j 96``), and the drawn cells' configurations
 Last clean-clone CI run
 -----------------------
 
-The whole ``.ci/run`` of commit 98abe0e (clone and HOME from mktemp, nothing else on the machine,
-8 cores) took 37.2 minutes of wall time and 17046 s of user CPU, and ended with exit status 0:
-nowtel SIGNOFF OPEN, its rows in 2211 s of wall time, and the three drawn cells' configurations
-SIGNOFF PASS beside them, their planted faults caught. The planted array fault now reruns the
-array's DAC-level row, which is part of nowtel_caparray.toml. A command bench prints the CPU of
-its ngspice runs (cpu_s, without convert's trip search), while a deck bench gives only ngspice's
-analysis time, which counts wall time under the run's load. The table below is printed by
-``python3 flow/cpu.py build/signoff/nowtel`` from that run's folders. convert spent 558 to 581 s
-a corner in the characterisation, 977 to 1012 s in run one and 1077 to 1113 s in run two, and
-every run completed without a fallback.
+The whole ``.ci/run`` of commit 0c47783 (clone and HOME from mktemp, nothing else on the machine,
+8 cores) took 28.1 minutes of wall time and 12714 s of user CPU, and ended with exit status 0:
+nowtel SIGNOFF OPEN, its rows in 1673 s of wall time, and the three drawn cells' configurations
+SIGNOFF PASS beside them, their planted faults caught. The planted array fault reruns the array's
+DAC-level row in nowtel_caparray.toml. A command bench prints the CPU of its ngspice runs (cpu_s,
+without convert's trip search), while a deck bench gives only ngspice's analysis time, which
+counts wall time under the run's load. The table below is printed by
+``python3 flow/cpu.py build/signoff/nowtel`` from that run's folders. Every convert run completed
+without a fallback.
+
+The run of commit 98abe0e just before, on the same machine with the same circuits and benches,
+gave every figure alike but took 37.2 minutes and 17046 s of user CPU (convert 2632 to 2706 s a
+corner against 2057 to 2138 s), so CPU figures move by about a quarter from run to run even on one
+machine.
 
 .. list-table::
    :header-rows: 1
@@ -44,122 +48,122 @@ every run completed without a fallback.
      - fast_hot
      - 1
      - not recorded
-     - 1839
+     - 1321
    * - active
      - slow_cold
      - 1
      - not recorded
-     - 1780
+     - 1305
    * - active
      - typical
      - 1
      - not recorded
-     - 1748
+     - 1269
    * - comparator
      - fast_hot
      - 16
-     - 218
+     - 137
      - not recorded
    * - comparator
      - slow_cold
      - 16
-     - 280
+     - 170
      - not recorded
    * - comparator
      - slow_hot
      - 16
-     - 226
+     - 140
      - not recorded
    * - comparator
      - typical
      - 16
-     - 223
+     - 139
      - not recorded
    * - convert
      - fast_hot
      - 3
-     - 2632
+     - 2063
      - not recorded
    * - convert
      - slow_cold
      - 3
-     - 2706
+     - 2138
      - not recorded
    * - convert
      - slow_hot
      - 3
-     - 2637
+     - 2057
      - not recorded
    * - convert
      - typical
      - 3
-     - 2668
+     - 2083
      - not recorded
    * - loop
      - fast_hot
      - 1
      - not recorded
-     - 371
+     - 220
    * - loop
      - slow_cold
      - 1
      - not recorded
-     - 573
+     - 332
    * - loop
      - slow_hot
      - 1
      - not recorded
-     - 450
+     - 276
    * - loop
      - typical
      - 1
      - not recorded
-     - 444
+     - 269
    * - powerdown
      - fast_hot
      - 1
      - not recorded
-     - 817
+     - 506
    * - settling
      - fast_hot
      - 1
      - not recorded
-     - 1049
+     - 656
    * - settling
      - slow_cold
      - 1
      - not recorded
-     - 1072
+     - 686
    * - settling
      - slow_hot
      - 1
      - not recorded
-     - 1035
+     - 660
    * - settling
      - typical
      - 1
      - not recorded
-     - 1029
+     - 656
    * - startup
      - fast_hot
      - 1
      - not recorded
-     - 311
+     - 186
    * - startup
      - slow_cold
      - 1
      - not recorded
-     - 329
+     - 200
    * - startup
      - slow_hot
      - 1
      - not recorded
-     - 311
+     - 189
    * - startup
      - typical
      - 1
      - not recorded
-     - 327
+     - 190
 
 Levers tried
 ------------
@@ -202,9 +206,9 @@ typical, against 125 to 136 s with the CI options, from a supply ramp with a lar
   limit. The retention bench's five runs took 1325 s at typical against 2108 s.
 - Folding runs. Folding the wake-up runs into convert's two runs saves the second simulation of the
   supply ramp and the wake-up at every corner. ``signoff sim`` of convert took 3451 to 3627 s a
-  corner with its four corners and two other benches sharing the eight cores, and the CI run 2632
-  to 2706 s. The whole CI run took 17046 s of user CPU against 38604 s for the run of ad12781,
-  which was made on another machine, so only part of that difference is the change.
+  corner with its four corners and two other benches sharing the eight cores, and the CI runs 2057
+  to 2706 s. The whole CI run took 12714 to 17046 s of user CPU against 38604 s for the run of
+  ad12781, which was made on another machine, so only part of that difference is the change.
 - Co-simulation through Verilator instead of Icarus. 141 s against 131 s on 2.7 us of the phase
   generator and sequencer at typical, so the move was made for the hangs, not for time.
 
