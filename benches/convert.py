@@ -57,9 +57,7 @@ def run_macro(name, jobs, stimulus, extra=()):
     for label, conversion in jobs:
         measures += macro.conversion_measures(label, conversion)
     vdd = spicerun.corner()["vdd"]
-    lines = ["meas tran por_fall when v(por)=%g fall=last from=0 to=%g" % (vdd / 2, release),
-             "meas tran por_at_release find v(por) at=%g" % release,
-             "wrdata %s.txt %s" % (name, " ".join(WAVES))] + list(extra)
+    lines = por_measures(vdd, release) + ["wrdata %s.txt %s" % (name, " ".join(WAVES))] + list(extra)
     text = macro.deck(stimulus, title="NOWTEL convert %s" % name)
     text += macro.control(measures, stop, extra=lines, saves=WAVES[1:] + ["v(por)"])
     folder = macro.run_folder(name)
@@ -78,6 +76,12 @@ def run_macro(name, jobs, stimulus, extra=()):
         valid = figures["%s_valid" % label] > vdd / 2
         results[label] = (decisions, outputs, margins, drifts, valid)
     return figures, results
+
+
+def por_measures(vdd, release):
+    """Measures that check_por reads: the last fall of por before RELEASE, and por at RELEASE."""
+    return ["meas tran por_fall when v(por)=%g fall=last from=0 to=%g" % (vdd / 2, release),
+            "meas tran por_at_release find v(por) at=%g" % release]
 
 
 def check_por(figures, vdd, release, name):

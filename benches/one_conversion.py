@@ -65,11 +65,9 @@ def main():
     release = convert.release_time()
     stimulus = macro.Stimulus(conversions=[conversion], pd_release=release)
     text = macro.deck(stimulus, title="NOWTEL one conversion after a wake-up")
-    text += macro.control(measures(conversion), stop, saves=["v(por)", "v(xdut.lrst)"], extra=[
-        "meas tran por_fall when v(por)=%g fall=last from=0 to=%g" % (vdd / 2, release),
-        "meas tran por_at_release find v(por) at=%g" % release,
-        "meas tran lrst_fall when v(xdut.lrst)=%g fall=last" % (vdd / 2),
-    ])
+    text += macro.control(measures(conversion), stop, saves=["v(por)", "v(xdut.lrst)"],
+                          extra=convert.por_measures(vdd, release) +
+                          ["meas tran lrst_fall when v(xdut.lrst)=%g fall=last" % (vdd / 2)])
     figures = spicerun.run(text, macro.run_folder(RUN), RUN, progress=True)
     raw, code = result(figures, conversion, vdd)
 

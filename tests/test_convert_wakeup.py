@@ -77,3 +77,11 @@ def test_run_two_starts_at_least_a_microsecond_after_its_release():
     release = 1.4461e-6
     conversion = wakeup.first_edge_after(release + 1e-6, 0.0)
     assert 1e-6 <= conversion.s0 - release < 1e-6 + wakeup.macro.PERIOD
+
+
+def test_por_measures_give_the_figures_that_the_check_reads():
+    lines = wakeup.por_measures(1.2, 167.7e-9)
+    names = [line.split()[2] for line in lines]
+    assert names == ["por_fall", "por_at_release"]
+    assert "v(por)=0.6" in lines[0] and "to=1.677e-07" in lines[0]
+    assert "at=1.677e-07" in lines[1]
