@@ -21,9 +21,9 @@ nowtel.toml at once (``signoff run -j 96``), and the drawn cells' configurations
 Last clean-clone CI run
 -----------------------
 
-The whole ``.ci/run`` of commit 0c47783 (clone and HOME from mktemp, nothing else on the machine,
-8 cores) took 28.1 minutes of wall time and 12714 s of user CPU, and ended with exit status 0:
-nowtel SIGNOFF OPEN, its rows in 1673 s of wall time, and the three drawn cells' configurations
+The whole ``.ci/run`` of commit b33ec13 (clone and HOME from mktemp, nothing else on the machine,
+8 cores) took 30.3 minutes of wall time and 13796 s of user CPU, and ended with exit status 0:
+nowtel SIGNOFF OPEN, its rows in 1803 s of wall time, and the three drawn cells' configurations
 SIGNOFF PASS beside them, their planted faults caught. The planted array fault reruns the array's
 DAC-level row in nowtel_caparray.toml. A command bench prints the CPU of its ngspice runs (cpu_s,
 without convert's trip search), while a deck bench gives only ngspice's analysis time, which
@@ -31,10 +31,10 @@ counts wall time under the run's load. The table below is printed by
 ``python3 flow/cpu.py build/signoff/nowtel`` from that run's folders. Every convert run completed
 without a fallback.
 
-The run of commit 98abe0e just before, on the same machine with the same circuits and benches,
-gave every figure alike but took 37.2 minutes and 17046 s of user CPU (convert 2632 to 2706 s a
-corner against 2057 to 2138 s), so CPU figures move by about a quarter from run to run even on one
-machine.
+Three earlier runs on the same machine with the same circuits and benches gave every figure alike:
+commit 98abe0e in 37.2 minutes and 17046 s of user CPU, 0c47783 in 28.1 minutes and 12714 s, and
+e8d228f in 28.6 minutes and 13044 s. CPU figures therefore move by about a quarter from run to run
+even on one machine.
 
 .. list-table::
    :header-rows: 1
@@ -48,122 +48,122 @@ machine.
      - fast_hot
      - 1
      - not recorded
-     - 1321
+     - 1486
    * - active
      - slow_cold
      - 1
      - not recorded
-     - 1305
+     - 1431
    * - active
      - typical
      - 1
      - not recorded
-     - 1269
+     - 1377
    * - comparator
      - fast_hot
      - 16
-     - 137
+     - 142
      - not recorded
    * - comparator
      - slow_cold
      - 16
-     - 170
+     - 175
      - not recorded
    * - comparator
      - slow_hot
      - 16
-     - 140
+     - 144
      - not recorded
    * - comparator
      - typical
      - 16
-     - 139
+     - 141
      - not recorded
    * - convert
      - fast_hot
      - 3
-     - 2063
+     - 2235
      - not recorded
    * - convert
      - slow_cold
      - 3
-     - 2138
+     - 2296
      - not recorded
    * - convert
      - slow_hot
      - 3
-     - 2057
+     - 2232
      - not recorded
    * - convert
      - typical
      - 3
-     - 2083
+     - 2263
      - not recorded
    * - loop
      - fast_hot
      - 1
      - not recorded
-     - 220
+     - 239
    * - loop
      - slow_cold
      - 1
      - not recorded
-     - 332
+     - 356
    * - loop
      - slow_hot
      - 1
      - not recorded
-     - 276
+     - 293
    * - loop
      - typical
      - 1
      - not recorded
-     - 269
+     - 296
    * - powerdown
      - fast_hot
      - 1
      - not recorded
-     - 506
+     - 526
    * - settling
      - fast_hot
      - 1
      - not recorded
-     - 656
+     - 717
    * - settling
      - slow_cold
      - 1
      - not recorded
-     - 686
+     - 751
    * - settling
      - slow_hot
      - 1
      - not recorded
-     - 660
+     - 710
    * - settling
      - typical
      - 1
      - not recorded
-     - 656
+     - 706
    * - startup
      - fast_hot
      - 1
      - not recorded
-     - 186
+     - 195
    * - startup
      - slow_cold
      - 1
      - not recorded
-     - 200
+     - 211
    * - startup
      - slow_hot
      - 1
      - not recorded
-     - 189
+     - 199
    * - startup
      - typical
      - 1
      - not recorded
-     - 190
+     - 209
 
 Levers tried
 ------------
@@ -185,7 +185,7 @@ typical, against 125 to 136 s with the CI options, from a supply ramp with a lar
   trapezoidal stops (design notes, Time step too small at latch decisions) at 1.7 to 2.5 times the
   CPU: run0 of the earlier convert at slow_hot took 4128 s against 2085 s for its gear run in CI.
   chgtol=1e-16, 3e-16 and trtol=1 each took over 1.7 times the CPU of the CI options on 1.72 us of
-  the wake-up deck at fast_hot (stopped at 577 s against 343 s). Not used.
+  the wake-up deck at fast_hot, extracted MDAC (stopped at 577 s against 343 s). Not used.
 - Damping. xmu=0.45 in the whole-macro decks took 364 s against 343 s on the same 1.72 us, and
   passed the stops of the wake-up decks at typical and slow_cold. Used in every whole-macro deck.
 - Start from an operating point. Awake from an operating point, 205 s with a 1 ns step (3140 Newton
@@ -207,7 +207,7 @@ typical, against 125 to 136 s with the CI options, from a supply ramp with a lar
 - Folding runs. Folding the wake-up runs into convert's two runs saves the second simulation of the
   supply ramp and the wake-up at every corner. ``signoff sim`` of convert took 3451 to 3627 s a
   corner with its four corners and two other benches sharing the eight cores, and the CI runs 2057
-  to 2706 s. The whole CI run took 12714 to 17046 s of user CPU against 38604 s for the run of
+  to 2706 s. A whole CI run took 12714 to 17046 s of user CPU against 38604 s for the run of
   ad12781, which was made on another machine, so only part of that difference is the change.
 - Co-simulation through Verilator instead of Icarus. 141 s against 131 s on 2.7 us of the phase
   generator and sequencer at typical, so the move was made for the hangs, not for time.

@@ -279,8 +279,8 @@ in the macro, the model's characterisation and the redrawn array are taken up wi
      - high
      - One convert bench a corner converts the wake-up case, the eight DC inputs and the pd-in-S15
        case in two runs; the planted array fault is caught by the array's own DAC-level row.
-     - doc/cpu.rst, with the CPU of every run of the last clean-clone CI run (commit 0c47783,
-       28.1 minutes on 8 cores; 37.2 minutes for 98abe0e on the same machine).
+     - doc/cpu.rst, with the CPU of every run of the last clean-clone CI run (commit b33ec13,
+       30.3 minutes on 8 cores; 28.1 to 37.2 minutes for three earlier runs on the same machine).
    * - T7
      - Whole-macro decks stopped with a too small time step in the supply ramp and ran again with
        other integrations.
