@@ -77,7 +77,8 @@ netlist: $(BUILD)/sequencer/nowtel_sequencer_gates.sp
 # and set the wall time on their own. Each bench's minutes in signoff/nowtel.toml allow for the
 # shared cores, since signoff's time limit counts wall time. The drawn cells' configurations, a few
 # minutes of CPU together, run beside nowtel.toml instead of after it; each keeps its own log, which
-# is printed whole, and its exit status.
+# is printed whole, and its exit status. The last lines repeat each verdict and every failed item
+# that is not pending, so that the tail of a CI log says what failed.
 SIGNOFF_JOBS = 96
 MACRO_CONFIG = signoff/nowtel.toml
 CELL_CONFIGS = $(filter-out %.limits.toml $(MACRO_CONFIG),$(wildcard signoff/*.toml))
@@ -89,14 +90,22 @@ signoff: sequencer
 	  { signoff run -j 4 $$config > $(BUILD)/signoff-cells/$$name.log 2>&1; \
 	    echo $$? > $(BUILD)/signoff-cells/$$name.rc; } & \
 	done; \
-	signoff run -j $(SIGNOFF_JOBS) $(MACRO_CONFIG) || status=1; \
+	{ signoff run -j $(SIGNOFF_JOBS) $(MACRO_CONFIG); echo $$? > $(BUILD)/signoff-cells/macro.rc; } 2>&1 \
+	  | tee $(BUILD)/signoff-cells/macro.log; \
+	test "$$(cat $(BUILD)/signoff-cells/macro.rc 2>/dev/null)" = 0 || status=1; \
 	wait; \
 	for config in $(CELL_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  echo "--- $$config"; cat $(BUILD)/signoff-cells/$$name.log; \
 	  test "$$(cat $(BUILD)/signoff-cells/$$name.rc 2>/dev/null)" = 0 || { echo "$$config: exit status $$(cat $(BUILD)/signoff-cells/$$name.rc 2>/dev/null || echo missing)"; status=1; }; \
 	done; \
-	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+	echo "--- signoff/pending"; cat signoff/pending; \
+	echo "--- verdicts, and every failed item that signoff/pending does not hold"; \
+	for name in macro $(notdir $(basename $(CELL_CONFIGS))); do \
+	  echo "$$name: exit status $$(cat $(BUILD)/signoff-cells/$$name.rc 2>/dev/null || echo missing)"; \
+	  grep -E "^(FAIL|ERROR)|^SIGNOFF|^ +fail " $(BUILD)/signoff-cells/$$name.log | grep -v "\[open:" | cut -c1-300; \
+	done; \
+	exit $$status
 
 # LAYOUT: the drawn MDAC cells
 layout: $(BUILD)/layout/drawn
