@@ -32,8 +32,9 @@ vinn vinn 0 {0.55-vin/2}
 xsources inp inn refp refn vcm vinp vinn 0 nowtel_sources
 xhub clk_in sample_in rst_in pd_in cal_in cpos0_in cpos1_in cpos2_in cpos3_in vfix_in forceh_in forcel_in
 + clk sample rst pd cal cpos0 cpos1 cpos2 cpos3 vfix forceh forcel vddh 0 nowtel_hub
+* The committed weight table does not act in a conversion, so nowtel_retention is left out.
 xdut inp inn refp refn vcm clk sample rst pd cal cpos0 cpos1 cpos2 cpos3 vfix forceh forcel
-+ hi lo valid busy vddl wen por vdd 0 nowtel
++ hi lo valid busy vddl wen por vdd 0 nowtel_core
 
 * Under the trapezoidal rule the run at slow_cold stopped with a too small time step on refp at
 * 1.503 us (design notes). The figures are an average current and a code, so the damped
@@ -48,6 +49,7 @@ meas tran idd avg i(vdd) from=0.666667u to=1.666667u
 let idd_ma = -idd * 1e3
 echo "idd_ma = $&idd_ma"
 echo "vin_v = 0.2"
+echo "note: nowtel_retention is left out, the macro is nowtel_core"
 * decisions in the middle of the slot after each
 let j = 0
 repeat 13

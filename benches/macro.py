@@ -1,4 +1,4 @@
-"""Whole-macro decks: the hub's drivers and sources around nowtel, the RTL sequencer through d_cosim."""
+"""Whole-macro decks: the hub's drivers and sources around nowtel_core, the RTL sequencer through d_cosim."""
 
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -12,6 +12,8 @@ VREF = 0.5
 VCM = 0.55
 LSB = VREF * 2 / 1024               # 10-bit LSB of a 1 V peak-to-peak differential range
 COSIM = spicerun.ROOT / "build/sequencer/nowtel_sequencer_cosim.so"
+# The committed weight table does not act in a conversion, so the decks hold the macro without it.
+LEFT_OUT = "note: nowtel_retention is left out, the macro is nowtel_core"
 TRACE = ["v(hi)", "v(lo)", "v(valid)", "v(xdut.outp)", "v(xdut.outn)"]
 
 
@@ -149,8 +151,9 @@ def deck(stimulus, sequencer="cosim", title="NOWTEL whole macro"):
     lines.append("xhub clk_in sample_in rst_in pd_in cal_in cpos0_in cpos1_in cpos2_in cpos3_in vfix_in"
                  " forceh_in forcel_in clk sample rst pd cal cpos0 cpos1 cpos2 cpos3 vfix forceh forcel"
                  " vddh 0 nowtel_hub")
+    lines.append("* " + LEFT_OUT)
     lines.append("xdut inp inn refp refn vcm clk sample rst pd cal cpos0 cpos1 cpos2 cpos3 vfix forceh"
-                 " forcel hi lo valid busy vddl wen por vdd 0 nowtel")
+                 " forcel hi lo valid busy vddl wen por vdd 0 nowtel_core")
     return "\n".join(lines) + "\n"
 
 

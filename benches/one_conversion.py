@@ -80,6 +80,7 @@ def main():
     print("s0_ns = %.1f" % (conversion.s0 * 1e9))
     print("stop_ns = %.1f" % (stop * 1e9))
     print("fallback_runs = %d" % len(spicerun.FALLBACK_RUNS))
+    print(macro.LEFT_OUT)
     print(spicerun.cpu_figures())
 
 
