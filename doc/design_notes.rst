@@ -362,14 +362,28 @@ Operating point in power-down
    The powerdown deck's operating point, 3500 devices with vddl down, every switch open and the
    table's latches bistable, was stopped by the time limit of the first CI run with the drawn MDAC,
    and a copy with both pd registers set by .ic was still in gmin stepping after 10 minutes. The
-   deck now starts from rest with pd high, so the first two clock edges register pd, and the table
-   sits on a source of its own at full supply with its pattern set by .ic.
+   deck now starts from rest with pd high and ramps the supplies over 100 ns.
 
 Power-down current still falling
-   After the header opens, the current falls from 3.08 uA over periods four to six to 2.87 uA over
-   periods ten and eleven (copies of powerdown at fast_hot, extracted MDAC). The window now lies
-   from the tenth period of a 1 us run, and the figure still errs high. ``signoff sim`` at fast_hot
-   gives 2.87 uA, of which the table draws 0.70 uA.
+   With the header opened at two periods, the current fell from 3.08 uA over periods four to six
+   to 2.87 uA over periods ten and eleven at fast_hot, so that figure erred high. The header now
+   closes at eight periods, after the table's write. Per period, the current is within 0.1% of its
+   final 2.832 uA from period 18 on, and the figure is read at periods 22 and 23 (a 40-period copy
+   of powerdown at fast_hot, 670 s of CPU).
+
+Weight table outside the macro
+   powerdown fed a separate array from a source of its own, its pattern set by .ic and its commit,
+   wen, por and data tied to 0, since nowtel did not hold the array. nowtel now holds nowtel_core
+   and nowtel_retention on the header's wen, por and clk. powerdown writes a checkerboard through
+   the strobe in a short wake and reads it back in power-down: 0 bit errors, valid set, 2.832 uA
+   at fast_hot (``signoff sim``, extracted MDAC).
+
+Clock power of the registers on vdd
+   powerdown at fast_hot draws 2.832 uA against the plan's budget of 1.8 uA. A copy with an ammeter
+   on each cell of the header and the array (456 s of CPU) gives 0.60 uA to the header's two pd
+   registers and 0.28 uA to the array's start register, the clock power of three sg13g2_dfrbpq_1 on
+   the free-running clock, so the header draws 0.99 uA against 0.3 uA. Not fixed: a gated clock must
+   keep the commit atomic and the pd release synchronous, which only the retention bench checks.
 
 Unpowered array from a port named like a parameter
    In the powerdown deck the array sat on a node named ``{vdd}``, charged only by its initial

@@ -129,8 +129,8 @@ Second review
      - The weights are stored in nowtel_retention on vdd, and every other logic cell, nowtel_digital
        included, sits on vddl behind nowtel_header. The powerdown deck holds the array and is to
        hold nowtel_digital's gate netlist.
-     - ``powerdown`` at fast_hot counts the array (0.70 uA of 2.87 uA). Not built yet for the
-       logic (digital_powerdown in signoff/pending).
+     - ``powerdown`` at fast_hot counts the array, written through its own strobe (0.70 uA of
+       2.83 uA). Not built yet for the logic (digital_powerdown in signoff/pending).
 
 Third review
 ------------
@@ -261,8 +261,9 @@ Fourth review
 
 The plan was read again once the corners were closed, with the netlists, the decks and logs of a
 clean-clone CI run, the design and CPU notes and the pending list. The rows below are the findings
-that the convert bench, the CI time and the notes answer. The power-on reset, the retention array
-in the macro, the model's characterisation and the redrawn array are taken up with their own work.
+that the convert bench, the powerdown bench, the CI time and the notes answer. The power-on reset,
+the retention bench in CI, the model's characterisation and the redrawn array are taken up with
+their own work.
 
 .. list-table::
    :header-rows: 1
@@ -273,6 +274,19 @@ in the macro, the model's characterisation and the redrawn array are taken up wi
      - Severity
      - Fix
      - Test or run
+   * - T3
+     - nowtel did not hold the retention array, wen and por left the macro as pins, and powerdown
+       fed a separate array from a source of its own with its commit, wen, por and data tied to 0.
+     - high
+     - nowtel holds nowtel_core and nowtel_retention on the header's wen, por and clk, with commit
+       and the 162 data lines as macro ports until nowtel_digital exists. The conversion decks
+       (convert, one_conversion, active) hold nowtel_core and say in the deck that the array is
+       left out.
+       powerdown writes a checkerboard through the strobe in a short wake and reads it back at the
+       end of the power-down.
+     - ``powerdown`` at fast_hot through ``signoff sim``: 0 bit errors, valid bit set.
+       ``one_conversion`` at typical on nowtel_core: code 266 against 266.24. The retention bench
+       is not yet in CI (retention in signoff/pending).
    * - T5
      - The CI run took 98.7 minutes and 643 CPU-minutes, 159 of them in a wake-up bench that
        simulated the same supply ramp as convert.
@@ -289,6 +303,18 @@ in the macro, the model's characterisation and the redrawn array are taken up wi
        logic nodes after a latch decision; the fallbacks stay and their count is printed.
      - ``convert`` at every corner with fallback_runs = 0 (design notes, Damped trapezoidal rule
        in the whole-macro decks).
+   * - T8
+     - The power-down row had 4% of margin and no run said which block drew the current.
+     - medium
+     - powerdown takes each block's supply pin through a 0 V source in its own copies of the
+       macro's subcircuits and prints each block's current beside idd_ua. The blocks must add up
+       to idd_ua within 0.5% or 2 nA, and idd_ua must be within 0.5% of the two periods before
+       its window (periods 22 and 23), or the bench fails.
+     - ``powerdown`` at fast_hot: 2.832 uA, of which the header 0.991, the retention array 0.703,
+       the MDAC 0.462, the isolation gates 0.446, the comparators 0.167 and the bias 0.063 uA.
+       The power-on reset and the power-good detector count in the header until they are cells of
+       their own. nowtel_digital is not built, so its share is not shown (design notes, Clock
+       power of the registers on vdd).
    * - T9
      - The design and CPU notes read as run diaries, and two pending rows claimed a finished third
        attempt.
