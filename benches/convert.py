@@ -200,6 +200,7 @@ def main():
             raise SimulationError("%s: the conversion was not flagged valid" % label)
     dc = [found[label] for label in labels]
 
+    print(macro.LEFT_OUT)
     print("por_fall_ns = %.2f" % (por_one * 1e9))
     print("por_fall_run_two_ns = %.2f" % (por_two * 1e9))
     print("pd_release_ns = %.2f" % (release_time() * 1e9))
