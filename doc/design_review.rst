@@ -287,31 +287,6 @@ their own work.
      - ``powerdown`` at fast_hot through ``signoff sim``: 0 bit errors, valid bit set.
        ``one_conversion`` at typical on nowtel_core: code 266 against 266.24. The retention bench
        is not yet in CI (retention in signoff/pending).
-   * - T1
-     - The power-on reset was the lag of an RC node: on a 10 us ramp por was high only below about
-       0.5 V, and the pd registers had no reset, so a slow ramp left the header, the commit strobe
-       and the valid bit unreset.
-     - high
-     - nowtel_por: a level detector with hysteresis (0.268 vdd against 0.22 Vbe plus the PTAT
-       offset of a 17:1 pair), a boost while asserted and an rppd RC for the duration. por resets
-       both pd registers to pd asserted, and g1, g2, the commit strobe and the valid bit as before.
-     - ``signoff sim`` of the por bench at the four corners (schematic): rising trip 0.821 to 0.871
-       V, hysteresis 69.3 to 99.7 mV, 180 to 462 ns after ramps of 20 ns, 10 us and 1 ms, 0.136 uA
-       at fast_hot; powerdown 2.98 uA at fast_hot. Ramps between 1 and 300 us are not all held
-       (design notes, Release on ramps between the bench's). The retention bench's ramps were not
-       run.
-   * - T2
-     - The power-good comparator decided against tapd while the vdd divider, cut through all of
-       power-down, was still charging, so an 80% vddl could read as good.
-     - medium
-     - The divider is cut only once iso is asserted in power-down, and the comparator is clocked
-       only once pdr has seen pd low, so Xg1 takes its first decision at the second edge after run
-       rises and tapd has charged for at least half a period. iso and lrst fall one period later,
-       and the first conversion of a wake-up starts seven periods (0.58 us) after the release.
-     - ``one_conversion`` at typical and slow_cold: lrst falls 0.5 ns after the third edge past
-       the release (667.2 ns at typical), the conversion is valid and its code unchanged (266 at
-       both). The vddl level at the first good decision is not printed by any bench yet, and
-       convert was not run.
    * - T5
      - The CI run took 98.7 minutes and 643 CPU-minutes, 159 of them in a wake-up bench that
        simulated the same supply ramp as convert.
@@ -357,9 +332,6 @@ their own work.
    * - T12
      - A power-on reset without a maximum length could swallow the pd release of the wake-up case.
      - medium
-     - Both convert runs release pd at 417.7 ns, after the longest fall of the level-detecting
-       reset (about 340 ns into a 20 ns ramp at slow_cold), print when por fell and fail if it has
-       not.
-     - ``convert`` at every corner (por_fall_ns), not run with this reset; ``one_conversion``
-       gives 264.3 ns at typical and 337.6 ns at slow_cold. The por bench holds the reset to at
-       most 0.5 us after the crossing.
+     - Both convert runs release pd at 167.7 ns, print when por fell and fail if it has not.
+     - ``convert`` at every corner (por_fall_ns, 69 to 142 ns in the CI run of commit 98abe0e).
+       The level detector with its 0.5 us maximum is not built yet.
