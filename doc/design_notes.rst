@@ -327,6 +327,13 @@ Time limits of shared cores
 Logic rail and retention
 ------------------------
 
+Whole-macro stops with a level-detecting reset
+   A level detector (0.268 vdd against 0.22 Vbe plus a PTAT pair offset, threshold 0.82 to 0.87 V,
+   por bench met at every corner) in place of the RC reset stopped with a too small time step in
+   the clean-clone CI run of 4b92c17: convert at 423 ns (slow_cold, run one) and near 1.85 and 2.0
+   us (typical, fast_hot, run two), active at 171 ns on refp. Not traced yet, so the header keeps the
+   RC reset of T1 and the detector is not in the design.
+
 Logic leakage in power-down
    In the first landing the phase generator and drivers leaked 1.87 uA at fast_hot, and with the
    sequencer's 108 cells powerdown drew 4.61 uA. These now sit on vddl behind nowtel_header, and the
