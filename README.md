@@ -40,7 +40,7 @@ met, and parts not built yet, are listed in signoff/pending.
 | model_agreement | <= 2 LSB | 9.1 LSB (fast_hot) | 0.312 LSB | slow_cold | convert (0.062 LSB at typical, 0.25 at slow_hot, 0.125 at fast_hot) | met |
 | wakeup | <= 1.0 us | 0.5 us | 0.5 us | every corner | convert, run one: +0.9 FS from 0.5 us after the pd release against the same input at the end of the run | met, stretch met |
 | pd_abandons_conversion, pd_next_conversion_valid (own rows) | 0 stale, 1 valid | 0, 1 | 0, 1 | every corner | convert, run two: pd in S15, released 0.2 us later | met |
-| pd_current | <= 3 uA | 4.61 uA | 2.83 uA | fast_hot | powerdown through signoff sim, not yet a CI run: the weight table written through its strobe and held, periods 22 and 23; header 0.99, table 0.70, MDAC 0.46, isolation gates 0.45, comparators 0.17, bias 0.06 uA | met |
+| pd_current | <= 3 uA | 4.61 uA | 2.83 uA | fast_hot | powerdown in the clean-clone CI run of 06a7c8b (schematic, extracted MDAC): the weight table written through its strobe and held, periods 22 and 23; header 0.99, table 0.70, MDAC 0.46, isolation gates 0.45, comparators 0.17, bias 0.06 uA | met |
 | active_current | <= 1.1 mA | 0.74 mA | 0.851 mA | typical | active with gear integration | met |
 | settling | <= 35 ns | 29.7 ns (fast_hot) | 32.9 ns | slow_cold | settling (20.3 ns at fast_hot); crossed corners in doc/crossed.md | met |
 | settling_final (own row) | <= 1% | | 0.80% | fast_hot | settling | met |
