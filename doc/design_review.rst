@@ -335,3 +335,9 @@ their own work.
      - Both convert runs release pd at 167.7 ns, print when por fell and fail if it has not.
      - ``convert`` at every corner (por_fall_ns, 69 to 142 ns in the CI run of commit 98abe0e).
        The level detector with its 0.5 us maximum is not built yet.
+   * - W1
+     - A strobe before the sequencer leaves reset is ignored unflagged, and no document named the
+       first edge taken after a pd release.
+     - low
+     - The README names it.
+     - ``convert``, run one (fifth rising edge).

@@ -38,7 +38,7 @@ met, and parts not built yet, are listed in signoff/pending.
 |---|---|---|---|---|---|---|
 | convert_typical, convert: code error, 8 DC inputs | <= 4 LSB | 2.04, 2.24 LSB (fast_hot) | 0.8 LSB | slow_hot, fast_hot (0.52 LSB at typical and slow_cold) | convert, three DC inputs and the reference in run one, four from 1.0 us after the second release in run two | met |
 | model_agreement | <= 2 LSB | 9.1 LSB (fast_hot) | 0.312 LSB | slow_cold | convert (0.062 LSB at typical, 0.25 at slow_hot, 0.125 at fast_hot) | met |
-| wakeup | <= 1.0 us | 0.5 us | 0.5 us | every corner | convert, run one: +0.9 FS from 0.5 us after the pd release against the same input at the end of the run | met, stretch met |
+| wakeup | <= 1.0 us | 0.5 us | 0.5 us | every corner | convert, run one: pd falls 1 ns after a rising clock edge, and +0.9 FS converts from 0.5 us after that release against the same input at the end of the run | met, stretch met |
 | pd_abandons_conversion, pd_next_conversion_valid (own rows) | 0 stale, 1 valid | 0, 1 | 0, 1 | every corner | convert, run two: pd in S15, released 0.2 us later | met |
 | pd_current | <= 3 uA | 4.61 uA | 2.83 uA | fast_hot | powerdown in the clean-clone CI run of 06a7c8b (schematic, extracted MDAC): the weight table written through its strobe and held, periods 22 and 23; header 0.99, table 0.70, MDAC 0.46, isolation gates 0.45, comparators 0.17, bias 0.06 uA | met |
 | active_current | <= 1.1 mA | 0.74 mA | 0.851 mA | typical | active with gear integration | met |
@@ -53,6 +53,15 @@ met, and parts not built yet, are listed in signoff/pending.
 | held_value, held_before_strobe (own rows) | <= 0.25 mV | | 1.71 mV, 1.85 mV | slow_hot, fast_hot | convert, worst at S20 before the largest input step; a third attempt outside the design in doc/design_notes.rst | missed, attempt 3 unfinished |
 | retention | 0 bit errors | | 1 (0 at typical and slow_cold) | fast_hot | benches/retention.py through signoff sim, outside CI; slow_hot not run | missed, not in the CI run |
 | sndr, inl, logic rows | | | | | | not built yet |
+
+A sample strobe is taken only once the sequencer has left reset after a pd release. An earlier
+strobe is ignored, and no output flags it. In the first run of convert pd falls 1 ns after a rising
+clock edge, and the strobe on the fifth rising edge after that is taken at every corner. With pd
+falling at a falling clock edge instead, in a run outside CI (nowtel_core with the extracted OTA,
+CMFB and capacitor array and the sequencer's gate netlist), the strobe on the fifth rising edge was
+ignored at typical, slow_hot and fast_hot, and the strobe on the sixth was taken at every corner.
+The first strobe after a release should therefore come on the sixth rising clock edge after pd
+falls, or later.
 
 The three drawn cells pass DRC, LVS and their own rows in their configurations (doc/layout.rst).
 doc/results.md holds the figures of the last complete whole run at every corner (commit b5b7f0e, all
