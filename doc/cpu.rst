@@ -21,20 +21,19 @@ nowtel.toml at once (``signoff run -j 96``), and the drawn cells' configurations
 Last clean-clone CI run
 -----------------------
 
-The whole ``.ci/run`` of commit b33ec13 (clone and HOME from mktemp, nothing else on the machine,
-8 cores) took 30.3 minutes of wall time and 13796 s of user CPU, and ended with exit status 0:
-nowtel SIGNOFF OPEN, its rows in 1803 s of wall time, and the three drawn cells' configurations
-SIGNOFF PASS beside them, their planted faults caught. The planted array fault reruns the array's
-DAC-level row in nowtel_caparray.toml. A command bench prints the CPU of its ngspice runs (cpu_s,
-without convert's trip search), while a deck bench gives only ngspice's analysis time, which
-counts wall time under the run's load. The table below is printed by
-``python3 flow/cpu.py build/signoff/nowtel`` from that run's folders. Every convert run completed
-without a fallback.
+The whole ``.ci/run`` of commit 4ffef40 (clone and HOME from mktemp, CI=true, nothing else on the
+machine, 8 cores) took 34.4 minutes of wall time and 15541 s of user CPU, and ended with exit
+status 0: nowtel SIGNOFF OPEN, its rows in 2037 s of wall time with every failure on the pending
+list, and the three drawn cells' configurations SIGNOFF PASS beside them, their planted faults
+caught. The planted array fault reruns the array's DAC-level row in nowtel_caparray.toml. A command
+bench prints the CPU of its ngspice runs (cpu_s, without convert's trip search), while a deck bench
+gives only ngspice's analysis time, which counts wall time under the run's load. The table below is
+printed by ``python3 flow/cpu.py build/signoff/nowtel`` from that run's folders. Every convert run
+completed without a fallback.
 
-Three earlier runs on the same machine with the same circuits and benches gave every figure alike:
-commit 98abe0e in 37.2 minutes and 17046 s of user CPU, 0c47783 in 28.1 minutes and 12714 s, and
-e8d228f in 28.6 minutes and 13044 s. CPU figures therefore move by about a quarter from run to run
-even on one machine.
+Earlier clean-clone runs with the same converter decks took 28.1 to 37.2 minutes (commits 98abe0e,
+0c47783, e8d228f and b33ec13) and gave the same figures for the converter's rows. CPU figures move
+by about a quarter from run to run even on one machine.
 
 .. list-table::
    :header-rows: 1
@@ -48,122 +47,122 @@ even on one machine.
      - fast_hot
      - 1
      - not recorded
-     - 1486
+     - 1681
    * - active
      - slow_cold
      - 1
      - not recorded
-     - 1431
+     - 1631
    * - active
      - typical
      - 1
      - not recorded
-     - 1377
+     - 1585
    * - comparator
      - fast_hot
      - 16
-     - 142
+     - 138
      - not recorded
    * - comparator
      - slow_cold
      - 16
-     - 175
+     - 176
      - not recorded
    * - comparator
      - slow_hot
-     - 16
-     - 144
-     - not recorded
-   * - comparator
-     - typical
      - 16
      - 141
      - not recorded
+   * - comparator
+     - typical
+     - 16
+     - 139
+     - not recorded
    * - convert
      - fast_hot
      - 3
-     - 2235
+     - 2461
      - not recorded
    * - convert
      - slow_cold
      - 3
-     - 2296
+     - 2554
      - not recorded
    * - convert
      - slow_hot
      - 3
-     - 2232
+     - 2473
      - not recorded
    * - convert
      - typical
      - 3
-     - 2263
+     - 2491
      - not recorded
    * - loop
      - fast_hot
      - 1
      - not recorded
-     - 239
+     - 266
    * - loop
      - slow_cold
      - 1
      - not recorded
-     - 356
+     - 413
    * - loop
      - slow_hot
      - 1
      - not recorded
-     - 293
+     - 347
    * - loop
      - typical
      - 1
      - not recorded
-     - 296
+     - 351
    * - powerdown
      - fast_hot
      - 1
+     - 569
      - not recorded
-     - 526
    * - settling
      - fast_hot
      - 1
      - not recorded
-     - 717
+     - 829
    * - settling
      - slow_cold
      - 1
      - not recorded
-     - 751
+     - 853
    * - settling
      - slow_hot
      - 1
      - not recorded
-     - 710
+     - 833
    * - settling
      - typical
      - 1
      - not recorded
-     - 706
+     - 846
    * - startup
      - fast_hot
      - 1
      - not recorded
-     - 195
+     - 216
    * - startup
      - slow_cold
      - 1
      - not recorded
-     - 211
+     - 247
    * - startup
      - slow_hot
      - 1
      - not recorded
-     - 199
+     - 212
    * - startup
      - typical
      - 1
      - not recorded
-     - 209
+     - 235
 
 Levers tried
 ------------

@@ -29,8 +29,8 @@ simulated from its schematic with estimated wire loads. The column of this revis
 extracted cells wherever a bench holds them (convert, active, powerdown, settling, loop), and the
 schematic column gives the first landing (CI run of commit b5b7f0e, doc/results.md) for
 comparison. Unless the run column says otherwise, a figure comes from the clean-clone CI run of
-commit 98abe0e, which the CI runs of commits 0c47783, e8d228f and b33ec13 repeated figure for
-figure (doc/cpu.rst), and the worst corner is named. Every convert run of them completed without a fallback integration
+commit 98abe0e, which the CI runs of commits 0c47783, e8d228f, b33ec13 and 4ffef40 repeated
+figure for figure (doc/cpu.rst), and the worst corner is named. Every convert run of them completed without a fallback integration
 (fallback_runs = 0 at every corner). Rows that are not
 met, and parts not built yet, are listed in signoff/pending.
 
@@ -75,7 +75,7 @@ Two commands do all set-up:
 | Command | What it does |
 |---|---|
 | `make` | Builds the sequencer for co-simulation and converts one DC input (+0.26 V) on the whole macro at typical, 0.5 us after a wake-up from the supply ramp, as the first run of convert does. It shows the simulated time while ngspice runs, prints the raw and output codes beside the ideal code, and fails unless the conversion is flagged valid. On a fresh clone with an empty HOME it took 5.7 minutes on an idle 8-core machine (raw code 4259, code 266 against 266.24) |
-| `make check` | Installs the Python packages that the tests import, draws the MDAC cells, runs the tests (Python, the sequencer's Icarus bench, the gate-netlist check) and `signoff run` on each configuration in signoff/, then prints signoff/pending. The whole CI run took 28 to 37 minutes in four runs on an idle 8-core machine (30 minutes for commit b33ec13, doc/cpu.rst) |
+| `make check` | Installs the Python packages that the tests import, draws the MDAC cells, runs the tests (Python, the sequencer's Icarus bench, the gate-netlist check) and `signoff run` on each configuration in signoff/, then prints signoff/pending. The whole CI run took 28 to 37 minutes in five runs on an idle 8-core machine (34 minutes for commit 4ffef40, doc/cpu.rst) |
 
 The project needs these tools on the PATH: ngspice 45 with its Verilator script (vlnggen),
 Verilator and g++ for the sequencer's co-simulation, Icarus Verilog for the sequencer's bench,
