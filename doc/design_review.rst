@@ -337,7 +337,7 @@ their own work.
        The level detector with its 0.5 us maximum is not built yet.
    * - W1
      - A strobe before the sequencer leaves reset is ignored unflagged, and no document named the
-       first edge taken after a pd release.
+       first edge taken.
      - low
      - The README names it.
-     - ``convert``, run one (fifth rising edge).
+     - ``convert``, run one (release 1 ns after a rising edge). None at a falling edge.
