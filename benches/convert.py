@@ -18,8 +18,12 @@ from spicerun import SimulationError  # noqa: E402
 FULL_SCALE = 0.5                      # differential peak, V
 INPUTS_FS = [-0.9, -0.62, -0.33, -0.07, 0.15, 0.52, 0.71, 0.9]    # 0.52 FS is +0.26 V
 WAKE_FS = 0.9
-RELEASE_PERIOD = 2                    # pd falls just after this rising edge
-FIRST_US = 0.5                        # wake-up start, the stretch goal
+# The power-on reset ends up to 340 ns into the 20 ns supply ramp (slow_cold), so pd is released
+# just after the fifth rising edge, 417.7 ns. lrst falls three edges after the release, since the
+# power-good detector counts decisions only from the second edge, and the sequencer needs two
+# more, so the first conversion that it can take starts (S0) 0.58 us after the release.
+RELEASE_PERIOD = 5                    # pd falls just after this rising edge
+FIRST_US = 0.5834                     # wake-up start, seven periods
 LATER_US = [0.75, 1.0]                # fresh runs, only when the first start misses
 NONE_PASSED_US = 1.25
 WAKEUP_LIMIT_US = 1.0

@@ -1,4 +1,4 @@
-"""Whole macro on transistors: one DC input, converted 0.5 us after a wake-up from the supply ramp."""
+"""Whole macro on transistors: one DC input, converted at the first strobe after a wake-up from the supply ramp."""
 
 import sys
 from pathlib import Path
@@ -13,12 +13,13 @@ from model import assembly  # noqa: E402
 from spicerun import SimulationError  # noqa: E402
 
 # SCHEDULE
-# As in the first run of convert: the supply ramps with pd high, pd falls at 167.7 ns once the
-# power-on reset has ended, and the conversion starts 0.5 us later, where the wake-up row holds
-# its code within 1 LSB of the settled one. The run stops as valid rises.
+# As in the first run of convert: the supply ramps with pd high, pd falls at 417.7 ns once the
+# power-on reset has ended, and the conversion starts seven periods (0.58 us) later, the first
+# strobe that the sequencer can take, where the wake-up row holds its code within 1 LSB of the
+# settled one. The run stops as valid rises.
 VIN = 0.26                            # differential input, V (+0.52 FS)
 SYNC_EDGES = 2                        # the sequencer's own edges after lrst falls
-VALID_READ = 3e-9                     # after the edge that sets valid
+VALID_READ = 6e-9                     # after the edge that sets valid; 3.05 ns to mid-rail at slow_cold
 RUN = "conversion"
 
 
@@ -43,9 +44,10 @@ def result(figures, conversion, vdd):
     """Raw and output code of the conversion; a missed schedule or flag is an error."""
     release = convert.release_time()
     convert.check_por(figures, vdd, release, RUN)
-    # The power-good detector holds lrst for two clock edges after the header has charged vddl.
-    if figures["lrst_fall"] - release < macro.PERIOD:
-        raise SimulationError("lrst fell %.1f ns after the pd release, sooner than the detector's two clock edges allow"
+    # The power-good detector counts its decisions from the second clock edge after the release
+    # and holds lrst for one more, so lrst falls just after the third.
+    if figures["lrst_fall"] - release < 2 * macro.PERIOD:
+        raise SimulationError("lrst fell %.1f ns after the pd release, sooner than the detector's three clock edges allow"
                               % ((figures["lrst_fall"] - release) * 1e9))
     if figures["lrst_fall"] > latest_release(conversion):
         raise SimulationError("lrst fell at %.1f ns, after the %.1f ns that the strobe at edge %d allows"

@@ -446,6 +446,82 @@ Power-on reset at slow_cold
    was blocked and its first read counted 70 bits. That write now comes at the fourth edge and the
    steps follow one period later.
 
+Power-on reset
+--------------
+
+nowtel_por compares 0.268 vdd with 0.22 Vbe plus n Vt ln17, the offset of a pair of 17 units
+against one, which makes the threshold a fraction of a bandgap without an amplifier. Figures are
+from ``signoff sim`` of the por bench on the schematic of this branch, one corner at a time.
+
+Reset from an RC lag
+   The first reset was an inverter on a 300 fF node that a long PMOS charged. On a 10 us ramp the
+   node trails vdd by about 50 mV, so por was high only below about 0.5 V and neither pd register
+   had a reset (design review T1). nowtel_por replaces it, and por resets both pd registers to pd
+   asserted: rising trip 0.821 to 0.871 V and hysteresis 69.3 to 99.7 mV over the four corners.
+
+Regulated base node
+   A first cell drove the bases of its pair from a PMOS with R1 (40 Mohm) as the only load. The
+   start-up kick took the node to 0.87 V, R1 drained it over about 10 us and the cell then sat near
+   50 pA for microseconds (development deck, 20 ns ramp, typical). The cell is now a diode-connected
+   dVbe cell, whose nodes are all low impedance, and the divided Vbe comes from a branch of its own.
+
+Body capacitance of rhigh
+   The kit's rhigh carries about 15 fF a megaohm at each end, so the 60 and 80 Mohm dividers have
+   time constants of 12 and 28 us. Compensated with cap_cmim, the taps' capacitive ratios missed the
+   resistive ones by up to 7% between the capacitor corners. Each tap is now balanced by a dummy
+   rhigh with its body on the other side, the same kind of capacitance as the resistors' own: the
+   Vbe tap gives 0.2198 at 1 MHz against 0.2200 at DC at typical, slow_cold and fast_hot alike.
+
+Slow decision on a 10 us ramp
+   With a 6 nA tail and 0.15 um input units the comparator decided 0.35 to 0.45 us after the
+   crossing on a 10 us ramp, and por fell up to 614 ns after it (development deck, slow_cold). While
+   por is asserted the tail now runs sixteen units and the Vbe branch five times its current, with
+   0.5 um units that stay weakly inverted: 383 to 462 ns on the 10 us ramp.
+
+Stdcells in the reset
+   The six stdcells of the delay and output logic drew 65 nA at fast_hot, 44% of the block.
+   Own gates with 0.5 um PMOS, and stacked NMOS where they are off in steady state, take about 5
+   nA, and the block draws 0.136 uA at fast_hot.
+
+False release at low supply
+   With a 0.5/2 um NMOS in the second stage, its leakage at 110 C beat the pull-up, which porb
+   gated, so por fell at 0.3 V on a 1 ms ramp at slow_hot and turned its own boost off. The second
+   stage is now two stacked short NMOS against an always-on copy of the cell current, and por stays
+   asserted up to the threshold on every ramp of the bench at every corner.
+
+Relaxation at the release
+   With the hysteresis switch driven from the first stage's output, the comparator fell back to bad
+   when the boost switched off after the release, and por pulsed on a 1 ms ramp at typical
+   (development deck). The switch now follows enb, a full logic level that flips with the decision.
+
+Delay still charging in the power-down window
+   powerdown at fast_hot gave 3.31 uA against 3 uA. The reset alone drew 457 nA over that bench's
+   window, 0.83 to 1.0 us after its 100 ns ramp, 304 nA of it through the delay's RC, which charges
+   on after por has fallen. Two PMOS on por and enb now pull that node to vdd once por has fallen:
+   3.00 uA. R0 went from 3.0 to 3.6 Mohm, a sixth less current in every copy of the cell current,
+   and powerdown gives 2.98 uA (``signoff sim``, extracted MDAC, table counted).
+
+Time step too small at the pd release
+   With the vdd divider's switch on an and2 of runb and iso, one_conversion at typical stopped 2.6
+   ns after the release, as the header turned on, and completed only with gear. A copy that saved
+   the header's nodes stopped at the same 420.3 ns with the and2's output ringing by 13 mV; the
+   same run with runb on the switch, or with a nor2 of run and isob, ran past 425 ns. The switch
+   now takes the nor2, the same function, and one_conversion completes with no fallback at typical
+   and slow_cold.
+
+Valid read too early at slow_cold
+   one_conversion at slow_cold reported the conversion as not valid, with its code right. A copy
+   that saved valid, busy, the clocks, iso and lrst showed valid crossing mid-rail 3.05 ns after
+   its clock edge, 50 ps after the bench read it; busy fell at that edge as it should. The bench
+   now reads valid 6 ns after the edge, and the conversion at slow_cold is valid with code 266.
+
+Release on ramps between the bench's, not fixed
+   Against the 1 ms threshold, development decks of the cell release 59 ns after the crossing on a
+   1 us ramp at fast_hot, 20 ns after it on a 100 us ramp at slow_cold, and 630 and 702 ns after it
+   on 100 and 300 us ramps at fast_hot; none released before the crossing. The bench's ramps give
+   180 to 462 ns. Near the vdd divider's 28 us time constant a 1% mismatch of its two ratios moves
+   the release by about 0.3 us, and the comparator lags more as the ramp slows.
+
 Drawn MDAC
 ----------
 

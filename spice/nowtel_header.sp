@@ -9,23 +9,34 @@ XWvddl vddl vss cparasitic c=200f ; logic rail across the drivers and the sequen
 * microseconds to fall and would settle where that leakage meets the header's.
 XMclamp vddl hgate vss vss sg13_lv_nmos w=1u l=0.13u
 
+* POWER-ON RESET
+Xpor por porb vdd vss nowtel_por
+
 * PD REGISTERS
 * pd is registered twice on the free-running clock. A commit that the first register still allows then
 * ends long before the second one asserts iso and lrst, so the working table never changes under it.
-Xpdr pdr clk pd vdd vdd vss sg13g2_dfrbpq_1
-Xpdr2 pdr2 clk pdr vdd vdd vss sg13g2_dfrbpq_1
+* The registers hold the inverse of pd, so the power-on reset leaves them reading pd asserted.
+* Reset the other way, a supply ramp with pd high would start the power-good detector and turn the
+* header on in power-down. This way the header stays off, iso and lrst stay asserted and no commit
+* can start until the clock has registered pd low.
+Xpdb pdb pd vdd vss sg13g2_inv_1
+Xpdr pdrn pdr clk pdb porb vdd vss sg13g2_dfrbp_1
+Xpdr2 pdr2n pdr2 clk pdrn porb vdd vss sg13g2_dfrbp_1
 Xrun run pd pdr2 por vdd vss sg13g2_a21oi_1 ; asserted two edges after pd rises, released as it falls
 Xrunb runb run vdd vss sg13g2_inv_1
 Xclkc clkc clk run vdd vss sg13g2_and2_1 ; no clock into the detector in power-down
-Xclkn clkn clk runb vdd vss sg13g2_nor2_1 ; the comparator decides half a period ahead of Xg1
+* The comparator decides only once pdr has seen pd low, so its first decision is the one that Xg1
+* takes at the second edge after run rises, and tapd has charged for at least half a period.
+Xclkn clkn clk runb pdr vdd vss sg13g2_nor3_1
 
 * VDDL LEVEL
-* 0.75 vddl against 0.675 vdd trips at 90%. Both dividers have the same resistors and switch, and
-* the vdd one is cut in power-down.
+* 0.75 vddl against 0.675 vdd trips at 90%. Both dividers have the same resistors and switch. The
+* vdd one is cut in power-down, but only once iso is asserted.
+Xcut cut run isob vdd vss sg13g2_nor2_1
 XMtopl tapl_top vss vddl vddl sg13_lv_pmos w=2u l=0.5u ; matches XMtopd
 XRl1 tapl_top tapl vss rhigh w=0.5u l=50u ; 148 kohm
 XRl2 tapl vss vss rhigh w=0.5u l=150u ; 443 kohm, 2 uA from vddl in total
-XMtopd tapd_top runb vdd vdd sg13_lv_pmos w=2u l=0.5u ; 1.4 nA off at fast_hot
+XMtopd tapd_top cut vdd vdd sg13_lv_pmos w=2u l=0.5u ; 1.4 nA off at fast_hot
 XRd1 tapd_top tapd vss rhigh w=0.5u l=65u ; 192 kohm
 XRd2 tapd vss vss rhigh w=0.5u l=135u ; 399 kohm
 XCl tapl vss cap_cmim w=8u l=8u ; 100 fF takes the comparator's kickback
@@ -61,8 +72,4 @@ Xwen wen iso pdr vdd vss sg13g2_nor2_1 ; commit enable, changes only just after 
 Xhoff hoff pd pdr2 iso vdd vss sg13g2_and3_1
 Xhgate hgate hoff vdd vss sg13g2_buf_4 ; 0.6 pF of header gate
 
-* POWER-ON RESET
-XMpor porc vss vdd vdd sg13_lv_pmos w=0.15u l=2u ; por ends 70 ns into a 20 ns ramp at fast_hot
-XCpor porc vss cap_cmim w=14u l=14u ; 300 fF
-Xpor por porc vdd vss sg13g2_inv_1
 .ends nowtel_header

@@ -73,6 +73,13 @@ def test_wake_start_is_the_edge_just_before_half_a_microsecond():
     assert 0.49e-6 < conversion.s0 - wakeup.release_time() <= 0.5e-6
 
 
+def test_first_start_is_the_first_strobe_after_the_detector_and_the_sequencer():
+    # lrst falls after the third edge past the release and the sequencer syncs on two more
+    conversion = wakeup.conversion_after(wakeup.FIRST_US, 0.45)
+    assert conversion.start_period == wakeup.RELEASE_PERIOD + 6
+    assert conversion.s0 - wakeup.release_time() == pytest.approx(7 * wakeup.macro.PERIOD - 1e-9)
+
+
 def test_run_two_starts_at_least_a_microsecond_after_its_release():
     release = 1.4461e-6
     conversion = wakeup.first_edge_after(release + 1e-6, 0.0)

@@ -15,7 +15,7 @@ VDD = 1.2
 LATCH = {1: (VDD, VDD), 0: (0.0, VDD), -1: (0.0, 0.0)}   # (hi, lo) latch levels of each decision
 
 
-def figures(decisions, lrst_fall=334.2e-9, valid_before=0.0, valid=VDD, por_fall=79.6e-9, por_at_release=0.0):
+def figures(decisions, lrst_fall=667.0e-9, valid_before=0.0, valid=VDD, por_fall=330.0e-9, por_at_release=0.0):
     found = {"lrst_fall": lrst_fall, "por_fall": por_fall, "por_at_release": por_at_release,
              "c_valid_before": valid_before, "c_valid": valid}
     for j, d in enumerate(decisions):
@@ -23,14 +23,14 @@ def figures(decisions, lrst_fall=334.2e-9, valid_before=0.0, valid=VDD, por_fall
     return found
 
 
-def test_schedule_starts_half_a_microsecond_after_the_release_and_stops_after_valid():
+def test_schedule_starts_seven_periods_after_the_release_and_stops_after_valid():
     conversion, stop = bench.schedule()
     release = bench.convert.release_time()
-    assert release == pytest.approx(167.67e-9, abs=0.01e-9)
-    assert conversion.s0 == pytest.approx(8 * macro.PERIOD)
-    assert 0.49e-6 < conversion.s0 - release <= 0.5e-6
+    assert release == pytest.approx(417.67e-9, abs=0.01e-9)
+    assert conversion.s0 == pytest.approx(12 * macro.PERIOD)
+    assert conversion.s0 - release == pytest.approx(7 * macro.PERIOD - 1e-9)
     assert stop == pytest.approx(conversion.s0 + 1000e-9 + bench.VALID_READ)
-    assert bench.latest_release(conversion) == pytest.approx(5 * macro.PERIOD)
+    assert bench.latest_release(conversion) == pytest.approx(9 * macro.PERIOD)
 
 
 def test_valid_is_read_after_its_edge_and_low_at_s0():
@@ -64,17 +64,17 @@ def test_valid_already_set_at_s0_fails():
 
 def test_a_late_logic_reset_fails():
     conversion, _ = bench.schedule()
-    assert bench.result(figures([1] + [0] * 12, lrst_fall=416e-9), conversion, VDD) == (4096, 256)
+    assert bench.result(figures([1] + [0] * 12, lrst_fall=749e-9), conversion, VDD) == (4096, 256)
     with pytest.raises(SimulationError, match="lrst fell"):
-        bench.result(figures([1] + [0] * 12, lrst_fall=418e-9), conversion, VDD)
+        bench.result(figures([1] + [0] * 12, lrst_fall=751e-9), conversion, VDD)
 
 
-def test_a_logic_reset_within_a_period_of_the_release_fails():
+def test_a_logic_reset_within_two_periods_of_the_release_fails():
     conversion, _ = bench.schedule()
-    # the release is 1 ns after edge 2, so edge 4 is the earliest second edge
-    assert bench.result(figures([1] + [0] * 12, lrst_fall=334.2e-9), conversion, VDD) == (4096, 256)
+    # the release is 1 ns after edge 5, so edge 8 is the earliest third edge
+    assert bench.result(figures([1] + [0] * 12, lrst_fall=667.0e-9), conversion, VDD) == (4096, 256)
     with pytest.raises(SimulationError, match="after the pd release"):
-        bench.result(figures([1] + [0] * 12, lrst_fall=250.5e-9), conversion, VDD)
+        bench.result(figures([1] + [0] * 12, lrst_fall=584.0e-9), conversion, VDD)
 
 
 def test_por_still_asserted_at_the_release_fails():
@@ -82,7 +82,7 @@ def test_por_still_asserted_at_the_release_fails():
     with pytest.raises(SimulationError, match="por"):
         bench.result(figures([1] + [0] * 12, por_at_release=VDD), conversion, VDD)
     with pytest.raises(SimulationError, match="por"):
-        bench.result(figures([1] + [0] * 12, por_fall=170e-9), conversion, VDD)
+        bench.result(figures([1] + [0] * 12, por_fall=420e-9), conversion, VDD)
 
 
 def test_a_missing_decision_fails():
