@@ -15,29 +15,31 @@ from spicerun import SimulationError  # noqa: E402
 PERIOD = 1e-6 / 12
 
 # SCHEDULE
-# The supplies and references ramp over 100 ns with pd high. pd falls once the power-on reset has
-# ended, the header opens, and the detector's two edges release iso, which lets the commit request
-# through at the edge of six periods. pd rises again half a period later, so the header closes at
-# the edge of eight periods and vddl is empty about 100 ns after that.
+# The supplies and references ramp over 100 ns with pd high. pd falls just after the fifth edge, as
+# in convert, once the power-on reset has ended (up to 340 ns at slow_cold). The header opens, and
+# iso falls at the third edge after the release, since the detector counts its decisions from the
+# second, which lets the commit request through at the edge of nine periods. pd rises again half a
+# period later, so the header closes at the edge of eleven periods and vddl is empty about 100 ns
+# after that.
 RAMP = 100e-9
-RELEASE = 3 * PERIOD + 1e-9
-COMMIT_EDGE = 6 * PERIOD
+RELEASE = 5 * PERIOD + 1e-9
+COMMIT_EDGE = 9 * PERIOD
 PD_AGAIN = COMMIT_EDGE + PERIOD / 2
-WINDOW = (22 * PERIOD, 24 * PERIOD)  # two whole periods, where the current has settled
-BEFORE = (20 * PERIOD, 22 * PERIOD)  # the two periods before, against which it is judged settled
+WINDOW = (25 * PERIOD, 27 * PERIOD)  # two whole periods, where the current has settled
+BEFORE = (23 * PERIOD, 25 * PERIOD)  # the two periods before, against which it is judged settled
 STOP = WINDOW[1] + 1e-9
 
 # BLOCKS
 # Each block's supply pin is taken through an ammeter in bench copies of the macro's subcircuits,
-# and an ammeter inside another on the same supply is taken off the outer one. The power-on reset
-# and the power-good detector are still cells of nowtel_header, so the header counts them; as cells
-# of their own they get entries such as Ammeter("por", "xcore.xheader.xpor", "vdd").
+# and an ammeter inside another on the same supply is taken off the outer one. The power-good
+# detector is still part of nowtel_header, so the header counts it.
 BLOCKS = [
     Ammeter("bias", "xcore.xbias", "vdd"),
     Ammeter("mdac", "xcore.xmdac", "vdd"),
     Ammeter("comparators", "xcore.xhigh", "vdd"),
     Ammeter("comparators", "xcore.xlow", "vdd"),
     Ammeter("header", "xcore.xheader", "vdd"),
+    Ammeter("por", "xcore.xheader.xpor", "vdd"),
     Ammeter("isolation", "xcore.xdrv", "vdd"),
     Ammeter("isolation", "xcore.xbusy", "vdd"),
     Ammeter("isolation", "xcore.xvalid", "vdd"),

@@ -12,17 +12,21 @@ from spicerun import SimulationError, figures as read_figures  # noqa: E402
 
 VDD = 1.32
 # Averages by ammeter, in the order of powerdown.BLOCKS, in A
-SHARES = [0.3e-6, 0.4e-6, 0.05e-6, 0.05e-6, 0.9e-6, 0.2e-6, 0.01e-6, 0.01e-6, 0.7e-6, 0.02e-6]
+# The header's meter holds the power-on reset's, so the header's own share is 0.85 uA.
+SHARES = [0.3e-6, 0.4e-6, 0.05e-6, 0.05e-6, 0.9e-6, 0.05e-6, 0.2e-6, 0.01e-6, 0.01e-6, 0.7e-6, 0.02e-6]
 TOTAL = 2.62e-6                       # every share but the ladder's, which is on refp
 
 
+NETLISTS = [ROOT / "spice/nowtel.sp", ROOT / "spice/nowtel_header.sp"]
+
+
 def ports():
-    subckts = ammeter.read_subckts([(ROOT / "spice/nowtel.sp").read_text()])
+    subckts = ammeter.read_subckts([path.read_text() for path in NETLISTS])
     return ammeter.definition_of(subckts, "nowtel").ports
 
 
 def metered():
-    subckts = ammeter.read_subckts([(ROOT / "spice/nowtel.sp").read_text()])
+    subckts = ammeter.read_subckts([path.read_text() for path in NETLISTS])
     written = powerdown.pattern(powerdown.data_ports(ports()))
     nodes = powerdown.deck_nodes(ports(), written)
     return ammeter.build(subckts, "nowtel", powerdown.BLOCKS, "xdut", nodes)
@@ -45,7 +49,8 @@ def test_blocks_add_up_to_the_supply_current():
     assert found["idd_ua"] == pytest.approx(2.62)
     assert found["idd_comparators_ua"] == pytest.approx(0.10)
     assert found["idd_isolation_ua"] == pytest.approx(0.22)
-    assert found["idd_header_ua"] == pytest.approx(0.90)
+    assert found["idd_header_ua"] == pytest.approx(0.85)
+    assert found["idd_por_ua"] == pytest.approx(0.05)
     assert found["idd_retention_ua"] == pytest.approx(0.70)
     assert found["idd_analog_ua"] == pytest.approx(0.80)
     assert found["irefp_ladder_ua"] == pytest.approx(0.02)
@@ -58,7 +63,7 @@ def test_a_block_off_by_a_factor_of_two_fails():
     with pytest.raises(SimulationError):
         powerdown.report(run_figures(am4=1.8e-6), metered(), VDD)
     with pytest.raises(SimulationError):
-        powerdown.report(run_figures(am8=0.35e-6), metered(), VDD)
+        powerdown.report(run_figures(am9=0.35e-6), metered(), VDD)
 
 
 def test_a_swapped_supply_sign_fails():
@@ -127,12 +132,12 @@ def test_the_deck_holds_the_metered_macro(monkeypatch, tmp_path):
     for name, value in (("CORNER", "fast_hot"), ("PROCESS", "ff"), ("VDD", "1.32"), ("TEMP", "110"),
                         ("HEADER", "header.spice"), ("NETLIST", "cells.spice"), ("DIR", str(tmp_path))):
         monkeypatch.setenv("SIGNOFF_" + name, value)
-    text, found, written = powerdown.deck(VDD, [ROOT / "spice/nowtel.sp"])
+    text, found, written = powerdown.deck(VDD, NETLISTS)
     xdut = [line for line in text.splitlines() if line.startswith("xdut ")]
     assert len(xdut) == 1 and xdut[0].endswith(" nowtel_ammeters")
     assert xdut[0].split()[1:4] == ["vddl", "vdd", "0"]
     assert xdut[0].count("data_one") == sum(written.values())
-    assert "vam8 vdd vdd_am8 0" in text
+    assert "vam9 vdd vdd_am9 0" in text
     assert text.count("meas tran table_q") == 162
     assert "meas tran table_valid find v(xdut.table_valid)" in text
-    assert found.vectors["xretention"] == "i(v.xdut.vam8)"
+    assert found.vectors["xretention"] == "i(v.xdut.vam9)"
