@@ -121,6 +121,24 @@ def residue_times(conversion):
     return [conversion.slot(11 + j) - 1.5e-9 for j in range(12)]
 
 
+# TIME GRID AT THE PD RELEASES
+# While vddl rises after a release, the logic on it passes mid-rail with node charges below the
+# truncation test's floor (chgtol), so nothing holds the step back, and steps of up to 0.66 ns across
+# the phase generator's latches stopped the runs (design notes, Time step at the logic's power-up).
+# The corners of a source that drives nothing are breakpoints, and they hold the step below
+# GRID_STEP for GRID_SPAN after each release.
+GRID_STEP = 0.2e-9
+GRID_SPAN = 20e-9
+
+
+def release_grid(stimulus):
+    """A PWL of zeros with a corner every GRID_STEP for GRID_SPAN after each pd release."""
+    releases = [stimulus.pd_release] + [release for _, release in stimulus.pd_again]
+    count = round(GRID_SPAN / GRID_STEP)
+    times = sorted({round(release + k * GRID_STEP, 13) for release in releases for k in range(count + 1)})
+    return "pwl(0 0 " + " ".join("%.6g 0" % time for time in times) + ")"
+
+
 def deck(stimulus, sequencer="cosim", title="NOWTEL whole macro"):
     here = spicerun.corner()
     vdd = here["vdd"]
@@ -147,6 +165,8 @@ def deck(stimulus, sequencer="cosim", title="NOWTEL whole macro"):
         lines.append("v%s %s 0 %s" % (name, name, pwl))
     lines.append("vinp vinp 0 %s" % input_pwl(stimulus, +1))
     lines.append("vinn vinn 0 %s" % input_pwl(stimulus, -1))
+    lines.append("vgrid grid 0 %s" % release_grid(stimulus))
+    lines.append("rgrid grid 0 1meg")
     lines.append("xsources inp inn refp refn vcm vinp vinn 0 nowtel_sources")
     lines.append("xhub clk_in sample_in rst_in pd_in cal_in cpos0_in cpos1_in cpos2_in cpos3_in vfix_in"
                  " forceh_in forcel_in clk sample rst pd cal cpos0 cpos1 cpos2 cpos3 vfix forceh forcel"
