@@ -12,11 +12,12 @@ NOWTEL active supply current, continuous conversions with the synthesised sequen
 vdd vdd 0 {vdd}
 vddh vddh 0 {vdd}
 
-* HUB: strobes change on falling edges, conversions back to back from 8 clock periods, 0.5 us after
-* pd falls, which the wakeup bench shows to be within 1 LSB
+* HUB: strobes change on falling edges, conversions back to back from 9 clock periods, 0.58 us after
+* pd falls as in convert's wake-up run. The strobe of the first one is over the sixth rising edge after
+* the release, since lrst falls at the third and the sequencer ignores the strobe for two more edges.
 vclk clk_in 0 pulse(0 {vdd} {period-50p} 100p 100p {period/2-100p} {period})
 vpd pd_in 0 pwl(0 {vdd} 168n {vdd} 168.1n 0)
-vsample sample_in 0 pulse(0 {vdd} {6.5*period+1n} 100p 100p {period-100p} {12*period})
+vsample sample_in 0 pulse(0 {vdd} {7.5*period+1n} 100p 100p {period-100p} {12*period})
 vrst rst_in 0 0
 vcal cal_in 0 0
 vcpos0 cpos0_in 0 0
@@ -63,9 +64,9 @@ xdut inp inn refp refn vcm clk sample rst pd cal cpos0 cpos1 cpos2 cpos3 vfix fo
 
 .control
 save i(vdd) v(hi) v(lo) v(valid)
-tran 1n 1.7u
-* the first conversion, S0 at 8 clock periods, up to the next one's S0
-meas tran idd avg i(vdd) from=0.666667u to=1.666667u
+tran 1n 1.8u
+* the first conversion, S0 at 9 clock periods, up to the next one's S0
+meas tran idd avg i(vdd) from=0.75u to=1.75u
 let idd_ma = -idd * 1e3
 echo "idd_ma = $&idd_ma"
 echo "vin_v = 0.2"
@@ -73,14 +74,14 @@ echo "note: nowtel_retention is left out, the macro is nowtel_core"
 * decisions in the middle of the slot after each
 let j = 0
 repeat 13
-  let at = 8e-6 / 12 + (10 + j + 0.5) * 0.5e-6 / 12
+  let at = 9e-6 / 12 + (10 + j + 0.5) * 0.5e-6 / 12
   meas tran h find v(hi) at=$&at
   meas tran l find v(lo) at=$&at
   echo "hi0$&j = $&h"
   echo "lo0$&j = $&l"
   let j = j + 1
 end
-meas tran v find v(valid) at=1.6875u
+meas tran v find v(valid) at=1.770833u
 echo "valid0 = $&v"
 rusage time
 .endc

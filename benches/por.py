@@ -13,7 +13,9 @@ from spicerun import SimulationError  # noqa: E402
 # The 1 ms ramp gives the threshold (vdd where the delay starts) and, 50 us after the ramp, the
 # current. The down-ramp starts 30 us after a 20 ns ramp, once the Vbe branch has left its boost.
 SLOW = 1e-3
-RAMPS = [("20ns", 20e-9), ("10us", 10e-6)]
+RAMPS = [("20ns", 20e-9), ("1us", 1e-6), ("10us", 10e-6), ("30us", 30e-6), ("100us", 100e-6),
+         ("300us", 300e-6)]
+RAMP_POINTS = 20000                   # the long ramps' largest step is the ramp over this
 AFTER_RAMP = 2e-6                     # por falls within 0.5 us; the rest shows that it stays low
 HOLD = 50e-6
 CURRENT_WINDOW = 20e-6
@@ -153,13 +155,14 @@ def main():
     falling = falling_trip(time, supply, por, FALL_START)
 
     for name, ramp in RAMPS:
-        _, time, (supply, por, _) = simulate(name, [(0, 0), (ramp, vdd)], ramp + AFTER_RAMP, STEP_FAST)
+        step = max(STEP_FAST, ramp / RAMP_POINTS)
+        _, time, (supply, por, _) = simulate(name, [(0, 0), (ramp, vdd)], ramp + AFTER_RAMP, step)
         durations[name] = release(time, supply, por, threshold)
 
     print("por_threshold_v = %.4f" % threshold)
     print("por_falling_v = %.4f" % falling)
     print("por_hysteresis_mv = %.1f" % ((threshold - falling) * 1e3))
-    for name in ("20ns", "10us", "1ms"):
+    for name in [name for name, _ in RAMPS] + ["1ms"]:
         print("por_duration_%s_ns = %.1f" % (name, durations[name] * 1e9))
     shortest, longest = extremes(durations)
     print("por_duration_min_ns = %.1f" % (shortest * 1e9))
