@@ -327,12 +327,24 @@ Time limits of shared cores
 Logic rail and retention
 ------------------------
 
-Whole-macro stops with a level-detecting reset
-   A level detector (0.268 vdd against 0.22 Vbe plus a PTAT pair offset, threshold 0.82 to 0.87 V,
-   por bench met at every corner) in place of the RC reset stopped with a too small time step in
-   the clean-clone CI run of 4b92c17: convert at 423 ns (slow_cold, run one) and near 1.85 and 2.0
-   us (typical, fast_hot, run two), active at 171 ns on refp. Not traced yet, so the header keeps the
-   RC reset of T1 and the detector is not in the design.
+Time step at the logic's power-up
+   With the level-detecting reset, active stopped at 171.4 ns, 3.3 ns after the pd release, at
+   every corner (CI run of 4b92c17, again in ``signoff sim`` at typical). A copy that saved every
+   node stopped there with vddl at 0.65 V, the phase generator's and drivers' nodes slewing at 0.5
+   V/ns after a 0.66 ns step and the reset's nodes still; with a 0.1 ns largest step it ran on. The
+   decks now put a breakpoint every 0.2 ns for 20 ns after each release: convert and active complete.
+
+First strobe after a release
+   active at typical then converted nothing (valid low, decisions constant). A copy that saved the
+   header's nodes showed lrst falling at the third edge after the release, as T2 makes it, and the
+   strobe over the fifth edge ignored with busy low. The strobe now comes over the sixth edge, S0
+   0.58 us after the release as in convert: 0.852 mA and 0.2 LSB at typical (``signoff sim``).
+
+Convert stop at a comparator strobe
+   convert's run one at typical stopped at 4.7096 us with the reset in, 46 to 100 ps steps before
+   it, and completed with gear (``signoff sim``, fallback_runs = 1). A copy that saved every node
+   stopped there as the comparators' clock rose and the drivers switched, with the residue within
+   0.3 mV of the gear run's, so the gear figures stand. The damped rule is kept for the other runs.
 
 Logic leakage in power-down
    In the first landing the phase generator and drivers leaked 1.87 uA at fast_hot, and with the
@@ -451,7 +463,8 @@ Power-on reset
 
 nowtel_por compares 0.268 vdd with 0.22 Vbe plus n Vt ln17, the offset of a pair of 17 units
 against one, which makes the threshold a fraction of a bandgap without an amplifier. Figures are
-from ``signoff sim`` of the por bench on the schematic of this branch, one corner at a time.
+from ``signoff sim`` of the por bench on the schematic of commit 0a37ef4, one corner at a time,
+unless a note says otherwise.
 
 Reset from an RC lag
    The first reset was an inverter on a 300 fF node that a long PMOS charged. On a 10 us ramp the
@@ -515,12 +528,12 @@ Valid read too early at slow_cold
    its clock edge, 50 ps after the bench read it; busy fell at that edge as it should. The bench
    now reads valid 6 ns after the edge, and the conversion at slow_cold is valid with code 266.
 
-Release on ramps between the bench's, not fixed
-   Against the 1 ms threshold, development decks of the cell release 59 ns after the crossing on a
-   1 us ramp at fast_hot, 20 ns after it on a 100 us ramp at slow_cold, and 630 and 702 ns after it
-   on 100 and 300 us ramps at fast_hot; none released before the crossing. The bench's ramps give
-   180 to 462 ns. Near the vdd divider's 28 us time constant a 1% mismatch of its two ratios moves
-   the release by about 0.3 us, and the comparator lags more as the ramp slows.
+Release on slow ramps, not met
+   With ramps of 20 ns, 1, 10, 30, 100 and 300 us and 1 ms, por fell 13.7 ns after the crossing on
+   100 us at slow_cold, 61 ns after it on 1 us at fast_hot and 512 to 746 ns after it on 30 to 300
+   us at fast_hot, against 100 to 500 ns (``signoff sim`` of the por bench of commit bfe9bdf). At 12
+   mV a microsecond the 400 ns window is 5 mV of trip, and the trip moves 2 to 4 mV with the ramp
+   rate through the vdd divider's 28 us time constant and the comparator's lag. Not fixed.
 
 Drawn MDAC
 ----------

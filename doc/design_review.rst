@@ -261,8 +261,8 @@ Fourth review
 
 The plan was read again once the corners were closed, with the netlists, the decks and logs of a
 clean-clone CI run, the design and CPU notes and the pending list. The rows below are the findings
-that the convert bench, the powerdown bench, the CI time and the notes answer. The power-on reset,
-the retention bench in CI, the model's characterisation and the redrawn array are taken up with
+that the power-on reset, the convert bench, the powerdown bench, the CI time and the notes answer.
+The retention bench in CI, the model's characterisation and the redrawn array are taken up with
 their own work.
 
 .. list-table::
@@ -274,6 +274,32 @@ their own work.
      - Severity
      - Fix
      - Test or run
+   * - T1
+     - The power-on reset was the lag of an RC node. On a 10 us ramp por was high only below about
+       0.5 V and the pd registers had no reset, so a slow ramp left the header, the commit strobe
+       and the valid bit unreset.
+     - high
+     - nowtel_por, a level detector with hysteresis (0.268 vdd against 0.22 Vbe plus the PTAT
+       offset of a 17:1 pair), a boost while asserted and an rppd RC for the duration. por resets
+       both pd registers to pd asserted, and g1, g2, the commit strobe and the valid bit as before.
+     - por bench at every corner (``signoff sim`` of commit bfe9bdf): trip 0.821 to 0.871 V,
+       hysteresis 69.3 to 99.7 mV, 0.136 uA at fast_hot. por falls 180 to 462 ns after the
+       crossing on ramps of 20 ns, 10 us and 1 ms, but 13.7 ns after it on 100 us at slow_cold and
+       up to 746 ns after it on 30 to 300 us at fast_hot (por_duration_min and por_duration_max in
+       signoff/pending). The retention bench's ramps are not in the CI run (retention in
+       signoff/pending).
+   * - T2
+     - The power-good comparator decided against tapd while the vdd divider, cut through all of
+       power-down, was still charging, so an 80% vddl could read as good.
+     - medium
+     - The divider is cut only once iso is asserted, and the comparator is clocked only once pdr
+       has seen pd low, so Xg1 takes its first decision at the second edge after run rises. lrst
+       falls at the third edge after the release, and the first strobe that the sequencer takes is
+       over the sixth.
+     - ``convert`` at every corner: the first conversion starts 0.58 us after the release and is
+       within 1 LSB (wakeup 0.58 us, so the 0.5 us stretch goal is missed). ``active`` at typical
+       (``signoff sim``): 0.852 mA, 0.2 LSB. The vddl level at the first good decision is not
+       printed by any bench yet.
    * - T3
      - nowtel did not hold the retention array, wen and por left the macro as pins, and powerdown
        fed a separate array from a source of its own with its commit, wen, por and data tied to 0.
@@ -300,7 +326,8 @@ their own work.
        other integrations.
      - medium
      - The whole-macro decks damp the trapezoidal rule (xmu=0.45), which removes the ringing on
-       logic nodes after a latch decision; the fallbacks stay and their count is printed.
+       logic nodes after a latch decision, and put a breakpoint every 0.2 ns for 20 ns after each
+       pd release, where the logic on vddl powers up. The fallbacks stay and their count is printed.
      - ``convert`` at every corner with fallback_runs = 0 (design notes, Damped trapezoidal rule
        in the whole-macro decks).
    * - T8
@@ -332,9 +359,10 @@ their own work.
    * - T12
      - A power-on reset without a maximum length could swallow the pd release of the wake-up case.
      - medium
-     - Both convert runs release pd at 167.7 ns, print when por fell and fail if it has not.
-     - ``convert`` at every corner (por_fall_ns, 69 to 142 ns in the CI run of commit 98abe0e).
-       The level detector with its 0.5 us maximum is not built yet.
+     - Both convert runs release pd at 417.7 ns, after the latest fall of the level-detecting
+       reset, print when por fell and fail if it has not.
+     - ``convert`` at every corner (por_fall_ns 264 ns at typical, 338 ns at slow_cold and 217 ns
+       at fast_hot in ``signoff sim``).
    * - W1
      - A strobe before the sequencer leaves reset is ignored unflagged, and no document named the
        first edge taken.
