@@ -2,9 +2,34 @@
 
 Written by benches/crossed.py (`make crossed`); do not edit. Every figure is from one run
 of each bench at each crossing, nominal mismatch, with the drawn MDAC cells extracted and
-the other blocks from their schematics, as in signoff/nowtel.toml.
+the other blocks from their schematics, as in signoff/nowtel.toml. Each section names the
+commit its runs were made on; a section whose bench was not named in a rerun is read back
+from this file as it stood.
+
+Every row of signoff/nowtel.toml and of its locked limits that reads a bench is applied at
+every crossing, also where the sign-off holds the row to fewer corners (por_current and
+pd_current at fast_hot alone). A figure outside a row's bounds carries a miss beside it, and
+a run that stops or finds its own check broken is a failure. No row reads one_conversion: its
+run fails unless por has fallen by the pd release, lrst falls in time and the conversion is
+flagged valid, so a completed run is its verdict.
+
+| Bench | Blocks |
+|---|---|
+| loop | ota, cmfb, caparray, bias |
+| startup | bias with its loads |
+| comparator | comparators, ladder |
+| settling | MDAC with switch drivers and comparators |
+| por | nowtel_por |
+| one_conversion | macro without nowtel_retention: header with its power-on reset and power-good detector, phase generator, switch drivers, sequencer RTL through d_cosim |
+| powerdown | whole macro in power-down, sequencer's gate netlist behind the header, nowtel_retention holding a pattern |
+
+The retention array has no crossed run of its own: its bench is being reworked, and joins
+this record once it lands. powerdown reads back the pattern that nowtel_retention kept, but
+none of the retention bench's supply ramps and strobe steps.
 
 ## loop
+
+Run on commit dfe8122, before the figures were judged against the rows; every figure meets them.
 
 | Crossing | Figures | Run |
 |---|---|---|
@@ -17,6 +42,8 @@ the other blocks from their schematics, as in signoff/nowtel.toml.
 
 ## startup
 
+Run on commit dfe8122, before the figures were judged against the rows; every figure meets them.
+
 | Crossing | Figures | Run |
 |---|---|---|
 | ss_cold_typical_passives | pd_release_us 0.2705, ramp_us 0.2489, startup_us 0.2705, tn_a 3.489e-07, tn_b 1.97e-06, tp_a 3.268e-07, tp_b 1.949e-06, tv_b 1.94e-06, vbn_copy_ua 7.526, vbp_copy_ua 7.2, vcmi_2mv_us 0.2396, vcmi_final_v 0.1452 | completed |
@@ -28,6 +55,8 @@ the other blocks from their schematics, as in signoff/nowtel.toml.
 
 ## comparator
 
+Run on commit dfe8122, before the figures were judged against the rows; every figure meets them.
+
 | Crossing | Figures | Run |
 |---|---|---|
 | ss_cold_typical_passives | decision_ns 0.9524, high_out -9.485e-06, idle -3.423e-08, idle_ua 0.0342, ladder -1.197e-05, ladder_ua 11.97, low_out 2.909e-06, supply_ua 3.767, trip_error_mv 2.533, trip_hi_mv 122.5, trip_lo_mv -122.5 | completed |
@@ -38,6 +67,8 @@ the other blocks from their schematics, as in signoff/nowtel.toml.
 | ss_hot_fast_passives | decision_ns 0.7853, high_out -1.415e-05, idle -5.339e-08, idle_ua 0.0534, ladder -1.299e-05, ladder_ua 12.98, low_out 1.08, supply_ua 4.406, trip_error_mv 1.617, trip_hi_mv 123.4, trip_lo_mv -123.4 | completed |
 
 ## settling
+
+Run on commit dfe8122, before the figures were judged against the rows; every figure meets them.
 
 | Crossing | Figures | Run |
 |---|---|---|
