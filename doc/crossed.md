@@ -78,3 +78,42 @@ Run on commit dfe8122, before the figures were judged against the rows; every fi
 | fs_typical | final_dzero_error_pct 0.082, final_error_pct 0.309, final_full_scale_error_pct 0.064, final_midrail_error_pct 0.076, final_opposite_error_pct 0.309, settle_dzero_ns 23.84, settle_full_scale_ns 24.09, settle_midrail_ns 25.81, settle_ns 25.81, settle_opposite_ns 21.22 | completed |
 | ff_hot_slow_passives | final_dzero_error_pct 0.292, final_error_pct 0.653, final_full_scale_error_pct 0.296, final_midrail_error_pct 0.085, final_opposite_error_pct 0.653, settle_dzero_ns 18.56, settle_full_scale_ns 19.64, settle_midrail_ns 19.71, settle_ns 19.71, settle_opposite_ns 17.75 | completed |
 | ss_hot_fast_passives | final_dzero_error_pct 0.229, final_error_pct 0.582, final_full_scale_error_pct 0.245, final_midrail_error_pct 0.078, final_opposite_error_pct 0.582, settle_dzero_ns 24.96, settle_full_scale_ns 22.51, settle_midrail_ns 23.99, settle_ns 24.96, settle_opposite_ns 20.66 | completed |
+
+## por
+
+Run on commit fb3e337.
+
+| Crossing | Figures | Run |
+|---|---|---|
+| ss_cold_typical_passives | fallback_runs 0, por_current_ua 0.0392, por_duration_10us_ns 265.2, por_duration_1ms_ns 268.3, por_duration_20ns_ns 273.6, por_duration_max_ns 273.6, por_duration_min_ns 265.2, por_falling_v 0.7677, por_hysteresis_mv 93.5, por_threshold_v 0.8613 | completed, meets por_threshold, por_hysteresis, por_duration_min, por_duration_max, por_current |
+| ff_hot_low_supply | none | failed: por ff_hot_low_supply: the command of bench por exited with 1: por: 'Timestep too small' in /work/crossed/build/signoff/crossed_ff_hot_low_supply.sim.por/spec/por/ff_hot_low_supply/por/falling_damped.log; see build/signoff/crossed_ff_hot_low_supply.sim.por/spec/por/ff_hot_low_supply/command.log / Not a sign-off. Schematic of nowtel_por; runs in build/signoff/crossed_ff_hot_low_supply.sim.por/spec |
+| sf_typical | fallback_runs 0, por_current_ua 0.0522, por_duration_10us_ns 411.5, por_duration_1ms_ns 271, por_duration_20ns_ns 269.7, por_duration_max_ns 411.5, por_duration_min_ns 269.7, por_falling_v 0.7815, por_hysteresis_mv 92.1, por_threshold_v 0.8735 | completed, meets por_threshold, por_hysteresis, por_duration_min, por_duration_max, por_current |
+| fs_typical | fallback_runs 0, por_current_ua 0.052, por_duration_10us_ns 351.9, por_duration_1ms_ns 214.6, por_duration_20ns_ns 233.7, por_duration_max_ns 351.9, por_duration_min_ns 214.6, por_falling_v 0.7719, por_hysteresis_mv 95.2, por_threshold_v 0.867 | completed, meets por_threshold, por_hysteresis, por_duration_min, por_duration_max, por_current |
+| ff_hot_slow_passives | fallback_runs 0, por_current_ua 0.0929, por_duration_10us_ns 725.6, por_duration_1ms_ns 262.1, por_duration_20ns_ns 298.1, por_duration_max_ns 725.6 (miss: por_duration_max, max 500 ns), por_duration_min_ns 262.1, por_falling_v 0.7155, por_hysteresis_mv 76.1, por_threshold_v 0.7916 (miss: por_threshold, 0.8 to 0.95 V) | completed, misses por_duration_max, por_threshold |
+| ss_hot_fast_passives | none | failed: por ss_hot_fast_passives: the command of bench por exited with 1: por: 'Timestep too small' in /work/crossed/build/signoff/crossed_ss_hot_fast_passives.sim.por/spec/por/ss_hot_fast_passives/por/slow_damped.log; see build/signoff/crossed_ss_hot_fast_passives.sim.por/spec/por/ss_hot_fast_passives/command.log / Not a sign-off. Schematic of nowtel_por; runs in build/signoff/crossed_ss_hot_fast_passives.sim.por/spec |
+
+## one_conversion
+
+Run on commit fb3e337.
+
+| Crossing | Figures | Run |
+|---|---|---|
+| ss_cold_typical_passives | code 266, fallback_runs 0, ideal_code 266.2, lrst_fall_ns 667.5, por_fall_ns 288, raw_code 4259, s0_ns 1000, stop_ns 2006, vin_mv 260 | completed |
+| ff_hot_low_supply | code 266, fallback_runs 0, ideal_code 266.2, lrst_fall_ns 667.2, por_fall_ns 220.6, raw_code 4258, s0_ns 1000, stop_ns 2006, vin_mv 260 | completed |
+| sf_typical | code 266, fallback_runs 0, ideal_code 266.2, lrst_fall_ns 667.2, por_fall_ns 283.1, raw_code 4259, s0_ns 1000, stop_ns 2006, vin_mv 260 | completed |
+| fs_typical | code 266, fallback_runs 0, ideal_code 266.2, lrst_fall_ns 667.2, por_fall_ns 247.7, raw_code 4260, s0_ns 1000, stop_ns 2006, vin_mv 260 | completed |
+| ff_hot_slow_passives | code 266, fallback_runs 0, ideal_code 266.2, lrst_fall_ns 667, por_fall_ns 308.8, raw_code 4258, s0_ns 1000, stop_ns 2006, vin_mv 260 | completed |
+| ss_hot_fast_passives | code 266, fallback_runs 0, ideal_code 266.2, lrst_fall_ns 667.4, por_fall_ns 241.4, raw_code 4258, s0_ns 1000, stop_ns 2006, vin_mv 260 | completed |
+
+## powerdown
+
+Run on commit fb3e337.
+
+| Crossing | Figures | Run |
+|---|---|---|
+| ss_cold_typical_passives | none | failed: powerdown ss_cold_typical_passives: the command of bench powerdown exited with 1: powerdown: 'Timestep too small' in /work/crossed/build/signoff/crossed_ss_cold_typical_passives.sim.powerdown/spec/powerdown/ss_cold_typical_passives/powerdown/powerdown_damped.log; see build/signoff/crossed_ss_cold_typical_passives.sim.powerdown/spec/powerdown/ss_cold_typical_passives/command.log / Not a sign-off. Schematic of nowtel_comparator, nowtel_ladder, nowtel_phasegen, nowtel_switch_drivers, nowtel_bias and 2 more; runs in build/signoff/crossed_ss_cold_typical_passives.sim.powerdown/spec |
+| ff_hot_low_supply | fallback_runs 0, idd_analog_ua 0.6053, idd_bias_ua 0.0583, idd_blocks_error_ua 0, idd_change_pct -0.05, idd_comparators_ua 0.1396, idd_header_ua 0.794, idd_isolation_ua 0.3831, idd_mdac_ua 0.4075, idd_por_ua 0.1273, idd_retention_ua 0.6029, idd_ua 2.513, irefp_ladder_ua 0.0008, por_fall_ns 278.2, table_errors 0, vddl_v 7.4e-05, wen_rise_ns 667.4 | completed, meets pd_current |
+| sf_typical | fallback_runs 0, idd_analog_ua 0.0216, idd_bias_ua 0.0045, idd_blocks_error_ua 0, idd_change_pct -0.11, idd_comparators_ua 0.0036, idd_header_ua 0.4076, idd_isolation_ua 0.0078, idd_mdac_ua 0.0135, idd_por_ua 0.0493, idd_retention_ua 0.2046, idd_ua 0.691, irefp_ladder_ua -0, por_fall_ns 344.6, table_errors 0, vddl_v 1.3e-05, wen_rise_ns 667.4 | completed, meets pd_current |
+| fs_typical | fallback_runs 0, idd_analog_ua 0.0408, idd_bias_ua 0.0056, idd_blocks_error_ua 0, idd_change_pct 0.44, idd_comparators_ua 0.0046, idd_header_ua 0.394, idd_isolation_ua 0.0034, idd_mdac_ua 0.0307, idd_por_ua 0.051, idd_retention_ua 0.199, idd_ua 0.6882, irefp_ladder_ua -0, por_fall_ns 308.9, table_errors 0, vddl_v 1.7e-05, wen_rise_ns 667.4 | completed, meets pd_current |
+| ff_hot_slow_passives | none | failed: powerdown ff_hot_slow_passives: the command of bench powerdown exited with 1: powerdown: 'Timestep too small' in /work/crossed/build/signoff/crossed_ff_hot_slow_passives.sim.powerdown/spec/powerdown/ff_hot_slow_passives/powerdown/powerdown_damped.log; see build/signoff/crossed_ff_hot_slow_passives.sim.powerdown/spec/powerdown/ff_hot_slow_passives/command.log / Not a sign-off. Schematic of nowtel_comparator, nowtel_ladder, nowtel_phasegen, nowtel_switch_drivers, nowtel_bias and 2 more; runs in build/signoff/crossed_ff_hot_slow_passives.sim.powerdown/spec |
+| ss_hot_fast_passives | fallback_runs 0, idd_analog_ua 0.1133, idd_bias_ua 0.0066, idd_blocks_error_ua 0, idd_change_pct 0.09, idd_comparators_ua 0.0133, idd_header_ua 0.3691, idd_isolation_ua 0.0143, idd_mdac_ua 0.0934, idd_por_ua 0.1013, idd_retention_ua 0.1842, idd_ua 0.7821, irefp_ladder_ua 0.0004, por_fall_ns 306.6, table_errors 0, vddl_v 3.2e-05, wen_rise_ns 667.8 | completed, meets pd_current |
