@@ -8,16 +8,18 @@ NOWTEL active supply current, continuous conversions with the synthesised sequen
 .param vin=0.2
 
 * SUPPLIES: the macro alone on vdd, the hub's buffers on vddh
-* The run starts from an operating point in power-down, so the header and its detector start settled.
-vdd vdd 0 {vdd}
-vddh vddh 0 {vdd}
+* The supplies ramp in 20 ns with pd high, as in convert. An operating point at full supply with the
+* level-detecting reset did not converge at slow_cold.
+vdd vdd 0 pwl(0 0 20n {vdd})
+vddh vddh 0 pwl(0 0 20n {vdd})
 
-* HUB: strobes change on falling edges, conversions back to back from 9 clock periods, 0.58 us after
-* pd falls as in convert's wake-up run. The strobe of the first one is over the sixth rising edge after
-* the release, since lrst falls at the third and the sequencer ignores the strobe for two more edges.
+* HUB: pd falls after the fifth rising edge, once the power-on reset has ended at every corner, and
+* conversions run back to back from 12 clock periods, 0.58 us after the release as in convert. The
+* first strobe is over the sixth rising edge after the release, since lrst falls at the third and the
+* sequencer ignores the strobe for two more edges.
 vclk clk_in 0 pulse(0 {vdd} {period-50p} 100p 100p {period/2-100p} {period})
-vpd pd_in 0 pwl(0 {vdd} 168n {vdd} 168.1n 0)
-vsample sample_in 0 pulse(0 {vdd} {7.5*period+1n} 100p 100p {period-100p} {12*period})
+vpd pd_in 0 pwl(0 0 20n {vdd} 417.6n {vdd} 417.7n 0)
+vsample sample_in 0 pulse(0 {vdd} {10.5*period+1n} 100p 100p {period-100p} {12*period})
 vrst rst_in 0 0
 vcal cal_in 0 0
 vcpos0 cpos0_in 0 0
@@ -37,17 +39,17 @@ vinn vinn 0 {0.55-vin/2}
 * source, which drives nothing, are breakpoints: they hold the step below 0.2 ns for the 20 ns
 * after the release.
 vgrid grid 0 pwl(0 0
-+ 168.0n 0 168.2n 0 168.4n 0 168.6n 0 168.8n 0 169.0n 0 169.2n 0 169.4n 0 169.6n 0 169.8n 0
-+ 170.0n 0 170.2n 0 170.4n 0 170.6n 0 170.8n 0 171.0n 0 171.2n 0 171.4n 0 171.6n 0 171.8n 0
-+ 172.0n 0 172.2n 0 172.4n 0 172.6n 0 172.8n 0 173.0n 0 173.2n 0 173.4n 0 173.6n 0 173.8n 0
-+ 174.0n 0 174.2n 0 174.4n 0 174.6n 0 174.8n 0 175.0n 0 175.2n 0 175.4n 0 175.6n 0 175.8n 0
-+ 176.0n 0 176.2n 0 176.4n 0 176.6n 0 176.8n 0 177.0n 0 177.2n 0 177.4n 0 177.6n 0 177.8n 0
-+ 178.0n 0 178.2n 0 178.4n 0 178.6n 0 178.8n 0 179.0n 0 179.2n 0 179.4n 0 179.6n 0 179.8n 0
-+ 180.0n 0 180.2n 0 180.4n 0 180.6n 0 180.8n 0 181.0n 0 181.2n 0 181.4n 0 181.6n 0 181.8n 0
-+ 182.0n 0 182.2n 0 182.4n 0 182.6n 0 182.8n 0 183.0n 0 183.2n 0 183.4n 0 183.6n 0 183.8n 0
-+ 184.0n 0 184.2n 0 184.4n 0 184.6n 0 184.8n 0 185.0n 0 185.2n 0 185.4n 0 185.6n 0 185.8n 0
-+ 186.0n 0 186.2n 0 186.4n 0 186.6n 0 186.8n 0 187.0n 0 187.2n 0 187.4n 0 187.6n 0 187.8n 0
-+ 188.0n 0)
++ 417.6n 0 417.8n 0 418.0n 0 418.2n 0 418.4n 0 418.6n 0 418.8n 0 419.0n 0 419.2n 0 419.4n 0
++ 419.6n 0 419.8n 0 420.0n 0 420.2n 0 420.4n 0 420.6n 0 420.8n 0 421.0n 0 421.2n 0 421.4n 0
++ 421.6n 0 421.8n 0 422.0n 0 422.2n 0 422.4n 0 422.6n 0 422.8n 0 423.0n 0 423.2n 0 423.4n 0
++ 423.6n 0 423.8n 0 424.0n 0 424.2n 0 424.4n 0 424.6n 0 424.8n 0 425.0n 0 425.2n 0 425.4n 0
++ 425.6n 0 425.8n 0 426.0n 0 426.2n 0 426.4n 0 426.6n 0 426.8n 0 427.0n 0 427.2n 0 427.4n 0
++ 427.6n 0 427.8n 0 428.0n 0 428.2n 0 428.4n 0 428.6n 0 428.8n 0 429.0n 0 429.2n 0 429.4n 0
++ 429.6n 0 429.8n 0 430.0n 0 430.2n 0 430.4n 0 430.6n 0 430.8n 0 431.0n 0 431.2n 0 431.4n 0
++ 431.6n 0 431.8n 0 432.0n 0 432.2n 0 432.4n 0 432.6n 0 432.8n 0 433.0n 0 433.2n 0 433.4n 0
++ 433.6n 0 433.8n 0 434.0n 0 434.2n 0 434.4n 0 434.6n 0 434.8n 0 435.0n 0 435.2n 0 435.4n 0
++ 435.6n 0 435.8n 0 436.0n 0 436.2n 0 436.4n 0 436.6n 0 436.8n 0 437.0n 0 437.2n 0 437.4n 0
++ 437.6n 0)
 rgrid grid 0 1meg
 
 xsources inp inn refp refn vcm vinp vinn 0 nowtel_sources
@@ -64,9 +66,9 @@ xdut inp inn refp refn vcm clk sample rst pd cal cpos0 cpos1 cpos2 cpos3 vfix fo
 
 .control
 save i(vdd) v(hi) v(lo) v(valid)
-tran 1n 1.8u
-* the first conversion, S0 at 9 clock periods, up to the next one's S0
-meas tran idd avg i(vdd) from=0.75u to=1.75u
+tran 1n 2.05u
+* the first conversion, S0 at 12 clock periods, up to the next one's S0
+meas tran idd avg i(vdd) from=1u to=2u
 let idd_ma = -idd * 1e3
 echo "idd_ma = $&idd_ma"
 echo "vin_v = 0.2"
@@ -74,14 +76,14 @@ echo "note: nowtel_retention is left out, the macro is nowtel_core"
 * decisions in the middle of the slot after each
 let j = 0
 repeat 13
-  let at = 9e-6 / 12 + (10 + j + 0.5) * 0.5e-6 / 12
+  let at = 12e-6 / 12 + (10 + j + 0.5) * 0.5e-6 / 12
   meas tran h find v(hi) at=$&at
   meas tran l find v(lo) at=$&at
   echo "hi0$&j = $&h"
   echo "lo0$&j = $&l"
   let j = j + 1
 end
-meas tran v find v(valid) at=1.770833u
+meas tran v find v(valid) at=2.020833u
 echo "valid0 = $&v"
 rusage time
 .endc

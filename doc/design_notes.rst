@@ -340,6 +340,12 @@ First strobe after a release
    strobe over the fifth edge ignored with busy low. The strobe now comes over the sixth edge, S0
    0.58 us after the release as in convert: 0.852 mA and 0.2 LSB at typical (``signoff sim``).
 
+Operating point of active at slow_cold
+   With the level-detecting reset, active's operating point at full supply failed at slow_cold
+   (gmin and source stepping, then the transient operating point, every node NaN), and nodesets
+   from the typical point did not help. active now ramps the supplies with pd high and releases pd
+   after the fifth edge, as convert does: 0.852 mA at typical, 0.2 LSB at typical and slow_cold.
+
 Convert stop at a comparator strobe
    convert's run one at typical stopped at 4.7096 us with the reset in, 46 to 100 ps steps before
    it, and completed with gear (``signoff sim``, fallback_runs = 1). A copy that saved every node
@@ -534,6 +540,25 @@ Release on slow ramps, not met
    us at fast_hot, against 100 to 500 ns (``signoff sim`` of the por bench of commit bfe9bdf). At 12
    mV a microsecond the 400 ns window is 5 mV of trip, and the trip moves 2 to 4 mV with the ramp
    rate through the vdd divider's 28 us time constant and the comparator's lag. Not fixed.
+
+Release undone at ss, 110 C with bcs passives
+   On the 1 ms ramp of ``make crossed`` (commit fb3e337) por fell 0.2 us after the first good
+   decision at 0.8805 V and then toggled every 0.45 us until the solver stopped. Saved nodes: the
+   tail drops eightfold as the boost turns off, the 2 um first-stage mirror carries the boosted
+   current for about 200 ns, o falls from 0.35 to 0.04 V and o2 rises to 0.48 V, which reads as
+   bad. At sf_typical o2 peaks at 0.37 V and en holds. Not fixed.
+
+Second stage on leakage at ff, 110 C
+   At ff_hot_slow_passives (``make crossed``, commit fb3e337) the stacked pull-down of o2 leaks as
+   much at o = 30 to 50 mV as the one-unit pull-up supplies, so o2 follows the supply and the bias
+   current. The release starts at 0.7916 V on the 1 ms ramp, 18 mV short of the comparator's trip,
+   and 725.6 ns after the crossing on the 10 us ramp. Not fixed.
+
+Solver stops in powerdown at two crossings
+   powerdown stopped with a too small time step at ss_cold_typical_passives, on por's falling edge,
+   and at ff_hot_slow_passives, 2.7 ns after the pd release, both at the reset's diode Q1 with the
+   saved waveforms steady. Copies at reltol=1e-4 completed with 0.552 and 2.881 uA and the table
+   read back. doc/crossed.md keeps the stops as failures.
 
 Drawn MDAC
 ----------

@@ -38,7 +38,7 @@ met, and parts not built yet, are listed in signoff/pending.
 |---|---|---|---|---|---|---|
 | convert_typical, convert: code error, 8 DC inputs | <= 4 LSB | 2.04, 2.24 LSB (fast_hot) | 0.8 LSB | slow_hot, fast_hot (0.52 LSB at typical and slow_cold) | convert, three DC inputs and the reference in run one, four from 1.0 us after the second release in run two | met |
 | model_agreement | <= 2 LSB | 9.1 LSB (fast_hot) | 0.312 LSB | slow_cold | convert (0.062 LSB at typical, 0.25 at slow_hot, 0.125 at fast_hot) | met |
-| wakeup | <= 1.0 us | 0.5 us | 0.5 us | every corner | convert, run one: pd falls 1 ns after a rising clock edge, and +0.9 FS converts from 0.5 us after that release against the same input at the end of the run | met, stretch met |
+| wakeup | <= 1.0 us | 0.5 us | 0.58 us | every corner | convert, run one: pd falls 1 ns after the fifth rising clock edge, once the power-on reset has ended, and +0.9 FS converts from 0.58 us after that release against the same input at the end of the run | met, stretch missed |
 | pd_abandons_conversion, pd_next_conversion_valid (own rows) | 0 stale, 1 valid | 0, 1 | 0, 1 | every corner | convert, run two: pd in S15, released 0.2 us later | met |
 | pd_current | <= 3 uA | 4.61 uA | 2.83 uA | fast_hot | powerdown in the clean-clone CI run of 06a7c8b (schematic, extracted MDAC): the weight table written through its strobe and held, periods 22 and 23; header 0.99, table 0.70, MDAC 0.46, isolation gates 0.45, comparators 0.17, bias 0.06 uA | met |
 | active_current | <= 1.1 mA | 0.74 mA | 0.851 mA | typical | active with gear integration | met |
@@ -50,18 +50,22 @@ met, and parts not built yet, are listed in signoff/pending.
 | startup | <= 1.0 us | 0.243 us | 0.290 us | slow_hot | startup | met |
 | comparator_offset, 16 samples | <= 60 mV | 21.6 mV | 21.6 mV | fast_hot | comparator | met |
 | convert_gates (own row), synthesised sequencer | <= 4 LSB | 3.8 LSB | 0.2 LSB | every corner of the row | active with gear integration at typical, slow_cold and fast_hot | met |
+| por_threshold, por_hysteresis (own rows) | 0.80 to 0.95 V, >= 50 mV | | 0.821 to 0.871 V, 69.3 mV | fast_hot | por: the rising trip on a 1 ms ramp and the level at which por is asserted again on a falling supply | met |
+| por_duration_min, por_duration_max (own rows) | 100 to 500 ns | | 13.7 to 746 ns | slow_cold (100 us ramp), fast_hot (300 us ramp) | por: the time por stays asserted after vdd crosses the trip, ramps of 20 ns, 1, 10, 30, 100 and 300 us and 1 ms; 180 to 462 ns on 20 ns, 10 us and 1 ms | missed |
+| por_current (own row) | <= 0.2 uA | | 0.136 uA | fast_hot | por | met |
 | held_value, held_before_strobe (own rows) | <= 0.25 mV | | 1.71 mV, 1.85 mV | slow_hot, fast_hot | convert, worst at S20 before the largest input step; a third attempt outside the design in doc/design_notes.rst | missed, attempt 3 unfinished |
 | retention | 0 bit errors | | 1 (0 at typical and slow_cold) | fast_hot | benches/retention.py through signoff sim, outside CI; slow_hot not run | missed, not in the CI run |
 | sndr, inl, logic rows | | | | | | not built yet |
 
 A sample strobe is taken only once the sequencer has left reset after a pd release. An earlier
-strobe is ignored, and no output flags it. In the first run of convert pd falls 1 ns after a rising
-clock edge, and the strobe on the fifth rising edge after that is taken at every corner. With pd
-falling at a falling clock edge instead, in a run outside CI (nowtel_core with the extracted OTA,
-CMFB and capacitor array and the sequencer's gate netlist), the strobe on the fifth rising edge was
-ignored at typical, slow_hot and fast_hot, and the strobe on the sixth was taken at every corner.
-The first strobe after a release should therefore come on the sixth rising clock edge after pd
-falls, or later.
+strobe is ignored, and no output flags it. lrst falls at the third rising clock edge after the
+release, since the power-good detector counts its decisions from the second, and the sequencer
+ignores the strobe for two more edges. In convert and active pd falls 1 ns after a rising clock
+edge, and the strobe on the sixth rising edge after that is taken at every corner. With the earlier
+reset, whose lrst fell one edge sooner, a release at a falling clock edge lost one more edge in a
+run outside CI (the fifth edge ignored at typical, slow_hot and fast_hot, the sixth taken at every
+corner). That case has not been run with the present header, so the first strobe after a release
+should come on the seventh rising clock edge after pd falls, or later.
 
 The three drawn cells pass DRC, LVS and their own rows in their configurations (doc/layout.rst).
 doc/results.md holds the figures of the last complete whole run at every corner (commit b5b7f0e, all
