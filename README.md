@@ -78,7 +78,7 @@ Two commands do all set-up:
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the sequencer for co-simulation and converts one DC input (+0.26 V) on the whole macro at typical, 0.5 us after a wake-up from the supply ramp, as the first run of convert does. It shows the simulated time while ngspice runs, prints the raw and output codes beside the ideal code, and fails unless the conversion is flagged valid. On a fresh clone with an empty HOME it took 5.7 minutes on an idle 8-core machine (raw code 4259, code 266 against 266.24) |
+| `make` | Builds the sequencer for co-simulation and converts one DC input (+0.26 V) on the whole macro at typical, 0.58 us after a wake-up from the supply ramp, as the first run of convert does. It shows the simulated time while ngspice runs, prints the raw and output codes beside the ideal code, and fails unless the conversion is flagged valid. For commit 4a95975 it took 248 s with the cells already built, on a machine shared with other runs (raw code 4259, code 266 against 266.24); a fresh clone also draws the cells and builds the sequencer |
 | `make check` | Installs the Python packages that the tests import, draws the MDAC cells, runs the tests (Python, the sequencer's Icarus bench, the gate-netlist check) and `signoff run` on each configuration in signoff/, then prints signoff/pending. The whole CI run took 28 to 37 minutes in five runs on an idle 8-core machine (34 minutes for commit 4ffef40, doc/cpu.rst) |
 
 The project needs these tools on the PATH: ngspice 45 with its Verilator script (vlnggen),
