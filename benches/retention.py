@@ -273,13 +273,13 @@ def initial_conditions(vdd, table, valid):
 
 
 def deck(vdd, title, events, stop, kept=None, start=(False, False, False, False), ramp=None,
-         first_edge=PERIOD, clock=True, releases=(), ic=(), sequencer=False, max_step=STEP_LIMIT,
+         first_edge=PERIOD, clock=True, short=(), ic=(), sequencer=False, max_step=STEP_LIMIT,
          gear=False, saves=()):
     """The header with its power-on reset, the array (all of it, or the words in KEPT) and the hub's
     buffers, with the sequencer and the phase generator behind the header if asked. EVENTS maps
     pd_in, commit_in, data_a_in and data_b_in to (time, level) lists and START gives their levels at
-    time 0. RAMP is the supply's rise time, or None for a run from an operating point. RELEASES are
-    the pd releases, after each of which the time step is held short while vddl rises."""
+    time 0. RAMP is the supply's rise time, or None for a run from an operating point. SHORT are the
+    pd releases, and other times after which the time step is held short while vddl moves."""
     here = spicerun.corner()
     table_mask = mask()
     names = ["pd_in", "commit_in", "data_a_in", "data_b_in"]
@@ -318,8 +318,9 @@ def deck(vdd, title, events, stop, kept=None, start=(False, False, False, False)
         "xdata_b data_b data_b_in vddl 0 sg13g2_buf_4",
         "xwdata_b data_b 0 cparasitic c=100f",
     ]
-    if releases:
-        grid = macro.Stimulus(conversions=[], pd_release=releases[0], pd_again=[(r, r) for r in releases[1:]])
+    if short:
+        times = sorted(short)
+        grid = macro.Stimulus(conversions=[], pd_release=times[0], pd_again=[(t, t) for t in times[1:]])
         lines += ["vgrid grid 0 %s" % macro.release_grid(grid), "rgrid grid 0 1meg"]
     lines += ["", "* DEVICES UNDER TEST", "xheader pd clk vddl iso isob lrst wen por vdd 0 nowtel_header"]
     held = bits(kept)
@@ -388,11 +389,13 @@ def cycle_run(vdd, folder):
     """Returns the bit errors and the lowest vddl of each power-down."""
     events, reads, downs, releases, stop, first = cycle_schedule()
     inverse = inverse_of(mask())
-    # Gear from the start: the trapezoidal rule stopped at the clock edge that closes the header
-    # (1.03 us at typical) after most of the run's CPU.
+    # The trapezoidal rule stopped 1 ns after the second edge that closes the header, at typical,
+    # and gear failed the transient operating point. The step is held short after the closing
+    # edges as after the releases.
     text = deck(vdd, "NOWTEL retention, whole array with the sequencer: writes and power-downs", events,
-                stop, start=(True, False, False, False), first_edge=first, releases=releases,
-                ic=initial_conditions(vdd, inverse, False), sequencer=True, gear=True)
+                stop, start=(True, False, False, False), first_edge=first,
+                short=releases + [closed for closed, _ in downs], ic=initial_conditions(vdd, inverse, False),
+                sequencer=True)
     spicerun.run(text, folder, "cycle")
     columns = read_wrdata(Path(folder) / "table.txt")
     check_start(columns, inverse, False, vdd)
@@ -400,7 +403,7 @@ def cycle_run(vdd, folder):
     for time, expected in reads:
         errors += bit_errors(read_table(columns, time, vdd), expected)
         errors += int(sample(columns, "v(iso)", time) > vdd / 2)
-    errors += int(not sample(columns, "v(valid)", stop) > vdd / 2)
+    errors += int(not sample(columns, "v(valid)", reads[-1][0]) > vdd / 2)
     floors = []
     for closed, release in downs:
         floor = lowest(columns, "v(vddl)", closed, release)
@@ -429,7 +432,7 @@ def ramp_run(vdd, name, rise, clock, folder):
         events[line] = [(release + 1.75 * PERIOD, False)] if clock else []
     title = "NOWTEL retention, %s supply ramp, clock %s" % (name, "running" if clock else "held low")
     text = deck(vdd, title, events, stop, kept=[], start=(True, True, True, True), ramp=rise, clock=clock,
-                releases=[release], max_step=STEP_LIMIT if clock else SLOW_STEP_LIMIT, gear=not clock)
+                short=[release], max_step=STEP_LIMIT if clock else SLOW_STEP_LIMIT, gear=not clock)
     spicerun.run(text, folder, "ramp_" + name)
     columns = read_wrdata(Path(folder) / "table.txt")
     por_fell = por_release(columns)
@@ -460,7 +463,7 @@ def start_run(vdd, state, folder):
     read = first + 2.3 * p
     pattern = part(mask(), [WORD])
     text = deck(vdd, "NOWTEL retention, release from a %s start" % state, events, read + 2e-9, kept=[WORD],
-                start=(True, False, False, False), first_edge=first, releases=[release],
+                start=(True, False, False, False), first_edge=first, short=[release],
                 ic=initial_conditions(vdd, pattern, True))
     spicerun.run(text, folder, "start_" + state)
     columns = read_wrdata(Path(folder) / "table.txt")
@@ -502,7 +505,7 @@ def step_run(vdd, folder):
     events, reads, stop, first = step_schedule()
     inverse = inverse_of(part(mask(), [WORD]))
     text = deck(vdd, "NOWTEL retention, pd across the commit edge", events, stop, kept=[WORD],
-                start=(True, False, False, False), first_edge=first, releases=[RELEASE],
+                start=(True, False, False, False), first_edge=first, short=[RELEASE],
                 ic=initial_conditions(vdd, inverse, True))
     spicerun.run(text, folder, "steps")
     columns = read_wrdata(Path(folder) / "table.txt")

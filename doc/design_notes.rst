@@ -413,6 +413,23 @@ Valid bit set after the supply ramp at fast_hot
    It may be the long-step artefact of slow_cold (Long steps in the runs without the sequencer). If
    real, the table can be marked valid with whatever the working table drives at power-up.
 
+Isolation at half the supply early in a 20 ns ramp
+   In the retention bench's 20 ns ramp at typical (``signoff sim``, schematic) iso sat at 0.31 V,
+   below half of vdd, from vdd 0.63 to 0.70 V. A copy saving the header's nodes showed every
+   register and gate near half of vdd until por reached a level at 10.6 ns; run fell at 11.5 ns and
+   g2 was reset at 12 ns. The header gate stayed at 0.45 V or more and wen below 0.3 V, so vddl held
+   2 mV and nothing was written. Not fixed: the bench counts it as one error.
+
+Start state lost in a transient operating point
+   The random release run at typical lost its valid bit before its first time point: its operating
+   point failed, and the transient that replaced it ramped the supply, so the power-on reset cleared
+   the bit. The working table side now takes its start state at the release, with the operating point
+   of the all-0 start, and every run fails if it does not begin from its initial conditions.
+
+Operating point with iso released
+   Runs that started awake failed gmin and source stepping at typical, and the whole-array copy spent
+   minutes there. Every run of the retention bench now starts in power-down and wakes.
+
 Cost of the first retention bench
    The first version took 2108 s of CPU at typical. Each start run spent half its time in its
    operating point and held a 0.25 ns step over 333 ns, and the pd steps made 4593 time points at a
