@@ -400,18 +400,18 @@ Unpowered array from a port named like a parameter
    fast_hot, with its clock still and vddl at 0, draws 0.47 uA from vdd.
 
 Retention bench
-   The bench's five runs take 22 to 30 CPU-minutes a corner, more than its share of the CI run, and
-   would bring the CI run (101 minutes for e7272db) to about 114 minutes, so it stays outside CI.
-   ``signoff sim`` on the schematic, one corner at a time, gave 0, 0 and 1 bit errors at typical,
-   slow_cold and fast_hot, vddl in power-down at 0.043, 1.212 and 0.094 mV, and 1325, 1823 and 1402
-   s of CPU (510, 679 and 562 s of wall time). slow_hot was not run.
+   Eight runs, three at a time: the whole array with the sequencer and phase generator through two
+   power-downs, ramps of 20 ns, 10 us and 1 ms on the reset, header, strobe and valid cell, and the
+   pd steps and three releases on W_11[+1]. ``signoff sim`` (schematic): 1 bit error at typical
+   (Isolation at half the supply early in a 20 ns ramp) and 0 at fast_hot, in 1020 and 497 s of CPU
+   against a share of 900 s, 781 and 351 s of it in the whole-array run (about 3,700 MOS). Not fixed.
 
 Valid bit set after the supply ramp at fast_hot
-   In the supply-ramp run at fast_hot iso fell at 0.84 periods, before any clock edge, and rose just
-   after the edge at one period, and the commit request, high through the ramp, set the valid bit at
-   1.04 periods. The run saved neither g2 nor clkc, so the cause is not traced, and there is no fix.
-   It may be the long-step artefact of slow_cold (Long steps in the runs without the sequencer). If
-   real, the table can be marked valid with whatever the working table drives at power-up.
+   With the RC reset, the old bench's ramp run at fast_hot set the valid bit one period after a 20
+   ns ramp, with iso released before any clock edge; that run saved neither g2 nor clkc. With the
+   level-detecting reset, ``signoff sim`` of the retention bench at fast_hot (schematic) holds the
+   valid bit clear at every time point of ramps of 20 ns, 10 us and 1 ms, and gives 0 bit errors.
+   The cause of the old event stays untraced.
 
 Isolation at half the supply early in a 20 ns ramp
    In the retention bench's 20 ns ramp at typical (``signoff sim``, schematic) iso sat at 0.31 V,
