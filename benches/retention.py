@@ -33,9 +33,9 @@ VDDL_DOWN = 0.1                      # V, vddl in a whole power-down
 POR_LATEST = 0.95                    # V, highest threshold that the power-on reset may have
 POR_LONGEST = 0.5e-6                 # longest reset after the threshold
 RUNS_AT_ONCE = 3
-LEFT_OUT = ("note: the switch drivers, the MDAC, the bias and the comparators are left out of every run;"
-            " the sequencer and the phase generator sit only in the cycle run, the array's other words"
-            " only there too, replaced by the gate load of their write switches elsewhere")
+LEFT_OUT = ("note: every run leaves out the switch drivers, the MDAC, the bias and the comparators; only the"
+            " cycle run holds the sequencer, the phase generator and the whole array, and the others hold one"
+            " word or none, with the gate load of the other write switches")
 
 
 # TABLE LAYOUT
