@@ -256,7 +256,8 @@ def initial_conditions(vdd, table, valid):
     """.ic lines of a run that starts in power-down: pd seen high at two edges, iso asserted, vddl
     empty, TABLE and VALID held. net5 is the Q node of the kit's flip-flops. An operating point with
     iso released failed gmin and source stepping, with the header's comparator free to decide."""
-    items = ["v(vddl)=0"]
+    # por released: without it the reset's operating point failed every stepping at slow_cold.
+    items = ["v(vddl)=0", "v(por)=0", "v(xheader.porb)=%g" % vdd]
     for name in ("xpdr", "xpdr2", "xg1", "xg2"):
         items.append("v(xheader.%s.net5)=0" % name)
     items.append("v(xretention.xstart.net5)=0")
