@@ -430,6 +430,12 @@ Operating point with iso released
    Runs that started awake failed gmin and source stepping at typical, and the whole-array copy spent
    minutes there. Every run of the retention bench now starts in power-down and wakes.
 
+Reset's operating point at slow_cold
+   In ``signoff sim`` of the retention bench at slow_cold the pd-step and release runs failed every
+   stepping of their operating point and the transient one, at an HBT of the power-on reset, and so
+   did each fallback. Copies with por and porb set as released by .ic reached the point by source
+   stepping, and every run now starts that way.
+
 Cost of the first retention bench
    The first version took 2108 s of CPU at typical. Each start run spent half its time in its
    operating point and held a 0.25 ns step over 333 ns, and the pd steps made 4593 time points at a
