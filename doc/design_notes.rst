@@ -415,10 +415,10 @@ Valid bit set after the supply ramp at fast_hot
 
 Isolation at half the supply early in a 20 ns ramp
    In the retention bench's 20 ns ramp at typical (``signoff sim``, schematic) iso sat at 0.31 V,
-   below half of vdd, from vdd 0.63 to 0.70 V. A copy saving the header's nodes showed every
-   register and gate near half of vdd until por reached a level at 10.6 ns; run fell at 11.5 ns and
-   g2 was reset at 12 ns. The header gate stayed at 0.45 V or more and wen below 0.3 V, so vddl held
-   2 mV and nothing was written. Not fixed: the bench counts it as one error.
+   below half of vdd, from vdd 0.63 to 0.70 V; slow_cold shows it from 14.5 ns, fast_hot not. A copy
+   saving the header's nodes showed every gate near half of vdd until por reached a level at 10.6
+   ns; run fell at 11.5 ns and g2 was reset at 12 ns. The header gate stayed at 0.45 V or more and
+   wen below 0.3 V, so vddl held 2 mV and nothing was written. Not fixed; counted as one error.
 
 Start state lost in a transient operating point
    The random release run at typical lost its valid bit before its first time point: its operating
