@@ -402,9 +402,9 @@ Unpowered array from a port named like a parameter
 Retention bench
    Eight runs, three at a time: the whole array with the sequencer and phase generator through two
    power-downs, ramps of 20 ns, 10 us and 1 ms on the reset, header, strobe and valid cell, and the
-   pd steps and three releases on W_11[+1]. ``signoff sim`` (schematic): 1 bit error at typical
-   (Isolation at half the supply early in a 20 ns ramp) and 0 at fast_hot, in 1020 and 497 s of CPU
-   against a share of 900 s, 781 and 351 s of it in the whole-array run (about 3,700 MOS). Not fixed.
+   pd steps and three releases on W_11[+1]. ``signoff sim`` (schematic): 1, 1 and 0 bit errors at
+   typical, slow_cold and fast_hot (Isolation at half the supply early in a 20 ns ramp), in 1020, 859
+   and 497 s of CPU against 900 s, 781, 665 and 351 s in the whole-array run (3,700 MOS). Not fixed.
 
 Valid bit set after the supply ramp at fast_hot
    With the RC reset, the old bench's ramp run at fast_hot set the valid bit one period after a 20
