@@ -418,18 +418,41 @@ Unpowered array from a port named like a parameter
    fast_hot, with its clock still and vddl at 0, draws 0.47 uA from vdd.
 
 Retention bench
-   The bench's five runs take 22 to 30 CPU-minutes a corner, more than its share of the CI run, and
-   would bring the CI run (101 minutes for e7272db) to about 114 minutes, so it stays outside CI.
-   ``signoff sim`` on the schematic, one corner at a time, gave 0, 0 and 1 bit errors at typical,
-   slow_cold and fast_hot, vddl in power-down at 0.043, 1.212 and 0.094 mV, and 1325, 1823 and 1402
-   s of CPU (510, 679 and 562 s of wall time). slow_hot was not run.
+   Eight runs, three at a time: the whole array with the sequencer and phase generator through two
+   power-downs, ramps of 20 ns, 10 us and 1 ms on the reset, header, strobe and valid cell, and the
+   pd steps and three releases on W_11[+1]. ``signoff sim`` (schematic): 1, 1 and 0 bit errors at
+   typical, slow_cold and fast_hot (Isolation at half the supply early in a 20 ns ramp), in 1020, 859
+   and 497 s of CPU against 900 s, 781, 665 and 351 s in the whole-array run (3,700 MOS). Not fixed.
 
 Valid bit set after the supply ramp at fast_hot
-   In the supply-ramp run at fast_hot iso fell at 0.84 periods, before any clock edge, and rose just
-   after the edge at one period, and the commit request, high through the ramp, set the valid bit at
-   1.04 periods. The run saved neither g2 nor clkc, so the cause is not traced, and there is no fix.
-   It may be the long-step artefact of slow_cold (Long steps in the runs without the sequencer). If
-   real, the table can be marked valid with whatever the working table drives at power-up.
+   With the RC reset, the old bench's ramp run at fast_hot set the valid bit one period after a 20
+   ns ramp, with iso released before any clock edge; that run saved neither g2 nor clkc. With the
+   level-detecting reset, ``signoff sim`` of the retention bench at fast_hot (schematic) holds the
+   valid bit clear at every time point of ramps of 20 ns, 10 us and 1 ms, and gives 0 bit errors.
+   The cause of the old event stays untraced.
+
+Isolation at half the supply early in a 20 ns ramp
+   In the retention bench's 20 ns ramp at typical (``signoff sim``, schematic) iso sat at 0.31 V,
+   below half of vdd, from vdd 0.63 to 0.70 V; slow_cold shows it from 14.5 ns, fast_hot not. A copy
+   saving the header's nodes showed every gate near half of vdd until por reached a level at 10.6
+   ns; run fell at 11.5 ns and g2 was reset at 12 ns. The header gate stayed at 0.45 V or more and
+   wen below 0.3 V, so vddl held 2 mV and nothing was written. Not fixed; counted as one error.
+
+Start state lost in a transient operating point
+   The random release run at typical lost its valid bit before its first time point: its operating
+   point failed, and the transient that replaced it ramped the supply, so the power-on reset cleared
+   the bit. The working table side now takes its start state at the release, with the operating point
+   of the all-0 start, and every run fails if it does not begin from its initial conditions.
+
+Operating point with iso released
+   Runs that started awake failed gmin and source stepping at typical, and the whole-array copy spent
+   minutes there. Every run of the retention bench now starts in power-down and wakes.
+
+Reset's operating point at slow_cold
+   In ``signoff sim`` of the retention bench at slow_cold the pd-step and release runs failed every
+   stepping of their operating point and the transient one, at an HBT of the power-on reset, and so
+   did each fallback. Copies with por and porb set as released by .ic reached the point by source
+   stepping, and every run now starts that way.
 
 Cost of the first retention bench
    The first version took 2108 s of CPU at typical. Each start run spent half its time in its
