@@ -21,19 +21,17 @@ nowtel.toml at once (``signoff run -j 96``), and the drawn cells' configurations
 Last clean-clone CI run
 -----------------------
 
-The whole ``.ci/run`` of commit 4ffef40 (clone and HOME from mktemp, CI=true, nothing else on the
-machine, 8 cores) took 34.4 minutes of wall time and 15541 s of user CPU, and ended with exit
-status 0: nowtel SIGNOFF OPEN, its rows in 2037 s of wall time with every failure on the pending
-list, and the three drawn cells' configurations SIGNOFF PASS beside them, their planted faults
-caught. The planted array fault reruns the array's DAC-level row in nowtel_caparray.toml. A command
-bench prints the CPU of its ngspice runs (cpu_s, without convert's trip search), while a deck bench
-gives only ngspice's analysis time, which counts wall time under the run's load. The table below is
-printed by ``python3 flow/cpu.py build/signoff/nowtel`` from that run's folders. Every convert run
-completed without a fallback.
-
-Earlier clean-clone runs with the same converter decks took 28.1 to 37.2 minutes (commits 98abe0e,
-0c47783, e8d228f and b33ec13) and gave the same figures for the converter's rows. CPU figures move
-by about a quarter from run to run even on one machine.
+The whole ``.ci/run`` of commit da0b4eb (clone and HOME from mktemp, CI=true, nothing else on the
+machine, 8 cores) took 61.1 minutes of wall time and 21794 s of user CPU, and ended with exit
+status 0: nowtel SIGNOFF OPEN with every failure on the pending list, and the three drawn cells'
+configurations SIGNOFF PASS beside them, their planted faults caught. It is over the 60-minute
+target and within the 75-minute budget. Against the run of 4ffef40 (34.4 minutes) it adds the
+retention bench (746 to 1152 s of CPU a corner, over its 900 s share at slow_cold and slow_hot), the por bench and a longer active
+run from a supply ramp, and convert's run one at typical stopped at a comparator strobe and ran
+again with gear, which set the end of the run. A command bench prints the CPU of its ngspice runs
+(cpu_s, without convert's trip search), while a deck bench gives only ngspice's analysis time,
+which counts wall time under the run's load. The table below is printed by
+``python3 flow/cpu.py build/signoff/nowtel`` from that run's folders.
 
 .. list-table::
    :header-rows: 1
@@ -47,122 +45,163 @@ by about a quarter from run to run even on one machine.
      - fast_hot
      - 1
      - not recorded
-     - 1681
+     - 2077
    * - active
      - slow_cold
      - 1
      - not recorded
-     - 1631
+     - 2077
    * - active
      - typical
      - 1
      - not recorded
-     - 1585
+     - 2119
    * - comparator
      - fast_hot
      - 16
-     - 138
+     - 170
      - not recorded
    * - comparator
      - slow_cold
      - 16
-     - 176
+     - 212
      - not recorded
    * - comparator
      - slow_hot
      - 16
-     - 141
+     - 179
      - not recorded
    * - comparator
      - typical
      - 16
-     - 139
+     - 179
      - not recorded
    * - convert
      - fast_hot
      - 3
-     - 2461
+     - 2671
      - not recorded
    * - convert
      - slow_cold
      - 3
-     - 2554
+     - 2863
      - not recorded
    * - convert
      - slow_hot
      - 3
-     - 2473
+     - 2702
      - not recorded
    * - convert
      - typical
-     - 3
-     - 2491
+     - 4
+     - 3886
      - not recorded
    * - loop
      - fast_hot
      - 1
      - not recorded
-     - 266
+     - 409
    * - loop
      - slow_cold
      - 1
      - not recorded
-     - 413
+     - 630
    * - loop
      - slow_hot
      - 1
      - not recorded
-     - 347
+     - 505
    * - loop
      - typical
      - 1
      - not recorded
-     - 351
+     - 507
+   * - por
+     - fast_hot
+     - 8
+     - 69
+     - not recorded
+   * - por
+     - slow_cold
+     - 8
+     - 68
+     - not recorded
+   * - por
+     - slow_hot
+     - 8
+     - 69
+     - not recorded
+   * - por
+     - typical
+     - 8
+     - 68
+     - not recorded
    * - powerdown
      - fast_hot
      - 1
-     - 569
+     - 631
+     - not recorded
+   * - retention
+     - fast_hot
+     - 8
+     - 756
+     - not recorded
+   * - retention
+     - slow_cold
+     - 8
+     - 1152
+     - not recorded
+   * - retention
+     - slow_hot
+     - 8
+     - 949
+     - not recorded
+   * - retention
+     - typical
+     - 8
+     - 746
      - not recorded
    * - settling
      - fast_hot
      - 1
      - not recorded
-     - 829
+     - 1117
    * - settling
      - slow_cold
      - 1
      - not recorded
-     - 853
+     - 1160
    * - settling
      - slow_hot
      - 1
      - not recorded
-     - 833
+     - 1109
    * - settling
      - typical
      - 1
      - not recorded
-     - 846
+     - 1095
    * - startup
      - fast_hot
      - 1
      - not recorded
-     - 216
+     - 322
    * - startup
      - slow_cold
      - 1
      - not recorded
-     - 247
+     - 362
    * - startup
      - slow_hot
      - 1
      - not recorded
-     - 212
+     - 327
    * - startup
      - typical
      - 1
      - not recorded
-     - 235
+     - 355
+
 
 Levers tried
 ------------

@@ -328,8 +328,10 @@ their own work.
      - The whole-macro decks damp the trapezoidal rule (xmu=0.45), which removes the ringing on
        logic nodes after a latch decision, and put a breakpoint every 0.2 ns for 20 ns after each
        pd release, where the logic on vddl powers up. The fallbacks stay and their count is printed.
-     - ``convert`` at every corner with fallback_runs = 0 (design notes, Damped trapezoidal rule
-       in the whole-macro decks).
+     - ``convert`` at every corner in the CI run of commit da0b4eb: no fallback except run one at
+       typical, which stopped at a comparator strobe and completed with gear (design notes, Convert
+       stop at a comparator strobe). active and convert no longer stop at the pd release (design
+       notes, Time step at the logic's power-up).
    * - T8
      - The power-down row had 4% of margin and no run said which block drew the current.
      - medium

@@ -29,19 +29,19 @@ simulated from its schematic with estimated wire loads. The column of this revis
 extracted cells wherever a bench holds them (convert, active, powerdown, settling, loop), and the
 schematic column gives the first landing (CI run of commit b5b7f0e, doc/results.md) for
 comparison. Unless the run column says otherwise, a figure comes from the clean-clone CI run of
-commit 98abe0e, which the CI runs of commits 0c47783, e8d228f, b33ec13 and 4ffef40 repeated
-figure for figure (doc/cpu.rst), and the worst corner is named. Every convert run of them completed without a fallback integration
-(fallback_runs = 0 at every corner). Rows that are not
+commit da0b4eb (doc/cpu.rst), and the worst corner is named. Every convert run in it completed
+without a fallback integration except run one at typical, which stopped at a comparator strobe and
+completed with gear (design notes, Convert stop at a comparator strobe). Rows that are not
 met, and parts not built yet, are listed in signoff/pending.
 
 | Row | Limit | Schematic (b5b7f0e) | This revision | Worst corner | Run | Status |
 |---|---|---|---|---|---|---|
-| convert_typical, convert: code error, 8 DC inputs | <= 4 LSB | 2.04, 2.24 LSB (fast_hot) | 0.8 LSB | slow_hot, fast_hot (0.52 LSB at typical and slow_cold) | convert, three DC inputs and the reference in run one, four from 1.0 us after the second release in run two | met |
+| convert_typical, convert: code error, 8 DC inputs | <= 4 LSB | 2.04, 2.24 LSB (fast_hot) | 0.8 LSB | typical, slow_hot, fast_hot (0.52 LSB at slow_cold) | convert, three DC inputs and the reference in run one, four from 1.0 us after the second release in run two | met |
 | model_agreement | <= 2 LSB | 9.1 LSB (fast_hot) | 0.312 LSB | slow_cold | convert (0.062 LSB at typical, 0.25 at slow_hot, 0.125 at fast_hot) | met |
 | wakeup | <= 1.0 us | 0.5 us | 0.58 us | every corner | convert, run one: pd falls 1 ns after the fifth rising clock edge, once the power-on reset has ended, and +0.9 FS converts from 0.58 us after that release against the same input at the end of the run | met, stretch missed |
 | pd_abandons_conversion, pd_next_conversion_valid (own rows) | 0 stale, 1 valid | 0, 1 | 0, 1 | every corner | convert, run two: pd in S15, released 0.2 us later | met |
-| pd_current | <= 3 uA | 4.61 uA | 2.83 uA | fast_hot | powerdown in the clean-clone CI run of 06a7c8b (schematic, extracted MDAC): the weight table written through its strobe and held, periods 22 and 23; header 0.99, table 0.70, MDAC 0.46, isolation gates 0.45, comparators 0.17, bias 0.06 uA | met |
-| active_current | <= 1.1 mA | 0.74 mA | 0.851 mA | typical | active with gear integration | met |
+| pd_current | <= 3 uA | 4.61 uA | 2.94 uA | fast_hot | powerdown (schematic, extracted MDAC): the weight table written through its strobe and held, periods 25 and 26; header 0.97, table 0.70, MDAC 0.46, isolation gates 0.45, comparators 0.17, power-on reset 0.14, bias 0.06 uA | met |
+| active_current | <= 1.1 mA | 0.74 mA | 0.852 mA | typical | active from a supply ramp, with gear integration | met |
 | settling | <= 35 ns | 29.7 ns (fast_hot) | 32.9 ns | slow_cold | settling (20.3 ns at fast_hot); crossed corners in doc/crossed.md | met |
 | settling_final (own row) | <= 1% | | 0.80% | fast_hot | settling | met |
 | ota_phase_margin | >= 55 deg | 82.7 deg | 81.9 deg | fast_hot | loop | met |
@@ -53,8 +53,8 @@ met, and parts not built yet, are listed in signoff/pending.
 | por_threshold, por_hysteresis (own rows) | 0.80 to 0.95 V, >= 50 mV | | 0.821 to 0.871 V, 69.3 mV | fast_hot | por: the rising trip on a 1 ms ramp and the level at which por is asserted again on a falling supply | met |
 | por_duration_min, por_duration_max (own rows) | 100 to 500 ns | | 13.7 to 746 ns | slow_cold (100 us ramp), fast_hot (300 us ramp) | por: the time por stays asserted after vdd crosses the trip, ramps of 20 ns, 1, 10, 30, 100 and 300 us and 1 ms; 180 to 462 ns on 20 ns, 10 us and 1 ms | missed |
 | por_current (own row) | <= 0.2 uA | | 0.136 uA | fast_hot | por | met |
-| held_value, held_before_strobe (own rows) | <= 0.25 mV | | 1.71 mV, 1.85 mV | slow_hot, fast_hot | convert, worst at S20 before the largest input step; a third attempt outside the design in doc/design_notes.rst | missed, attempt 3 unfinished |
-| retention | 0 bit errors | | 1 (0 at typical and slow_cold) | fast_hot | benches/retention.py through signoff sim, outside CI; slow_hot not run | missed, not in the CI run |
+| held_value, held_before_strobe (own rows) | <= 0.25 mV | | 1.70 mV, 1.85 mV | slow_hot, fast_hot | convert, worst at S20 before the largest input step; a third attempt outside the design in doc/design_notes.rst | missed, attempt 3 unfinished |
+| retention | 0 bit errors | | 1 (0 at fast_hot) | typical, slow_cold, slow_hot | retention: the whole array with the sequencer through two power-downs, ramps of 20 ns, 10 us and 1 ms, pd steps across a commit edge and three release states on one word; the error is iso below half of vdd early in the 20 ns ramp | missed |
 | sndr, inl, logic rows | | | | | | not built yet |
 
 A sample strobe is taken only once the sequencer has left reset after a pd release. An earlier
@@ -79,7 +79,7 @@ Two commands do all set-up:
 | Command | What it does |
 |---|---|
 | `make` | Builds the sequencer for co-simulation and converts one DC input (+0.26 V) on the whole macro at typical, 0.58 us after a wake-up from the supply ramp, as the first run of convert does. It shows the simulated time while ngspice runs, prints the raw and output codes beside the ideal code, and fails unless the conversion is flagged valid. For commit 4a95975 it took 248 s with the cells already built, on a machine shared with other runs (raw code 4259, code 266 against 266.24); a fresh clone also draws the cells and builds the sequencer |
-| `make check` | Installs the Python packages that the tests import, draws the MDAC cells, runs the tests (Python, the sequencer's Icarus bench, the gate-netlist check) and `signoff run` on each configuration in signoff/, then prints signoff/pending. The whole CI run took 28 to 37 minutes in five runs on an idle 8-core machine (34 minutes for commit 4ffef40, doc/cpu.rst) |
+| `make check` | Installs the Python packages that the tests import, draws the MDAC cells, runs the tests (Python, the sequencer's Icarus bench, the gate-netlist check) and `signoff run` on each configuration in signoff/, then prints signoff/pending. The whole CI run took 28 to 37 minutes in five runs on an idle 8-core machine before the power-on reset and the retention bench joined it, and 61 minutes for commit da0b4eb (doc/cpu.rst) |
 
 The project needs these tools on the PATH: ngspice 45 with its Verilator script (vlnggen),
 Verilator and g++ for the sequencer's co-simulation, Icarus Verilog for the sequencer's bench,
