@@ -15,8 +15,8 @@ import spicerun  # noqa: E402
 ROOT = spicerun.ROOT
 CONFIGS = ROOT / "build/crossed"
 REPORT = ROOT / "doc/crossed.md"
-BENCHES = ["loop", "startup", "comparator", "settling", "por", "one_conversion", "powerdown"]
-LONGEST_FIRST = ["powerdown", "one_conversion", "settling", "loop", "comparator", "startup", "por"]
+BENCHES = ["loop", "startup", "comparator", "settling", "por", "one_conversion", "powerdown", "retention"]
+LONGEST_FIRST = ["retention", "powerdown", "one_conversion", "settling", "loop", "comparator", "startup", "por"]
 WORKERS = 8
 HIDDEN = ("cpu_", "window_")
 COMMIT_LINE = "Run on commit "
@@ -57,10 +57,7 @@ flagged valid, so a completed run is its verdict.
 | por | nowtel_por |
 | one_conversion | macro without nowtel_retention: header with its power-on reset and power-good detector, phase generator, switch drivers, sequencer RTL through d_cosim |
 | powerdown | whole macro in power-down, sequencer's gate netlist behind the header, nowtel_retention holding a pattern |
-
-The retention array has no crossed run of its own: its bench is being reworked, and joins
-this record once it lands. powerdown reads back the pattern that nowtel_retention kept, but
-none of the retention bench's supply ramps and strobe steps.
+| retention | nowtel_retention with the header, power-on reset and the sequencer's gate netlist: a pattern and its inverse through two power-downs, supply ramps of 20 ns, 10 us and 1 ms, pd steps across a commit edge, three release states on one word |
 """
 
 

@@ -564,6 +564,22 @@ Release on slow ramps, not met
    mV a microsecond the 400 ns window is 5 mV of trip, and the trip moves 2 to 4 mV with the ramp
    rate through the vdd divider's 28 us time constant and the comparator's lag. Not fixed.
 
+Lags behind the release on slow ramps
+   Copies of the por bench's decks saving x, t, d, g, o and o2 (commit 46bf41c): x/vdd at the trip
+   rises from 0.2681 on 1 ms to 0.2710 on 30 us at fast_hot and to 0.2742 at slow_cold, a divider
+   lead of about 0.3 and 1.2 us; at fast_hot the comparator needs 0.7 mV more of x - t on 300 us than
+   on 1 ms, o2 drifting 0.12 V/us with o held at 0.07 V, 0.14 V below da; with the divider of attempt
+   1, the mirror gate g lags its DC value by 1.6 mV on 1 ms and 10 mV on 30 us at typical, lifting d
+   and t. A lag T moves a slow ramp's release by about T(1 - r_1ms/r): the chain needs T < 150 ns.
+
+Release on slow ramps, attempt 1, not in the design
+   A working copy (``signoff sim`` of the por bench, four corners, not committed) tripped o2 at the
+   pair's balance, switched in a divider of a sixteenth of the resistance while por is asserted (x/vdd
+   0.2672 to 0.2673 on 30 us to 1 ms) and fed the Vbe boost from a rhigh (t within 0.1 mV of DC on
+   300 us and 1 ms): 242 to 698 ns at typical, 312 to 930 ns at slow_cold, 301 to 802 ns at slow_hot,
+   a stop on 1 ms at fast_hot. The comparator still lags 0.4 to 0.9 us; four times its current made
+   por re-assert at slow_hot. The cell stays as in commit 46bf41c.
+
 Release undone at ss, 110 C with bcs passives
    On the 1 ms ramp of ``make crossed`` (commit fb3e337) por fell 0.2 us after the first good
    decision at 0.8805 V and then toggled every 0.45 us until the solver stopped. Saved nodes: the

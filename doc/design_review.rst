@@ -286,7 +286,9 @@ their own work.
        hysteresis 69.3 to 99.7 mV, 0.136 uA at fast_hot. por falls 180 to 462 ns after the
        crossing on ramps of 20 ns, 10 us and 1 ms, but 13.7 ns after it on 100 us at slow_cold and
        up to 746 ns after it on 30 to 300 us at fast_hot (por_duration_min and por_duration_max in
-       signoff/pending). The retention bench's ramps are not in the CI run (retention in
+       signoff/pending; a first attempt, not in the design, is in doc/design_notes.rst). The
+       retention bench's ramps run in the CI run of da0b4eb: the valid bit stays clear, but iso
+       sits below half of vdd early in the 20 ns ramp at typical and slow_cold (retention in
        signoff/pending).
    * - T2
      - The power-good comparator decided against tapd while the vdd divider, cut through all of

@@ -93,4 +93,4 @@ def test_named_benches_run_in_the_order_given():
 
 def test_an_unknown_bench_is_refused():
     with pytest.raises(SystemExit):
-        crossed.arguments(["retention"])
+        crossed.arguments(["nobench"])
