@@ -580,6 +580,14 @@ Release on slow ramps, attempt 1, not in the design
    a stop on 1 ms at fast_hot. The comparator still lags 0.4 to 0.9 us; four times its current made
    por re-assert at slow_hot. The cell stays as in commit 46bf41c.
 
+Release on slow ramps, attempt 2, not in the design
+   A working copy, not on main: attempt 1 plus a boost bias from a resistor, gain-limited stages, a
+   fast copy of the t divider and chgtol=1e-16 in the bench; AC runs at the DC trip put en 186 to
+   459 ns behind vdd, most of it at o2, twice the spread on the ramps. ``signoff sim``: 178 to 354
+   ns at typical, 256 to 456 ns at slow_cold, 224 to 416 ns at slow_hot; at fast_hot the off
+   switches of the fast dividers leak (a 0.3/1 um NMOS passes 7.9 nA there), pull x 50 mV low
+   after the release and por re-asserts every 6 us. Switches on x and t need another form.
+
 Release undone at ss, 110 C with bcs passives
    On the 1 ms ramp of ``make crossed`` (commit fb3e337) por fell 0.2 us after the first good
    decision at 0.8805 V and then toggled every 0.45 us until the solver stopped. Saved nodes: the

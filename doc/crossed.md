@@ -22,10 +22,7 @@ flagged valid, so a completed run is its verdict.
 | por | nowtel_por |
 | one_conversion | macro without nowtel_retention: header with its power-on reset and power-good detector, phase generator, switch drivers, sequencer RTL through d_cosim |
 | powerdown | whole macro in power-down, sequencer's gate netlist behind the header, nowtel_retention holding a pattern |
-
-The retention array has no crossed run of its own: its bench is being reworked, and joins
-this record once it lands. powerdown reads back the pattern that nowtel_retention kept, but
-none of the retention bench's supply ramps and strobe steps.
+| retention | nowtel_retention with the header, power-on reset and the sequencer's gate netlist: a pattern and its inverse through two power-downs, supply ramps of 20 ns, 10 us and 1 ms, pd steps across a commit edge, three release states on one word |
 
 ## loop
 
@@ -117,3 +114,16 @@ Run on commit fb3e337.
 | fs_typical | fallback_runs 0, idd_analog_ua 0.0408, idd_bias_ua 0.0056, idd_blocks_error_ua 0, idd_change_pct 0.44, idd_comparators_ua 0.0046, idd_header_ua 0.394, idd_isolation_ua 0.0034, idd_mdac_ua 0.0307, idd_por_ua 0.051, idd_retention_ua 0.199, idd_ua 0.6882, irefp_ladder_ua -0, por_fall_ns 308.9, table_errors 0, vddl_v 1.7e-05, wen_rise_ns 667.4 | completed, meets pd_current |
 | ff_hot_slow_passives | none | failed: powerdown ff_hot_slow_passives: the command of bench powerdown exited with 1: powerdown: 'Timestep too small' in /work/crossed/build/signoff/crossed_ff_hot_slow_passives.sim.powerdown/spec/powerdown/ff_hot_slow_passives/powerdown/powerdown_damped.log; see build/signoff/crossed_ff_hot_slow_passives.sim.powerdown/spec/powerdown/ff_hot_slow_passives/command.log / Not a sign-off. Schematic of nowtel_comparator, nowtel_ladder, nowtel_phasegen, nowtel_switch_drivers, nowtel_bias and 2 more; runs in build/signoff/crossed_ff_hot_slow_passives.sim.powerdown/spec |
 | ss_hot_fast_passives | fallback_runs 0, idd_analog_ua 0.1133, idd_bias_ua 0.0066, idd_blocks_error_ua 0, idd_change_pct 0.09, idd_comparators_ua 0.0133, idd_header_ua 0.3691, idd_isolation_ua 0.0143, idd_mdac_ua 0.0934, idd_por_ua 0.1013, idd_retention_ua 0.1842, idd_ua 0.7821, irefp_ladder_ua 0.0004, por_fall_ns 306.6, table_errors 0, vddl_v 3.2e-05, wen_rise_ns 667.8 | completed, meets pd_current |
+
+## retention
+
+Run on commit 83c2dd5.
+
+| Crossing | Figures | Run |
+|---|---|---|
+| ss_cold_typical_passives | none | failed: retention ss_cold_typical_passives: the command of bench retention exited with 1: retention: 'Timestep too small' in /work/main/build/signoff/crossed_ss_cold_typical_passives.sim.retention/spec/retention/ss_cold_typical_passives/cycle/cycle_damped.log; see build/signoff/crossed_ss_cold_typical_passives.sim.retention/spec/retention/ss_cold_typical_passives/command.log / Not a sign-off. Schematic of nowtel_phasegen, nowtel_header, nowtel_por, nowtel_retention; runs in build/signoff/crossed_ss_cold_typical_passives.sim.retention/spec |
+| ff_hot_low_supply | bit_errors 0, cycle_bit_errors 0, fallback_runs 0, ramp_10us_errors 0, ramp_10us_por_fall_ns 8064, ramp_10us_vddl_at_iso_fall 1, ramp_1ms_errors 0, ramp_1ms_por_fall_ns 7.603e+05, ramp_20ns_errors 0, ramp_20ns_por_fall_ns 221.4, ramp_20ns_vddl_at_iso_fall 1, start_one_bit_errors 0, start_random_bit_errors 0, start_zero_bit_errors 0, torn_bits 0, vddl_power_down_mv 1.758 | completed, meets retention |
+| sf_typical | bit_errors 0, cycle_bit_errors 0, fallback_runs 0, ramp_10us_errors 0, ramp_10us_por_fall_ns 7691, ramp_10us_vddl_at_iso_fall 1, ramp_1ms_errors 0, ramp_1ms_por_fall_ns 7.281e+05, ramp_20ns_errors 0, ramp_20ns_por_fall_ns 284.8, ramp_20ns_vddl_at_iso_fall 1, start_one_bit_errors 0, start_random_bit_errors 0, start_zero_bit_errors 0, torn_bits 0, vddl_power_down_mv 1.492 | completed, meets retention |
+| fs_typical | bit_errors 1 (miss: retention, max 0), cycle_bit_errors 0, fallback_runs 0, ramp_10us_errors 0, ramp_10us_por_fall_ns 7577, ramp_10us_vddl_at_iso_fall 1, ramp_1ms_errors 0, ramp_1ms_por_fall_ns 7.227e+05, ramp_20ns_errors 1, ramp_20ns_por_fall_ns 248.1, ramp_20ns_vddl_at_iso_fall 0.003, start_one_bit_errors 0, start_random_bit_errors 0, start_zero_bit_errors 0, torn_bits 0, vddl_power_down_mv 0.72 | completed, misses retention |
+| ff_hot_slow_passives | bit_errors 0, cycle_bit_errors 0, fallback_runs 0, ramp_10us_errors 0, ramp_10us_por_fall_ns 6722, ramp_10us_vddl_at_iso_fall 1, ramp_1ms_errors 0, ramp_1ms_por_fall_ns 5.999e+05, ramp_20ns_errors 0, ramp_20ns_por_fall_ns 309.9, ramp_20ns_vddl_at_iso_fall 1, start_one_bit_errors 0, start_random_bit_errors 0, start_zero_bit_errors 0, torn_bits 0, vddl_power_down_mv 1.3 | completed, meets retention |
+| ss_hot_fast_passives | bit_errors 1 (miss: retention, max 0), cycle_bit_errors 0, fallback_runs 0, ramp_10us_errors 0, ramp_10us_por_fall_ns 8434, ramp_10us_vddl_at_iso_fall 1, ramp_1ms_errors 0, ramp_1ms_por_fall_ns 8.155e+05, ramp_20ns_errors 1, ramp_20ns_por_fall_ns 242.3, ramp_20ns_vddl_at_iso_fall 0.003, start_one_bit_errors 0, start_random_bit_errors 0, start_zero_bit_errors 0, torn_bits 0, vddl_power_down_mv 12.98 | completed, misses retention |
