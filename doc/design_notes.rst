@@ -436,7 +436,16 @@ Isolation at half the supply early in a 20 ns ramp
    below half of vdd, from vdd 0.63 to 0.70 V; slow_cold shows it from 14.5 ns, fast_hot not. A copy
    saving the header's nodes showed every gate near half of vdd until por reached a level at 10.6
    ns; run fell at 11.5 ns and g2 was reset at 12 ns. The header gate stayed at 0.45 V or more and
-   wen below 0.3 V, so vddl held 2 mV and nothing was written. Not fixed; counted as one error.
+   wen below 0.3 V, so vddl held 2 mV and nothing was written. Fix: 0.3 pF from vdd to iso and from
+   isob to vss in nowtel_header, twice the isolation gates' inputs, so the ramp itself carries both;
+   ``signoff sim`` of the retention bench: iso at 0.967 vdd or more from vdd 0.5 V at typical and
+   0.977 at slow_cold, 0 errors in the 20 ns ramp at every corner.
+
+Stop at the release of the 1 ms ramp
+   With those capacitors the retention bench's 1 ms ramp stopped as por fell at typical (725.8 us)
+   and slow_cold (796.7 us), at the reset's Q1, under gear and damped as well; the waveforms up to
+   there were steady. Copies at reltol=1e-4 and with a 30 ns largest step completed. spicerun tries
+   reltol=1e-4 as a third fallback, and the bench prints the runs that needed one.
 
 Start state lost in a transient operating point
    The random release run at typical lost its valid bit before its first time point: its operating
