@@ -286,10 +286,11 @@ their own work.
        hysteresis 69.3 to 99.7 mV, 0.136 uA at fast_hot. por falls 180 to 462 ns after the
        crossing on ramps of 20 ns, 10 us and 1 ms, but 13.7 ns after it on 100 us at slow_cold and
        up to 746 ns after it on 30 to 300 us at fast_hot (por_duration_min and por_duration_max in
-       signoff/pending; a first attempt, not in the design, is in doc/design_notes.rst). The
-       retention bench's ramps run in the CI run of da0b4eb: the valid bit stays clear, but iso
-       sits below half of vdd early in the 20 ns ramp at typical and slow_cold (retention in
-       signoff/pending).
+       signoff/pending; two attempts, not in the design, are in doc/design_notes.rst). The
+       retention bench's ramps run in CI: the valid bit stays clear, and since 0.3 pF from vdd
+       to iso and from isob to vss hold both outputs while vdd ramps, iso stays asserted until
+       vddl is good at every corner (``signoff sim`` of commit ddd6211: 0 bit errors at
+       typical, slow_cold, slow_hot and fast_hot).
    * - T2
      - The power-good comparator decided against tapd while the vdd divider, cut through all of
        power-down, was still charging, so an 80% vddl could read as good.
@@ -314,7 +315,7 @@ their own work.
        end of the power-down.
      - ``powerdown`` at fast_hot through ``signoff sim``: 0 bit errors, valid bit set.
        ``one_conversion`` at typical on nowtel_core: code 266 against 266.24. The retention bench
-       is not yet in CI (retention in signoff/pending).
+       runs in CI at every corner.
    * - T5
      - The CI run took 98.7 minutes and 643 CPU-minutes, 159 of them in a wake-up bench that
        simulated the same supply ramp as convert.

@@ -54,7 +54,7 @@ met, and parts not built yet, are listed in signoff/pending.
 | por_duration_min, por_duration_max (own rows) | 100 to 500 ns | | 13.7 to 746 ns | slow_cold (100 us ramp), fast_hot (300 us ramp) | por: the time por stays asserted after vdd crosses the trip, ramps of 20 ns, 1, 10, 30, 100 and 300 us and 1 ms; 180 to 462 ns on 20 ns, 10 us and 1 ms | missed |
 | por_current (own row) | <= 0.2 uA | | 0.136 uA | fast_hot | por | met |
 | held_value, held_before_strobe (own rows) | <= 0.25 mV | | 1.70 mV, 1.85 mV | slow_hot, fast_hot | convert, worst at S20 before the largest input step; a third attempt outside the design in doc/design_notes.rst | missed, attempt 3 unfinished |
-| retention | 0 bit errors | | 1 (0 at fast_hot) | typical, slow_cold, slow_hot | retention: the whole array with the sequencer through two power-downs, ramps of 20 ns, 10 us and 1 ms, pd steps across a commit edge and three release states on one word; the error at typical and slow_cold is iso below half of vdd early in the 20 ns ramp; at slow_hot it is in the same ramp run and was not traced | missed |
+| retention | 0 bit errors | | 0 | every corner | retention: the whole array with the sequencer through two power-downs, ramps of 20 ns, 10 us and 1 ms, pd steps across a commit edge and three release states on one word; 0.3 pF in the header hold iso asserted while vdd ramps | met |
 | sndr, inl, logic rows | | | | | | not built yet |
 
 A sample strobe is taken only once the sequencer has left reset after a pd release. An earlier

@@ -117,13 +117,13 @@ Run on commit fb3e337.
 
 ## retention
 
-Run on commit 83c2dd5.
+Run on commit ddd6211.
 
 | Crossing | Figures | Run |
 |---|---|---|
-| ss_cold_typical_passives | none | failed: retention ss_cold_typical_passives: the command of bench retention exited with 1: retention: 'Timestep too small' in /work/main/build/signoff/crossed_ss_cold_typical_passives.sim.retention/spec/retention/ss_cold_typical_passives/cycle/cycle_damped.log; see build/signoff/crossed_ss_cold_typical_passives.sim.retention/spec/retention/ss_cold_typical_passives/command.log / Not a sign-off. Schematic of nowtel_phasegen, nowtel_header, nowtel_por, nowtel_retention; runs in build/signoff/crossed_ss_cold_typical_passives.sim.retention/spec |
-| ff_hot_low_supply | bit_errors 0, cycle_bit_errors 0, fallback_runs 0, ramp_10us_errors 0, ramp_10us_por_fall_ns 8064, ramp_10us_vddl_at_iso_fall 1, ramp_1ms_errors 0, ramp_1ms_por_fall_ns 7.603e+05, ramp_20ns_errors 0, ramp_20ns_por_fall_ns 221.4, ramp_20ns_vddl_at_iso_fall 1, start_one_bit_errors 0, start_random_bit_errors 0, start_zero_bit_errors 0, torn_bits 0, vddl_power_down_mv 1.758 | completed, meets retention |
-| sf_typical | bit_errors 0, cycle_bit_errors 0, fallback_runs 0, ramp_10us_errors 0, ramp_10us_por_fall_ns 7691, ramp_10us_vddl_at_iso_fall 1, ramp_1ms_errors 0, ramp_1ms_por_fall_ns 7.281e+05, ramp_20ns_errors 0, ramp_20ns_por_fall_ns 284.8, ramp_20ns_vddl_at_iso_fall 1, start_one_bit_errors 0, start_random_bit_errors 0, start_zero_bit_errors 0, torn_bits 0, vddl_power_down_mv 1.492 | completed, meets retention |
-| fs_typical | bit_errors 1 (miss: retention, max 0), cycle_bit_errors 0, fallback_runs 0, ramp_10us_errors 0, ramp_10us_por_fall_ns 7577, ramp_10us_vddl_at_iso_fall 1, ramp_1ms_errors 0, ramp_1ms_por_fall_ns 7.227e+05, ramp_20ns_errors 1, ramp_20ns_por_fall_ns 248.1, ramp_20ns_vddl_at_iso_fall 0.003, start_one_bit_errors 0, start_random_bit_errors 0, start_zero_bit_errors 0, torn_bits 0, vddl_power_down_mv 0.72 | completed, misses retention |
-| ff_hot_slow_passives | bit_errors 0, cycle_bit_errors 0, fallback_runs 0, ramp_10us_errors 0, ramp_10us_por_fall_ns 6722, ramp_10us_vddl_at_iso_fall 1, ramp_1ms_errors 0, ramp_1ms_por_fall_ns 5.999e+05, ramp_20ns_errors 0, ramp_20ns_por_fall_ns 309.9, ramp_20ns_vddl_at_iso_fall 1, start_one_bit_errors 0, start_random_bit_errors 0, start_zero_bit_errors 0, torn_bits 0, vddl_power_down_mv 1.3 | completed, meets retention |
-| ss_hot_fast_passives | bit_errors 1 (miss: retention, max 0), cycle_bit_errors 0, fallback_runs 0, ramp_10us_errors 0, ramp_10us_por_fall_ns 8434, ramp_10us_vddl_at_iso_fall 1, ramp_1ms_errors 0, ramp_1ms_por_fall_ns 8.155e+05, ramp_20ns_errors 1, ramp_20ns_por_fall_ns 242.3, ramp_20ns_vddl_at_iso_fall 0.003, start_one_bit_errors 0, start_random_bit_errors 0, start_zero_bit_errors 0, torn_bits 0, vddl_power_down_mv 12.98 | completed, misses retention |
+| ss_cold_typical_passives | none | failed: retention ss_cold_typical_passives: the command of bench retention exited with 1: retention: 'Timestep too small' in /work/ret2/build/signoff/crossed_ss_cold_typical_passives.sim.retention/spec/retention/ss_cold_typical_passives/start_random/start_random_fine.log; see build/signoff/crossed_ss_cold_typical_passives.sim.retention/spec/retention/ss_cold_typical_passives/command.log / Not a sign-off. Schematic of nowtel_phasegen, nowtel_header, nowtel_por, nowtel_retention; runs in build/signoff/crossed_ss_cold_typical_passives.sim.retention/spec |
+| ff_hot_low_supply | bit_errors 0, cycle_bit_errors 0, fallback_runs 0, ramp_10us_errors 0, ramp_10us_por_fall_ns 8064, ramp_10us_vddl_at_iso_fall 1, ramp_1ms_errors 0, ramp_1ms_por_fall_ns 7.603e+05, ramp_20ns_errors 0, ramp_20ns_por_fall_ns 221.4, ramp_20ns_vddl_at_iso_fall 1, start_one_bit_errors 0, start_random_bit_errors 0, start_zero_bit_errors 0, torn_bits 0, vddl_power_down_mv 1.803 | completed, meets retention |
+| sf_typical | bit_errors 0, cycle_bit_errors 0, fallback_runs 0, ramp_10us_errors 0, ramp_10us_por_fall_ns 7691, ramp_10us_vddl_at_iso_fall 1, ramp_1ms_errors 0, ramp_1ms_por_fall_ns 7.281e+05, ramp_20ns_errors 0, ramp_20ns_por_fall_ns 283.8, ramp_20ns_vddl_at_iso_fall 1, start_one_bit_errors 0, start_random_bit_errors 0, start_zero_bit_errors 0, torn_bits 0, vddl_power_down_mv 1.546 | completed, meets retention |
+| fs_typical | none | failed: retention fs_typical: the command of bench retention exited with 1: retention: the run does not start from its initial conditions; see build/signoff/crossed_fs_typical.sim.retention/spec/retention/fs_typical/command.log / Not a sign-off. Schematic of nowtel_phasegen, nowtel_header, nowtel_por, nowtel_retention; runs in build/signoff/crossed_fs_typical.sim.retention/spec |
+| ff_hot_slow_passives | bit_errors 0, cycle_bit_errors 0, fallback_runs 0, ramp_10us_errors 0, ramp_10us_por_fall_ns 6722, ramp_10us_vddl_at_iso_fall 1, ramp_1ms_errors 0, ramp_1ms_por_fall_ns 5.999e+05, ramp_20ns_errors 0, ramp_20ns_por_fall_ns 309.9, ramp_20ns_vddl_at_iso_fall 1, start_one_bit_errors 0, start_random_bit_errors 0, start_zero_bit_errors 0, torn_bits 0, vddl_power_down_mv 1.334 | completed, meets retention |
+| ss_hot_fast_passives | none | failed: retention ss_hot_fast_passives: the command of bench retention exited with 1: retention: 'Timestep too small' in /work/ret2/build/signoff/crossed_ss_hot_fast_passives.sim.retention/spec/retention/ss_hot_fast_passives/steps/steps_fine.log; see build/signoff/crossed_ss_hot_fast_passives.sim.retention/spec/retention/ss_hot_fast_passives/command.log / Not a sign-off. Schematic of nowtel_phasegen, nowtel_header, nowtel_por, nowtel_retention; runs in build/signoff/crossed_ss_hot_fast_passives.sim.retention/spec |
