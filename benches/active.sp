@@ -32,13 +32,28 @@ vforcel forcel_in 0 0
 vinp vinp 0 {0.55+vin/2}
 vinn vinn 0 {0.55-vin/2}
 
-* TIME GRID AT THE PD RELEASE
+* TIME GRIDS IN THE SUPPLY RAMP AND AT THE PD RELEASE
 * While vddl rises, the logic on it passes mid-rail with node charges below the truncation test's
 * floor (chgtol), so nothing holds the step back, and a step of 0.66 ns across the phase generator's
 * latches stopped the run (design notes, Time step at the logic's power-up). The corners of this
 * source, which drives nothing, are breakpoints: they hold the step below 0.2 ns for the 20 ns
-* after the release.
+* after the release, and for the first 25 ns, where the supplies ramp and the run stopped at 13.6 ns
+* at slow_cold once the header held iso with its capacitors (design notes, Stop in active's supply
+* ramp).
 vgrid grid 0 pwl(0 0
++ 0.2n 0 0.4n 0 0.6n 0 0.8n 0 1.0n 0 1.2n 0 1.4n 0 1.6n 0 1.8n 0 2.0n 0
++ 2.2n 0 2.4n 0 2.6n 0 2.8n 0 3.0n 0 3.2n 0 3.4n 0 3.6n 0 3.8n 0 4.0n 0
++ 4.2n 0 4.4n 0 4.6n 0 4.8n 0 5.0n 0 5.2n 0 5.4n 0 5.6n 0 5.8n 0 6.0n 0
++ 6.2n 0 6.4n 0 6.6n 0 6.8n 0 7.0n 0 7.2n 0 7.4n 0 7.6n 0 7.8n 0 8.0n 0
++ 8.2n 0 8.4n 0 8.6n 0 8.8n 0 9.0n 0 9.2n 0 9.4n 0 9.6n 0 9.8n 0 10.0n 0
++ 10.2n 0 10.4n 0 10.6n 0 10.8n 0 11.0n 0 11.2n 0 11.4n 0 11.6n 0 11.8n 0 12.0n 0
++ 12.2n 0 12.4n 0 12.6n 0 12.8n 0 13.0n 0 13.2n 0 13.4n 0 13.6n 0 13.8n 0 14.0n 0
++ 14.2n 0 14.4n 0 14.6n 0 14.8n 0 15.0n 0 15.2n 0 15.4n 0 15.6n 0 15.8n 0 16.0n 0
++ 16.2n 0 16.4n 0 16.6n 0 16.8n 0 17.0n 0 17.2n 0 17.4n 0 17.6n 0 17.8n 0 18.0n 0
++ 18.2n 0 18.4n 0 18.6n 0 18.8n 0 19.0n 0 19.2n 0 19.4n 0 19.6n 0 19.8n 0 20.0n 0
++ 20.2n 0 20.4n 0 20.6n 0 20.8n 0 21.0n 0 21.2n 0 21.4n 0 21.6n 0 21.8n 0 22.0n 0
++ 22.2n 0 22.4n 0 22.6n 0 22.8n 0 23.0n 0 23.2n 0 23.4n 0 23.6n 0 23.8n 0 24.0n 0
++ 24.2n 0 24.4n 0 24.6n 0 24.8n 0 25.0n 0
 + 417.6n 0 417.8n 0 418.0n 0 418.2n 0 418.4n 0 418.6n 0 418.8n 0 419.0n 0 419.2n 0 419.4n 0
 + 419.6n 0 419.8n 0 420.0n 0 420.2n 0 420.4n 0 420.6n 0 420.8n 0 421.0n 0 421.2n 0 421.4n 0
 + 421.6n 0 421.8n 0 422.0n 0 422.2n 0 422.4n 0 422.6n 0 422.8n 0 423.0n 0 423.2n 0 423.4n 0

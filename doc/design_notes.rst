@@ -447,6 +447,13 @@ Stop at the release of the 1 ms ramp
    there were steady. Copies at reltol=1e-4 and with a 30 ns largest step completed. spicerun tries
    reltol=1e-4 as a third fallback, and the bench prints the runs that needed one.
 
+Stop in active's supply ramp
+   In the clean-clone CI run of commit 626ae67 active stopped at slow_cold 13.6 ns into the 20 ns
+   supply ramp (too small a step, at refp), with the header's iso capacitors in; typical and fast_hot
+   completed. The CI deck stopped there again when cut after 30 ns; copies with chgtol=1e-16 or a
+   0.2 ns largest step ran through, damping did not. The deck's grid source now puts a breakpoint
+   every 0.2 ns in the first 25 ns, as at the pd release, and that copy ran through too.
+
 Retention at the crossings
    ``make crossed`` of the retention bench: on commit 83c2dd5 one iso error in the 20 ns ramp at
    fs_typical and ss_hot_fast_passives and a stop in the cycle run at ss_cold_typical_passives; on
