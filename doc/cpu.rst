@@ -21,14 +21,16 @@ nowtel.toml at once (``signoff run -j 96``), and the drawn cells' configurations
 Last clean-clone CI run
 -----------------------
 
-The whole ``.ci/run`` of commit da0b4eb (clone and HOME from mktemp, CI=true, nothing else on the
-machine, 8 cores) took 61.1 minutes of wall time and 21794 s of user CPU, and ended with exit
+The whole ``.ci/run`` of commit 81448f9 (clone and HOME from mktemp, CI=true, nothing else on the
+machine, 8 cores) took 37.5 minutes of wall time and 17192 s of user CPU, and ended with exit
 status 0: nowtel SIGNOFF OPEN with every failure on the pending list, and the three drawn cells'
-configurations SIGNOFF PASS beside them, their planted faults caught. It is over the 60-minute
-target and within the 75-minute budget. Against the run of 4ffef40 (34.4 minutes) it adds the
-retention bench (746 to 1152 s of CPU a corner, over its 900 s share at slow_cold and slow_hot), the por bench and a longer active
-run from a supply ramp, and convert's run one at typical stopped at a comparator strobe and ran
-again with gear, which set the end of the run. A command bench prints the CPU of its ngspice runs
+configurations SIGNOFF PASS beside them, their planted faults caught. It is within the 60-minute
+target. Against the run of da0b4eb (61.1 minutes) no convert run needed a fallback integration,
+where run one at typical had stopped at a comparator strobe and run again with gear, which had set
+the end of that run; the decks differ from those of da0b4eb in the header's iso capacitors and
+active's time grid, and why run one no longer stops was not traced. The retention bench took 600 to 1212 s of CPU a corner, over its 900 s share at slow_cold and
+slow_hot; its 1 ms ramp ran again with damping and then at reltol=1e-4 at typical and slow_cold, and
+its cycle run again with gear at slow_hot. A command bench prints the CPU of its ngspice runs
 (cpu_s, without convert's trip search), while a deck bench gives only ngspice's analysis time,
 which counts wall time under the run's load. The table below is printed by
 ``python3 flow/cpu.py build/signoff/nowtel`` from that run's folders.
@@ -45,162 +47,162 @@ which counts wall time under the run's load. The table below is printed by
      - fast_hot
      - 1
      - not recorded
-     - 2077
+     - 1731
    * - active
      - slow_cold
      - 1
      - not recorded
-     - 2077
+     - 1795
    * - active
      - typical
      - 1
      - not recorded
-     - 2119
+     - 1795
    * - comparator
      - fast_hot
      - 16
-     - 170
+     - 134
      - not recorded
    * - comparator
      - slow_cold
      - 16
-     - 212
+     - 168
      - not recorded
    * - comparator
      - slow_hot
      - 16
-     - 179
+     - 137
      - not recorded
    * - comparator
      - typical
      - 16
-     - 179
+     - 136
      - not recorded
    * - convert
      - fast_hot
      - 3
-     - 2671
+     - 2142
      - not recorded
    * - convert
      - slow_cold
      - 3
-     - 2863
+     - 2239
      - not recorded
    * - convert
      - slow_hot
      - 3
-     - 2702
+     - 2151
      - not recorded
    * - convert
      - typical
-     - 4
-     - 3886
+     - 3
+     - 2169
      - not recorded
    * - loop
      - fast_hot
      - 1
      - not recorded
-     - 409
+     - 339
    * - loop
      - slow_cold
      - 1
      - not recorded
-     - 630
+     - 522
    * - loop
      - slow_hot
      - 1
      - not recorded
-     - 505
+     - 413
    * - loop
      - typical
      - 1
      - not recorded
-     - 507
+     - 418
    * - por
      - fast_hot
      - 8
-     - 69
+     - 58
      - not recorded
    * - por
      - slow_cold
      - 8
-     - 68
+     - 57
      - not recorded
    * - por
      - slow_hot
      - 8
-     - 69
+     - 57
      - not recorded
    * - por
      - typical
      - 8
-     - 68
+     - 56
      - not recorded
    * - powerdown
      - fast_hot
      - 1
-     - 631
+     - 504
      - not recorded
    * - retention
      - fast_hot
      - 8
-     - 756
+     - 600
      - not recorded
    * - retention
      - slow_cold
-     - 8
-     - 1152
+     - 10
+     - 1018
      - not recorded
    * - retention
      - slow_hot
-     - 8
-     - 949
+     - 9
+     - 1212
      - not recorded
    * - retention
      - typical
-     - 8
-     - 746
+     - 10
+     - 674
      - not recorded
    * - settling
      - fast_hot
      - 1
      - not recorded
-     - 1117
+     - 928
    * - settling
      - slow_cold
      - 1
      - not recorded
-     - 1160
+     - 962
    * - settling
      - slow_hot
      - 1
      - not recorded
-     - 1109
+     - 928
    * - settling
      - typical
      - 1
      - not recorded
-     - 1095
+     - 926
    * - startup
      - fast_hot
      - 1
      - not recorded
-     - 322
+     - 261
    * - startup
      - slow_cold
      - 1
      - not recorded
-     - 362
+     - 282
    * - startup
      - slow_hot
      - 1
      - not recorded
-     - 327
+     - 262
    * - startup
      - typical
      - 1
      - not recorded
-     - 355
+     - 276
 
 
 Levers tried

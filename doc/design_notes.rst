@@ -439,7 +439,7 @@ Isolation at half the supply early in a 20 ns ramp
    wen below 0.3 V, so vddl held 2 mV and nothing was written. Fix: 0.3 pF from vdd to iso and from
    isob to vss in nowtel_header, twice the isolation gates' inputs, so the ramp itself carries both;
    ``signoff sim`` of the retention bench: iso at 0.967 vdd or more from vdd 0.5 V at typical and
-   0.977 at slow_cold, 0 errors in the 20 ns ramp at every corner.
+   0.977 at slow_cold; 0 bit errors at every corner in the clean-clone CI run of commit 81448f9.
 
 Stop at the release of the 1 ms ramp
    With those capacitors the retention bench's 1 ms ramp stopped as por fell at typical (725.8 us)
@@ -452,7 +452,7 @@ Stop in active's supply ramp
    supply ramp (too small a step, at refp), with the header's iso capacitors in; typical and fast_hot
    completed. The CI deck stopped there again when cut after 30 ns; copies with chgtol=1e-16 or a
    0.2 ns largest step ran through, damping did not. The deck's grid source now puts a breakpoint
-   every 0.2 ns in the first 25 ns, as at the pd release, and that copy ran through too.
+   every 0.2 ns in the first 25 ns, as at the pd release; the CI run of 81448f9 completed it.
 
 Retention at the crossings
    ``make crossed`` of the retention bench: on commit 83c2dd5 one iso error in the 20 ns ramp at

@@ -289,8 +289,8 @@ their own work.
        signoff/pending; two attempts, not in the design, are in doc/design_notes.rst). The
        retention bench's ramps run in CI: the valid bit stays clear, and since 0.3 pF from vdd
        to iso and from isob to vss hold both outputs while vdd ramps, iso stays asserted until
-       vddl is good at every corner (``signoff sim`` of commit ddd6211: 0 bit errors at
-       typical, slow_cold, slow_hot and fast_hot).
+       vddl is good at every corner (0 bit errors at typical, slow_cold, slow_hot and fast_hot in
+       the clean-clone CI run of commit 81448f9).
    * - T2
      - The power-good comparator decided against tapd while the vdd divider, cut through all of
        power-down, was still charging, so an 80% vddl could read as good.
@@ -331,10 +331,11 @@ their own work.
      - The whole-macro decks damp the trapezoidal rule (xmu=0.45), which removes the ringing on
        logic nodes after a latch decision, and put a breakpoint every 0.2 ns for 20 ns after each
        pd release, where the logic on vddl powers up. The fallbacks stay and their count is printed.
-     - ``convert`` at every corner in the CI run of commit da0b4eb: no fallback except run one at
-       typical, which stopped at a comparator strobe and completed with gear (design notes, Convert
-       stop at a comparator strobe). active and convert no longer stop at the pd release (design
-       notes, Time step at the logic's power-up).
+     - ``convert`` at every corner in the CI run of commit 81448f9: no fallback (in the run of
+       da0b4eb run one at typical stopped at a comparator strobe and completed with gear; design
+       notes, Convert stop at a comparator strobe). active and convert no longer stop at the pd
+       release (design notes, Time step at the logic's power-up), and active no longer stops in
+       the supply ramp at slow_cold (design notes, Stop in active's supply ramp).
    * - T8
      - The power-down row had 4% of margin and no run said which block drew the current.
      - medium

@@ -29,14 +29,13 @@ simulated from its schematic with estimated wire loads. The column of this revis
 extracted cells wherever a bench holds them (convert, active, powerdown, settling, loop), and the
 schematic column gives the first landing (CI run of commit b5b7f0e, doc/results.md) for
 comparison. Unless the run column says otherwise, a figure comes from the clean-clone CI run of
-commit da0b4eb (doc/cpu.rst), and the worst corner is named. Every convert run in it completed
-without a fallback integration except run one at typical, which stopped at a comparator strobe and
-completed with gear (design notes, Convert stop at a comparator strobe). Rows that are not
-met, and parts not built yet, are listed in signoff/pending.
+commit 81448f9 (doc/cpu.rst), and the worst corner is named. Every convert run in it completed
+without a fallback integration. Rows that are not met, and parts not built yet, are listed in
+signoff/pending.
 
 | Row | Limit | Schematic (b5b7f0e) | This revision | Worst corner | Run | Status |
 |---|---|---|---|---|---|---|
-| convert_typical, convert: code error, 8 DC inputs | <= 4 LSB | 2.04, 2.24 LSB (fast_hot) | 0.8 LSB | typical, slow_hot, fast_hot (0.52 LSB at slow_cold) | convert, three DC inputs and the reference in run one, four from 1.0 us after the second release in run two | met |
+| convert_typical, convert: code error, 8 DC inputs | <= 4 LSB | 2.04, 2.24 LSB (fast_hot) | 0.8 LSB | slow_hot, fast_hot (0.52 LSB at typical and slow_cold) | convert, three DC inputs and the reference in run one, four from 1.0 us after the second release in run two | met |
 | model_agreement | <= 2 LSB | 9.1 LSB (fast_hot) | 0.312 LSB | slow_cold | convert (0.062 LSB at typical, 0.25 at slow_hot, 0.125 at fast_hot) | met |
 | wakeup | <= 1.0 us | 0.5 us | 0.58 us | every corner | convert, run one: pd falls 1 ns after the fifth rising clock edge, once the power-on reset has ended, and +0.9 FS converts from 0.58 us after that release against the same input at the end of the run | met, stretch missed |
 | pd_abandons_conversion, pd_next_conversion_valid (own rows) | 0 stale, 1 valid | 0, 1 | 0, 1 | every corner | convert, run two: pd in S15, released 0.2 us later | met |
@@ -51,9 +50,9 @@ met, and parts not built yet, are listed in signoff/pending.
 | comparator_offset, 16 samples | <= 60 mV | 21.6 mV | 21.6 mV | fast_hot | comparator | met |
 | convert_gates (own row), synthesised sequencer | <= 4 LSB | 3.8 LSB | 0.2 LSB | every corner of the row | active with gear integration at typical, slow_cold and fast_hot | met |
 | por_threshold, por_hysteresis (own rows) | 0.80 to 0.95 V, >= 50 mV | | 0.821 to 0.871 V, 69.3 mV | fast_hot | por: the rising trip on a 1 ms ramp and the level at which por is asserted again on a falling supply | met |
-| por_duration_min, por_duration_max (own rows) | 100 to 500 ns | | 13.7 to 746 ns | slow_cold (100 us ramp), fast_hot (300 us ramp) | por: the time por stays asserted after vdd crosses the trip, ramps of 20 ns, 1, 10, 30, 100 and 300 us and 1 ms; 180 to 462 ns on 20 ns, 10 us and 1 ms | missed |
+| por_duration_min, por_duration_max (own rows) | 100 to 500 ns | | 13.7 to 746 ns | slow_cold (100 us ramp), fast_hot (300 us ramp) | por: the time por stays asserted after vdd crosses the trip, ramps of 20 ns, 1, 10, 30, 100 and 300 us and 1 ms; 180 to 462 ns on 20 ns, 10 us and 1 ms | missed, 2 of 3 attempts outside the design (doc/design_notes.rst) |
 | por_current (own row) | <= 0.2 uA | | 0.136 uA | fast_hot | por | met |
-| held_value, held_before_strobe (own rows) | <= 0.25 mV | | 1.70 mV, 1.85 mV | slow_hot, fast_hot | convert, worst at S20 before the largest input step; a third attempt outside the design in doc/design_notes.rst | missed, attempt 3 unfinished |
+| held_value, held_before_strobe (own rows) | <= 0.25 mV | | 1.72 mV, 1.85 mV | slow_hot, fast_hot | convert, worst at S20 before the largest input step; a third attempt outside the design in doc/design_notes.rst | missed, attempt 3 unfinished |
 | retention | 0 bit errors | | 0 | every corner | retention: the whole array with the sequencer through two power-downs, ramps of 20 ns, 10 us and 1 ms, pd steps across a commit edge and three release states on one word; 0.3 pF in the header hold iso asserted while vdd ramps | met |
 | sndr, inl, logic rows | | | | | | not built yet |
 
