@@ -437,7 +437,7 @@ Isolation at half the supply early in a 20 ns ramp
    saving the header's nodes showed every gate near half of vdd until por reached a level at 10.6
    ns; run fell at 11.5 ns and g2 was reset at 12 ns. The header gate stayed at 0.45 V or more and
    wen below 0.3 V, so vddl held 2 mV and nothing was written. Fix: 0.3 pF from vdd to iso and from
-   isob to vss in nowtel_header, twice the isolation gates' inputs, so the ramp itself carries both;
+   isob to vss in nowtel_header, about twice their estimated load, so the ramp carries both;
    ``signoff sim`` of the retention bench: iso at 0.967 vdd or more from vdd 0.5 V at typical and
    0.977 at slow_cold; 0 bit errors at every corner in the clean-clone CI run of commit 81448f9.
 

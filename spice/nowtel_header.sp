@@ -65,8 +65,9 @@ Xg2 g2 clkc g1 run vdd vss sg13g2_dfrbpq_1
 Xiso iso g2 vdd vss sg13g2_inv_4 ; about 40 isolation gates
 Xisob isob g2 vdd vss sg13g2_buf_4 ; as Xiso
 * While vdd ramps through 0.5 to 0.7 V in 20 ns, g2 and both drivers sit near half of vdd until
-* por reaches a level. Each output gets a capacitor to the rail it must hold, twice the 40
-* isolation gates' inputs, so that the ramp itself carries iso up and isob down.
+* por reaches a level. Each output gets a capacitor to the rail it must hold, about twice the
+* estimated input capacitance of the 40 isolation gates, so that the ramp itself carries iso up and
+* isob down.
 XCiso vdd iso cap_cmim w=14u l=14u ; 0.3 pF
 XCisob isob vss cap_cmim w=14u l=14u ; 0.3 pF
 Xlrst lrst g2 vdd vss sg13g2_inv_2 ; reset pins of the sequencer and the clock gate
