@@ -432,14 +432,12 @@ Valid bit set after the supply ramp at fast_hot
    The cause of the old event stays untraced.
 
 Isolation at half the supply early in a 20 ns ramp
-   In the retention bench's 20 ns ramp at typical (``signoff sim``, schematic) iso sat at 0.31 V,
-   below half of vdd, from vdd 0.63 to 0.70 V; slow_cold shows it from 14.5 ns, fast_hot not. A copy
-   saving the header's nodes showed every gate near half of vdd until por reached a level at 10.6
-   ns; run fell at 11.5 ns and g2 was reset at 12 ns. The header gate stayed at 0.45 V or more and
-   wen below 0.3 V, so vddl held 2 mV and nothing was written. Fix: 0.3 pF from vdd to iso and from
-   isob to vss in nowtel_header, about twice their estimated load, so the ramp carries both;
-   ``signoff sim`` of the retention bench: iso at 0.967 vdd or more from vdd 0.5 V at typical and
-   0.977 at slow_cold; 0 bit errors at every corner in the clean-clone CI run of commit 81448f9.
+   In the retention bench's 20 ns ramp (``signoff sim``, schematic) iso sat at 0.31 V, below half of
+   vdd, from vdd 0.63 to 0.70 V at typical: a copy saving the header's nodes showed every gate near
+   half of vdd until por reached a level at 10.6 ns, and g2 reset at 12 ns; nothing was written.
+   Fix: 0.3 pF from vdd to iso and from isob to vss in nowtel_header, about twice their estimated
+   load; iso stays at 0.967 vdd or more from vdd 0.5 V at typical (``signoff sim``), and retention
+   gives 0 bit errors at every corner in the clean-clone CI run of commit 81448f9.
 
 Stop at the release of the 1 ms ramp
    With those capacitors the retention bench's 1 ms ramp stopped as por fell at typical (725.8 us)
