@@ -455,10 +455,10 @@ Stop in active's supply ramp
 Retention at the crossings
    ``make crossed`` of the retention bench: on commit 83c2dd5 one iso error in the 20 ns ramp at
    fs_typical and ss_hot_fast_passives and a stop in the cycle run at ss_cold_typical_passives; on
-   commit ddd6211, with the iso capacitors, 0 errors at ff_hot_low_supply, sf_typical and
-   ff_hot_slow_passives, while the start_random operating point fails at the reset's Q1 at ss_cold,
-   a start run leaves its initial conditions at fs_typical and the steps run stops under every
-   fallback at ss_hot_fast_passives (doc/crossed.md). None of the three is traced yet.
+   ddd6211 (iso capacitors) 0 errors at ff_hot_low_supply, sf_typical and ff_hot_slow_passives.
+   start_random's transient op fails at ss_cold (the reset's Q1); at fs_typical the start runs'
+   operating point fails (gmin and source stepping) and the transient op clears the valid bit,
+   and the steps run stops under every fallback at ss_hot_fast_passives. Not fixed.
 
 Start state lost in a transient operating point
    The random release run at typical lost its valid bit before its first time point: its operating
