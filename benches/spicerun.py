@@ -16,8 +16,8 @@ NGSPICE = "ngspice"
 STEP_FAILURE = "Timestep too small"
 # Other integrations of the same circuit, tried in turn when a transient stops with a too small
 # time step. The figures come from the first run that completes; every run keeps its own log.
-# The last, a tenfold tighter relative tolerance, completed the retention bench's 1 ms ramp at typical,
-# which stopped under the first two as por fell (design notes, Stop at the release of the 1 ms ramp).
+# The last, a tenfold tighter relative tolerance, completed the retention bench's 1 ms ramp at typical
+# and slow_cold, which stopped under the first two as por fell (design notes, Stop at the release of the 1 ms ramp).
 FALLBACKS = [("gear", ".option method=gear"), ("damped", ".option xmu=0.45"), ("fine", ".option reltol=1e-4")]
 # Names of the runs that completed only with a fallback, for the benches to print as a figure.
 # signoff takes anything that a command writes to stderr as a failure, so nothing goes there.

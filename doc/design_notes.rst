@@ -441,8 +441,9 @@ Isolation at half the supply early in a 20 ns ramp
 
 Stop at the release of the 1 ms ramp
    With those capacitors the retention bench's 1 ms ramp stopped as por fell at typical (725.8 us)
-   and slow_cold (796.7 us), at the reset's Q1, under gear and damped as well; the waveforms up to
-   there were steady. Copies at reltol=1e-4 and with a 30 ns largest step completed. spicerun tries
+   and slow_cold (796.7 us), at the reset's Q1, under gear and damped as well; a copy at typical
+   saving the reset's nodes showed en risen and vc charging as designed up to the stop. Copies at
+   reltol=1e-4 (both corners) and with a 30 ns largest step (typical) completed. spicerun tries
    reltol=1e-4 as a third fallback, and the bench prints the runs that needed one.
 
 Stop in active's supply ramp
