@@ -21,14 +21,14 @@ nowtel.toml at once (``signoff run -j 96``), and the drawn cells' configurations
 Last clean-clone CI run
 -----------------------
 
-The whole ``.ci/run`` of commit 81448f9 (clone and HOME from mktemp, CI=true, nothing else on the
-machine, 8 cores) took 37.5 minutes of wall time and 17192 s of user CPU, and ended with exit
+The whole ``.ci/run`` of commit 5509aef (clone and HOME from mktemp, CI=true, nothing else on the
+machine, 8 cores) took 35.9 minutes of wall time and 16532 s of user CPU, and ended with exit
 status 0: nowtel SIGNOFF OPEN with every failure on the pending list, and the three drawn cells'
 configurations SIGNOFF PASS beside them, their planted faults caught. It is within the 60-minute
-target. Against the run of da0b4eb (61.1 minutes) no convert run needed a fallback integration,
+target; the run of 81448f9, the same circuits and benches, took 37.5 minutes. Against the run of da0b4eb (61.1 minutes) no convert run needed a fallback integration,
 where run one at typical had stopped at a comparator strobe and run again with gear, which had set
 the end of that run; the decks differ from those of da0b4eb in the header's iso capacitors and
-active's time grid, and why run one no longer stops was not traced. The retention bench took 600 to 1212 s of CPU a corner, over its 900 s share at slow_cold and
+active's time grid, and why run one no longer stops was not traced. The retention bench took 589 to 1133 s of CPU a corner, over its 900 s share at slow_cold and
 slow_hot; its 1 ms ramp ran again with damping and then at reltol=1e-4 at typical and slow_cold, and
 its cycle run again with gear at slow_hot. A command bench prints the CPU of its ngspice runs
 (cpu_s, without convert's trip search), while a deck bench gives only ngspice's analysis time,
@@ -47,162 +47,162 @@ which counts wall time under the run's load. The table below is printed by
      - fast_hot
      - 1
      - not recorded
-     - 1731
+     - 1723
    * - active
      - slow_cold
      - 1
      - not recorded
-     - 1795
+     - 1749
    * - active
      - typical
      - 1
      - not recorded
-     - 1795
+     - 1730
    * - comparator
      - fast_hot
      - 16
-     - 134
+     - 130
      - not recorded
    * - comparator
      - slow_cold
      - 16
-     - 168
+     - 162
      - not recorded
    * - comparator
      - slow_hot
      - 16
-     - 137
+     - 131
      - not recorded
    * - comparator
      - typical
      - 16
-     - 136
+     - 131
      - not recorded
    * - convert
      - fast_hot
      - 3
-     - 2142
+     - 2035
      - not recorded
    * - convert
      - slow_cold
      - 3
-     - 2239
+     - 2133
      - not recorded
    * - convert
      - slow_hot
      - 3
-     - 2151
+     - 2065
      - not recorded
    * - convert
      - typical
      - 3
-     - 2169
+     - 2063
      - not recorded
    * - loop
      - fast_hot
      - 1
      - not recorded
-     - 339
+     - 320
    * - loop
      - slow_cold
      - 1
      - not recorded
-     - 522
+     - 503
    * - loop
      - slow_hot
+     - 1
+     - not recorded
+     - 405
+   * - loop
+     - typical
      - 1
      - not recorded
      - 413
-   * - loop
-     - typical
-     - 1
-     - not recorded
-     - 418
    * - por
      - fast_hot
      - 8
-     - 58
+     - 55
      - not recorded
    * - por
      - slow_cold
      - 8
-     - 57
+     - 55
      - not recorded
    * - por
      - slow_hot
      - 8
-     - 57
+     - 55
      - not recorded
    * - por
      - typical
      - 8
-     - 56
+     - 54
      - not recorded
    * - powerdown
      - fast_hot
      - 1
-     - 504
+     - 493
      - not recorded
    * - retention
      - fast_hot
      - 8
-     - 600
+     - 589
      - not recorded
    * - retention
      - slow_cold
      - 10
-     - 1018
+     - 992
      - not recorded
    * - retention
      - slow_hot
      - 9
-     - 1212
+     - 1133
      - not recorded
    * - retention
      - typical
      - 10
-     - 674
+     - 656
      - not recorded
    * - settling
      - fast_hot
      - 1
      - not recorded
-     - 928
+     - 891
    * - settling
      - slow_cold
      - 1
      - not recorded
-     - 962
+     - 934
    * - settling
      - slow_hot
      - 1
      - not recorded
-     - 928
+     - 893
    * - settling
      - typical
      - 1
      - not recorded
-     - 926
+     - 896
    * - startup
      - fast_hot
      - 1
      - not recorded
-     - 261
+     - 253
    * - startup
      - slow_cold
-     - 1
-     - not recorded
-     - 282
-   * - startup
-     - slow_hot
      - 1
      - not recorded
      - 262
    * - startup
+     - slow_hot
+     - 1
+     - not recorded
+     - 254
+   * - startup
      - typical
      - 1
      - not recorded
-     - 276
+     - 265
 
 
 Levers tried
